@@ -1,0 +1,25 @@
+* rf chain between four 50 ohm single-ended ports, each through a 1 nF dc block;
+* the control bits reach the drivers through a kit buffer
+vdd vdd 0 {vdd}
+.param k5=0 k4=0 k3=0 k2=0 k1=0 k0=0
+vk5 k5 0 {k5*vdd}
+vk4 k4 0 {k4*vdd}
+vk3 k3 0 {k3*vdd}
+vk2 k2 0 {k2*vdd}
+vk1 k1 0 {k1*vdd}
+vk0 k0 0 {k0*vdd}
+xk5 b5 k5 vdd 0 sg13g2_buf_1
+xk4 b4 k4 vdd 0 sg13g2_buf_1
+xk3 b3 k3 vdd 0 sg13g2_buf_1
+xk2 b2 k2 vdd 0 sg13g2_buf_1
+xk1 b1 k1 vdd 0 sg13g2_buf_1
+xk0 b0 k0 vdd 0 sg13g2_buf_1
+xdut inp inn outp outn b5 b4 b3 b2 b1 b0 vdd 0 chain
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+v3 p3 0 dc 0 ac 0 portnum 3 z0 50
+v4 p4 0 dc 0 ac 0 portnum 4 z0 50
+c1 p1 inp 1n
+c2 p2 outp 1n
+c3 p3 inn 1n
+c4 p4 outn 1n

@@ -1,0 +1,109 @@
+"""Differential figures of the attenuator from four-port single-ended S-parameters.
+
+Port order of the benches: 1 rfin_p, 2 rfout_p, 3 rfin_n, 4 rfout_n.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = 64
+LSB_DB = 0.5
+COLUMNS = ["s_1_1", "s_1_3", "s_3_1", "s_3_3", "s_2_1", "s_2_3", "s_4_1", "s_4_3", "s_2_2", "s_2_4", "s_4_2", "s_4_4"]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_state(path):
+    """One state's wrdata file: (frequency, {name: complex array})."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header[:1] != ["frequency"] or header[1::2] != COLUMNS or header[2::2] != COLUMNS:
+        raise MeasurementError(f"{path}: unexpected columns {header[:5]}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != 1 + 2 * len(COLUMNS) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: the table is short or garbled")
+    values = {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(COLUMNS)}
+    return table[:, 0], values
+
+
+def differential(s):
+    """Sdd11, Sdd21, Sdd22 of ports (1, 3) in and (2, 4) out."""
+    sdd11 = 0.5 * (s["s_1_1"] - s["s_1_3"] - s["s_3_1"] + s["s_3_3"])
+    sdd21 = 0.5 * (s["s_2_1"] - s["s_2_3"] - s["s_4_1"] + s["s_4_3"])
+    sdd22 = 0.5 * (s["s_2_2"] - s["s_2_4"] - s["s_4_2"] + s["s_4_4"])
+    return sdd11, sdd21, sdd22
+
+
+def read_states(folder, count=CODES):
+    """Frequency and arrays [code, frequency] of Sdd11, Sdd21 and Sdd22."""
+    frequency, rows = None, []
+    for code in range(count):
+        f, s = read_state(Path(folder) / f"sparam_{code}.dat")
+        if frequency is not None and (f.shape != frequency.shape or np.any(f != frequency)):
+            raise MeasurementError(f"state {code} has other frequencies")
+        frequency = f
+        rows.append(differential(s))
+    sdd11, sdd21, sdd22 = (np.array(part) for part in zip(*rows))
+    return frequency, sdd11, sdd21, sdd22
+
+
+def attenuation_db(sdd21):
+    return -20 * np.log10(np.abs(sdd21))
+
+
+def figures(frequency, sdd11, sdd21, sdd22):
+    """The sparam bench's figures; every worst is over frequency and, where it applies, over the states."""
+    states = sdd21.shape[0]
+    if sdd21.shape[1] < 2:
+        raise MeasurementError("a sweep needs more than one frequency")
+    loss = attenuation_db(sdd21)
+    ideal = LSB_DB * np.arange(states)[:, None]
+    amplitude_error = loss - loss[0] - ideal
+    phase = np.degrees(np.unwrap(np.angle(sdd21), axis=1))
+    phase_error = phase - phase[0]
+    return {
+        "il_ref_db": float(np.max(loss[0])),
+        "rms_amp_db": float(np.max(np.sqrt(np.mean(amplitude_error**2, axis=0)))),
+        "rms_phase_deg": float(np.max(np.sqrt(np.mean(phase_error**2, axis=0)))),
+        "s11_db": float(np.max(20 * np.log10(np.abs(sdd11)))),
+        "s22_db": float(np.max(20 * np.log10(np.abs(sdd22)))),
+    }
+
+
+def steps(sdd21):
+    """Steps between adjacent codes at one frequency, and the RMS amplitude error there."""
+    loss = attenuation_db(sdd21[:, 0])
+    step = np.diff(loss)
+    error = loss - loss[0] - LSB_DB * np.arange(len(loss))
+    return {"step_min_db": float(np.min(step)), "step_max_db": float(np.max(step)),
+            "rms_amp_6g_db": float(math.sqrt(np.mean(error**2)))}
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return where
+
+
+def main(measure):
+    try:
+        found = measure(folder())
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,24 @@
+* rf chain: core, compensation inductors and the gate rail
+.include core.sp
+.subckt chain rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vss
+.param q=10 fq=10e9 twopi=6.2831853
+xcore tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vgh vss core
+xref vdd vgh vss ronref
+* l1..l4 outside the core, each l in series with its loss at q = 10
+l1p rfin_p l1p_r 390p
+r1p l1p_r tap1p {twopi*fq*390p/q}
+l1n rfin_n l1n_r 390p
+r1n l1n_r tap1n {twopi*fq*390p/q}
+l2p tap2p l2p_r 470p
+r2p l2p_r tap3p {twopi*fq*470p/q}
+l2n tap2n l2n_r 470p
+r2n l2n_r tap3n {twopi*fq*470p/q}
+l3p tap4p l3p_r 390p
+r3p l3p_r tap5p {twopi*fq*390p/q}
+l3n tap4n l3n_r 390p
+r3n l3n_r tap5n {twopi*fq*390p/q}
+l4p tap6p l4p_r 390p
+r4p l4p_r tap7p {twopi*fq*390p/q}
+l4n tap6n l4n_r 390p
+r4n l4n_r tap7n {twopi*fq*390p/q}
+.ends chain

@@ -1,0 +1,6 @@
+* giastep top: sequencer and rf chain
+.include chain.sp
+.subckt giastep rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5 code4 code3 code2 code1 code0 vdd vss
+xseq clk rst_n le pd code5 code4 code3 code2 code1 code0 b5 b4 b3 b2 b1 b0 vdd vss giastep_seq
+xchain rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vss chain
+.ends giastep
