@@ -4,19 +4,15 @@ Port order of the benches: 1 rfin_p, 2 rfout_p, 3 rfin_n, 4 rfout_n.
 """
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from rf import MeasurementError
+
 CODES = 64
 LSB_DB = 0.5
 COLUMNS = ["s_1_1", "s_1_3", "s_3_1", "s_3_3", "s_2_1", "s_2_3", "s_4_1", "s_4_3", "s_2_2", "s_2_4", "s_4_2", "s_4_4"]
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def read_state(path):
@@ -73,13 +69,13 @@ def figures(frequency, sdd11, sdd21, sdd22):
     amplitude_error = loss - loss[0] - ideal
     phase = np.degrees(np.unwrap(np.angle(sdd21), axis=1))
     phase_error = phase - phase[0]
-    return {
-        "il_ref_db": float(np.max(loss[0])),
-        "rms_amp_db": float(np.max(np.sqrt(np.mean(amplitude_error**2, axis=0)))),
-        "rms_phase_deg": float(np.max(np.sqrt(np.mean(phase_error**2, axis=0)))),
-        "s11_db": float(np.max(20 * np.log10(np.abs(sdd11)))),
-        "s22_db": float(np.max(20 * np.log10(np.abs(sdd22)))),
-    }
+    return [
+        ("il_ref_db", float(np.max(loss[0]))),
+        ("rms_amp_db", float(np.max(np.sqrt(np.mean(amplitude_error**2, axis=0))))),
+        ("rms_phase_deg", float(np.max(np.sqrt(np.mean(phase_error**2, axis=0))))),
+        ("s11_db", float(np.max(20 * np.log10(np.abs(sdd11))))),
+        ("s22_db", float(np.max(20 * np.log10(np.abs(sdd22))))),
+    ]
 
 
 def steps(sdd21):
@@ -87,23 +83,5 @@ def steps(sdd21):
     loss = attenuation_db(sdd21[:, 0])
     step = np.diff(loss)
     error = loss - loss[0] - LSB_DB * np.arange(len(loss))
-    return {"step_min_db": float(np.min(step)), "step_max_db": float(np.max(step)),
-            "rms_amp_6g_db": float(math.sqrt(np.mean(error**2)))}
-
-
-def folder():
-    where = os.environ.get("SIGNOFF_DIR")
-    if not where:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    return where
-
-
-def main(measure):
-    try:
-        found = measure(folder())
-    except MeasurementError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return [("step_min_db", float(np.min(step))), ("step_max_db", float(np.max(step))),
+            ("rms_amp_6g_db", float(math.sqrt(np.mean(error**2))))]

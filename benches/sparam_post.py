@@ -1,6 +1,7 @@
 import sys
 
 import mixedmode
+import rf
 
 
 def measure(folder):
@@ -8,4 +9,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(mixedmode.main(measure))
+    sys.exit(rf.run_post(measure, "sparam_post"))

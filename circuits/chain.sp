@@ -17,8 +17,8 @@ l3p tap4p l3p_r 390p
 r3p l3p_r tap5p {twopi*fq*390p/q}
 l3n tap4n l3n_r 390p
 r3n l3n_r tap5n {twopi*fq*390p/q}
-l4p tap6p l4p_r 390p
-r4p l4p_r tap7p {twopi*fq*390p/q}
-l4n tap6n l4n_r 390p
-r4n l4n_r tap7n {twopi*fq*390p/q}
+l4p tap6p l4p_r 550p
+r4p l4p_r tap7p {twopi*fq*550p/q}
+l4n tap6n l4n_r 550p
+r4n l4n_r tap7n {twopi*fq*550p/q}
 .ends chain

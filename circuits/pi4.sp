@@ -1,27 +1,32 @@
 * switched pi, 4 dB relative step
-.subckt pi4 inp inn outp outn b vdd vgh vss wse=150u ngse=30 wsh=8u ngsh=2 rse=26.7 rpa=168 rgse=3k rgsh=10k rcm=10k
+.subckt pi4 inp inn outp outn b vdd vgh vss
 xdrv b gse gsh vdd vdd vss drv
-* series arms
-xrsp inp outp vss rppd w=10u l={(rse-7)*(10.006e-6)/260}
-xrsn inn outn vss rppd w=10u l={(rse-7)*(10.006e-6)/260}
-xsep inp gsep outp vss sg13_lv_nmos w={wse} l=0.13u ng={ngse}
-xsen inn gsen outn vss sg13_lv_nmos w={wse} l=0.13u ng={ngse}
-xrgp gse gsep vss rppd w=0.5u l={(rgse-140)*(0.506e-6)/260}
-xrgn gse gsen vss rppd w=0.5u l={(rgse-140)*(0.506e-6)/260}
+
+* series switches across the series resistors
+xsep inp gsep outp vss sg13_lv_nmos w=150u l=0.13u ng=30     $ 4.7 ohm at tt: keeps the 4 dB step within 5% over corners
+xsen inn gsen outn vss sg13_lv_nmos w=150u l=0.13u ng=30
+xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.4 pF, 1.2 ns
+xrgn gse gsen vss rppd w=0.5u l=5.57u b=0
+xrsp inp outp vss rppd w=10u l=0.76u b=0                     $ 26.7 ohm, z0*(k^2-1)/(2k) for 4.45 dB
+xrsn inn outn vss rppd w=10u l=0.76u b=0
+
 * input shunt arm
-xpip inp aip vss rppd w=1u l={(rpa-70)*(1.006e-6)/260}
-xpin inn ain vss rppd w=1u l={(rpa-70)*(1.006e-6)/260}
-xshi aip gsi ain vss sg13_lv_nmos w={wsh} l=0.13u ng={ngsh}
-xrgi gsh gsi vss rppd w=0.5u l={(rgsh-140)*(0.506e-6)/260}
+xpip inp aip vss rppd w=2u l=1.16u b=0                       $ 185 ohm: 200 ohm of the pi less half the switch's ron
+xpin inn ain vss rppd w=2u l=1.16u b=0
+xshi aip gsi ain vss sg13_lv_nmos w=24u l=0.13u ng=6         $ ~30 ohm at tt, under a tenth of the arm so its corners barely move the step
+xrgi gsh gsi vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm on ~60 fF
+
 * output shunt arm
-xpop outp aop vss rppd w=1u l={(rpa-70)*(1.006e-6)/260}
-xpon outn aon vss rppd w=1u l={(rpa-70)*(1.006e-6)/260}
-xsho aop gso aon vss sg13_lv_nmos w={wsh} l=0.13u ng={ngsh}
-xrgo gsh gso vss rppd w=0.5u l={(rgsh-140)*(0.506e-6)/260}
+xpop outp aop vss rppd w=2u l=1.16u b=0
+xpon outn aon vss rppd w=2u l=1.16u b=0
+xsho aop gso aon vss sg13_lv_nmos w=24u l=0.13u ng=6
+xrgo gsh gso vss rppd w=0.5u l=19.19u b=0
+
 * common-mode return
-xcmp inp vss vss rppd w=0.5u l={(rcm-140)*(0.506e-6)/260}
-xcmn inn vss vss rppd w=0.5u l={(rcm-140)*(0.506e-6)/260}
-* wire loads
+xcmp inp vss vss rppd w=0.5u l=19.19u b=0
+xcmn inn vss vss rppd w=0.5u l=19.19u b=0
+
+* estimated wire loads
 xw1 inp vss cparasitic c=10f
 xw2 inn vss cparasitic c=10f
 xw3 outp vss cparasitic c=10f

@@ -1,13 +1,15 @@
 * shunt switch, 0.5 dB step from its on-resistance
-.subckt sh05 inp inn outp outn b vdd vgh vss wsh=1.5u ngsh=1 rgsh=20k rcm=10k
+.subckt sh05 inp inn outp outn b vdd vgh vss
 xdrv b gse gsh vdd vgh vss drv
-xsh inp gs inn vss sg13_lv_nmos w={wsh} l=0.13u ng={ngsh}
-xrg gsh gs vss rppd w=0.5u l={(rgsh-140)*(0.506e-6)/260}
+xsh inp gs inn vss sg13_lv_nmos w=1.8u l=0.13u ng=6   $ six units of the ronref replica, ~840 ohm p-n
+xrg gsh gs vss rppd w=0.5u l=38.65u b=0                $ 20 kohm on ~5 fF
 * through wires
 rwp inp outp 0.1
 rwn inn outn 0.1
-xcmp inp vss vss rppd w=0.5u l={(rcm-140)*(0.506e-6)/260}
-xcmn inn vss vss rppd w=0.5u l={(rcm-140)*(0.506e-6)/260}
+* common-mode return
+xcmp inp vss vss rppd w=0.5u l=19.19u b=0
+xcmn inn vss vss rppd w=0.5u l=19.19u b=0
+* estimated wire loads
 xw1 inp vss cparasitic c=10f
 xw2 inn vss cparasitic c=10f
 .ends sh05

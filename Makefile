@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
+
+.PHONY: all sequencer setup test pytest signoff results test-scripts clean-sequencer
+.DELETE_ON_ERROR:
+
+all: sequencer
+
+# sequencer: RTL to kit cells to SPICE
+
+sequencer: build/giastep_seq.sp
+
+build/giastep_seq.v: rtl/giastep_seq.sv scripts/giastep_seq.tcl
+	mkdir -p build
+	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) $(YOSYS) -q -l build/giastep_seq.yosys.log -c scripts/giastep_seq.tcl
+
+build/giastep_seq.sp: build/giastep_seq.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py build/giastep_seq.v --cells $(STDCELL_SPICE) \
+		--top giastep_seq --ports "clk rst_n le pd code b" -o $@
+
+clean-sequencer:
+	rm -f build/giastep_seq.v build/giastep_seq.sp build/giastep_seq.yosys.log build/giastep_seq.stat.txt
+
+# script tests
+
+test-scripts:
+	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py
+
+# set-up: the packages that the build, the benches and the tests use
+
+APT_PACKAGES = make patch rsync
+PIP_PACKAGES = numpy pytest
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PIP_PACKAGES)
+
+# tests: the post-processing and build scripts, then the whole sign-off
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+results: all
+	signoff run signoff/giastep.toml
+	cat build/signoff/giastep/spec/table.md

@@ -1,0 +1,111 @@
+.subckt ronref vdd vgh vss
+* replica unit sg13_lv_nmos w=0.3u l=0.13u, n = 32 in series, rref = 182k (rppd, tt)
+* ron(unit) = rref/32 = 5.7k at the replica's bias; a unit with 0 V on source and drain reads 0.88 x that
+
+* reference resistor
+xreference reference vss vss rppd w=0.5u l=35.1u b=9  ; ~700 squares, 180k: 0.45 uA at 80 mV
+
+* replica stack
+xreplica1 stack1 vgh vss vss sg13_lv_nmos w=0.3u l=0.13u  ; fine-bit unit, 1/32 of rref
+xreplica2 stack2 vgh stack1 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica3 stack3 vgh stack2 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica4 stack4 vgh stack3 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica5 stack5 vgh stack4 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica6 stack6 vgh stack5 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica7 stack7 vgh stack6 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica8 stack8 vgh stack7 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica9 stack9 vgh stack8 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica10 stack10 vgh stack9 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica11 stack11 vgh stack10 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica12 stack12 vgh stack11 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica13 stack13 vgh stack12 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica14 stack14 vgh stack13 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica15 stack15 vgh stack14 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica16 stack16 vgh stack15 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica17 stack17 vgh stack16 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica18 stack18 vgh stack17 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica19 stack19 vgh stack18 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica20 stack20 vgh stack19 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica21 stack21 vgh stack20 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica22 stack22 vgh stack21 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica23 stack23 vgh stack22 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica24 stack24 vgh stack23 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica25 stack25 vgh stack24 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica26 stack26 vgh stack25 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica27 stack27 vgh stack26 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica28 stack28 vgh stack27 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica29 stack29 vgh stack28 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica30 stack30 vgh stack29 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica31 stack31 vgh stack30 vss sg13_lv_nmos w=0.3u l=0.13u
+xreplica32 replica vgh stack31 vss sg13_lv_nmos w=0.3u l=0.13u
+
+* bias core
+xmirror1 core bias vdd vdd sg13_lv_pmos w=2u l=16u  ; half of mirror2: m1 at half density
+xmirror2 bias bias vdd vdd sg13_lv_pmos w=2u l=8u  ; long: strong inversion, 0.6% match
+xmirror3 replica bias vdd vdd sg13_lv_pmos w=2u l=8u  ; equal to mirror2: current cancels
+xmirror4 tail bias vdd vdd sg13_lv_pmos w=1u l=8u  ; half current for the pair
+xcore core core vss vss sg13_lv_nmos w=2u l=4u  ; one unit: weak inversion
+xcore1 bias core reference vss sg13_lv_nmos w=2u l=4u  ; 16 units: delta vgs ~75 mV at tt
+xcore2 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore3 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore4 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore5 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore6 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore7 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore8 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore9 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore10 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore11 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore12 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore13 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore14 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore15 bias core reference vss sg13_lv_nmos w=2u l=4u
+xcore16 bias core reference vss sg13_lv_nmos w=2u l=4u
+
+* start-up
+xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=50u  ; 60-210 nA: kick high while core is off
+xsense kick core vss vss sg13_lv_nmos w=4u l=4u  ; two m1 units: 2i against the pull-up, leaks < 6 nA
+xkick vdd kick core vss sg13_lv_nmos w=0.3u l=1u  ; injects into core while kick is high
+xkickbias bias kick vss vss sg13_lv_nmos w=0.3u l=4u  ; pulls the mirrors on; long: < 2 nA off
+
+* amplifier
+xinput1 down replica tail vdd sg13_lv_pmos w=8u l=2u  ; 16 um2: 0.8 mV pair offset
+xinput2 up reference tail vdd sg13_lv_pmos w=8u l=2u  ; same
+xdown downsplit down vss vss sg13_lv_nmos w=1u l=8u  ; long: load adds < input offset
+xdowncascode down down downsplit vss sg13_lv_nmos w=8u l=1u  ; w/l 64x bottom: self-cascode
+xup upsplit up vss vss sg13_lv_nmos w=1u l=8u  ; as down
+xupcascode up up upsplit vss sg13_lv_nmos w=8u l=1u  ; as down
+xfold foldsplit up vss vss sg13_lv_nmos w=1u l=8u  ; copy of up
+xfoldcascode lift up foldsplit vss sg13_lv_nmos w=8u l=1u  ; as down
+xlift lift lift vdd vdd sg13_lv_pmos w=2u l=2u  ; small gate: lift pole above 4x ugf
+xpullhigh1 drive lift vdd vdd sg13_lv_pmos w=2u l=2u  ; four lift units: slew 4x
+xpullhigh2 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
+xpullhigh3 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
+xpullhigh4 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
+xpulllow1 drivesplit down vss vss sg13_lv_nmos w=1u l=8u  ; four down units
+xpulllow2 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
+xpulllow3 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
+xpulllow4 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
+xpulllowcascode1 drive down drivesplit vss sg13_lv_nmos w=8u l=1u  ; same split as down
+xpulllowcascode2 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
+xpulllowcascode3 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
+xpulllowcascode4 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
+
+* loop break, 0 V: ac injection for the loop bench
+vbreak drive vgh dc 0
+
+* decoupling
+xdecouple vgh vss cap_cmim w=36.5u l=36.5u  ; 1330 um2, 2.0 pF: 50 fF of gates droops < 25 mV
+
+* wire loads
+xwirevgh vgh vss cparasitic c=10f
+xwirereplica replica vss cparasitic c=5f
+xwirereference reference vss cparasitic c=5f
+xwirebias bias vss cparasitic c=5f
+xwirecore core vss cparasitic c=2f
+xwiretail tail vss cparasitic c=2f
+xwiredown down vss cparasitic c=3f
+xwireup up vss cparasitic c=3f
+xwirelift lift vss cparasitic c=3f
+xwiredrive drive vss cparasitic c=3f
+.ends ronref

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before any simulation. The first round produced the
+findings D1 to D11, each of which changed the plan before the first circuit was written. The
+second round added R1 and R2. The table keeps each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Results of those runs are in
+``docs/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One gate resistor shared by the P- and N-line series switches puts the common gate at a
+       differential virtual ground, loading each line with the switch's gate capacitance.
+     - serious
+     - One rppd gate resistor per switch; the driver fans out ahead of the resistors.
+     - netlists; ``sparam``
+   * - D2
+     - Pad values taken from textbook attenuation give the attenuation-state loss, so each
+       switched cell falls short by its own reference loss.
+     - serious
+     - Each cell is sized for its relative step and measured alone.
+     - ``cells``; ``steps``
+   * - D3
+     - The off series switch across bt8's bridge gives 7 to 12 degrees of phase lead a cell at
+       10 GHz.
+     - serious
+     - A cmim across each shunt resistor of bt8.
+     - ``cells``; ``sparam``
+   * - D4
+     - Without a low common-mode return, channel charge at wake lifts the lines and slows
+       recovery.
+     - serious
+     - 10 kohm rppd from each line to vss in every cell, 1.43 kohm a line in all; benches drive
+       each line from 50 ohm through 1 nF.
+     - ``wake``
+   * - D5
+     - The 1 and 0.5 dB steps follow the switch's on-resistance, which moves 2 to 2.8 times over
+       the corners, while the resistive bits follow rppd.
+     - serious
+     - ``ronref`` holds a replica switch at a fixed fraction of an rppd and sets the fine
+       drivers' rail ``vgh``.
+     - ``steps`` at every corner and mismatch sample; ``ronref_loop``; ``ronref_start``
+   * - D6
+     - Series-switch resistance rises 1.6 times at ss_hot and only code 0 carries all five
+       series switches, so every state reads low.
+     - serious
+     - Series switches sized for their share of the reference path at ss_hot.
+     - ``func`` and ``sparam`` at ss_hot and ff_cold
+   * - D7
+     - Power-down was never shown on transistors, and a wake that never happens could print a
+       passing time.
+     - serious
+     - ``func`` loads code 0 itself, enters power-down with 21 latched and checks 21 after wake;
+       ``wake`` gives no value unless power-down attenuated and the run lasts 100 ns past the
+       edge.
+     - ``func``; ``wake``; post-script tests
+   * - D8
+     - The RMS amplitude split left 0.11 dB of margin at tt alone.
+     - moderate
+     - Split set at the worst corner; explicit off-capacitance compensation in bt8.
+     - ``sparam`` at ss_hot
+   * - D9
+     - The reference state at 0.1 GHz is all series resistance, so S11 of -9 dB needs at most
+       55 ohm a line.
+     - serious
+     - Series resistance budget of 40 ohm a line at ss_hot, inductor loss included.
+     - ``sparam`` at 0.1 GHz, ss_hot
+   * - D10
+     - 10 kohm gate resistors on 0.6 pF gates settle in 24 ns.
+     - serious
+     - Gate resistor scaled to each switch, Rg*Cg at most 1.5 ns.
+     - ``wake`` at ss_cold
+   * - D11
+     - The whole-circuit transients at 6 GHz cost 5 to 10 minutes a corner.
+     - moderate
+     - Short settle windows, DFT over whole cycles, a measured time for every bench.
+     - time table in ``docs/review.md``
+   * - R1
+     - Swapped bit wires between the sequencer and the cells (b4 with b2, or any pair within the
+       odd or the even bits) pass ``func``, whose codes 0, 21, 42 and 63 cannot tell them apart,
+       and every bench that drives the chain without the sequencer.
+     - serious
+     - ``idle`` loads every code through the sequencer and compares each cell's gate levels
+       with its bit in every state and in power-down; any mismatch gives no value.
+     - ``idle``
+   * - R2
+     - The seven cells are never assembled in a drawn block, so the wiring between them and to
+       the inductor taps is neither checked nor extracted; 20 fF a node would cost most of the
+       return-loss margin.
+     - serious
+     - A ``core`` block holds the seven cells and their drivers with the inductor taps as pins;
+       it is the block to draw, check and extract.
+     - ``core`` netlist now; its layout, DRC, LVS and extraction are pending
