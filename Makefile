@@ -5,7 +5,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 
-.PHONY: all sequencer setup test pytest signoff results test-scripts clean-sequencer
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer
 .DELETE_ON_ERROR:
 
 all: sequencer
@@ -25,10 +25,6 @@ build/giastep_seq.sp: build/giastep_seq.v scripts/verilog_to_spice.py
 clean-sequencer:
 	rm -f build/giastep_seq.v build/giastep_seq.sp build/giastep_seq.yosys.log build/giastep_seq.stat.txt
 
-# script tests
-
-test-scripts:
-	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py
 
 # set-up: the packages that the build, the benches and the tests use
 

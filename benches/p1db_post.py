@@ -59,7 +59,7 @@ def measure(folder):
     if p1db is None:
         deepest = gain[int(np.argmin(power))] - min(gain)
         raise rf.MeasurementError(
-            f"no {COMPRESSION_DB:g} dB compression up to {max(power):.2f} dBm available "
+            f"no {COMPRESSION_DB:g} dB compression up to {max(power):.1f} dBm available "
             f"(at most {deepest:.2f} dB)")
     return [("gain_ss_db", gain[int(np.argmin(power))]), ("p1db_dbm", p1db)]
 

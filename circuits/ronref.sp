@@ -1,9 +1,10 @@
 .subckt ronref vdd vgh vss
 * replica unit sg13_lv_nmos w=0.3u l=0.13u, n = 32 in series, rref = 182k (rppd, tt)
-* ron(unit) = rref/32 = 5.7k at the replica's bias; a unit with 0 V on source and drain reads 0.88 x that
+* ron(unit) = rref/32 = 5.7k at the replica's bias; with 0 V on source and drain a unit reads
+* 0.87 x rref/32 (0.86 to 0.90 over corners)
 
 * reference resistor
-xreference reference vss vss rppd w=0.5u l=35.1u b=9  ; ~700 squares, 180k: 0.45 uA at 80 mV
+xreference reference vss vss rppd w=0.5u l=35.1u b=9  ; ~700 squares, 182k: 0.41 uA at 75 mV
 
 * replica stack
 xreplica1 stack1 vgh vss vss sg13_lv_nmos w=0.3u l=0.13u  ; fine-bit unit, 1/32 of rref
@@ -40,8 +41,8 @@ xreplica31 stack31 vgh stack30 vss sg13_lv_nmos w=0.3u l=0.13u
 xreplica32 replica vgh stack31 vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bias core
-xmirror1 core bias vdd vdd sg13_lv_pmos w=2u l=16u  ; half of mirror2: m1 at half density
-xmirror2 bias bias vdd vdd sg13_lv_pmos w=2u l=8u  ; long: strong inversion, 0.6% match
+xmirror1 core bias vdd vdd sg13_lv_pmos w=2u l=16u  ; half of mirror2: m1 at 8x the core-unit density
+xmirror2 bias bias vdd vdd sg13_lv_pmos w=2u l=8u  ; long: strong inversion, 0.7% match to mirror3
 xmirror3 replica bias vdd vdd sg13_lv_pmos w=2u l=8u  ; equal to mirror2: current cancels
 xmirror4 tail bias vdd vdd sg13_lv_pmos w=1u l=8u  ; half current for the pair
 xcore core core vss vss sg13_lv_nmos w=2u l=4u  ; one unit: weak inversion
@@ -66,18 +67,18 @@ xcore16 bias core reference vss sg13_lv_nmos w=2u l=4u
 xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=50u  ; 60-210 nA: kick high while core is off
 xsense kick core vss vss sg13_lv_nmos w=4u l=4u  ; two m1 units: 2i against the pull-up, leaks < 6 nA
 xkick vdd kick core vss sg13_lv_nmos w=0.3u l=1u  ; injects into core while kick is high
-xkickbias bias kick vss vss sg13_lv_nmos w=0.3u l=4u  ; pulls the mirrors on; long: < 2 nA off
+xkickbias bias kick vss vss sg13_lv_nmos w=0.3u l=4u  ; pulls the mirrors on; long: < 3 nA off
 
 * amplifier
 xinput1 down replica tail vdd sg13_lv_pmos w=8u l=2u  ; 16 um2: 0.8 mV pair offset
 xinput2 up reference tail vdd sg13_lv_pmos w=8u l=2u  ; same
-xdown downsplit down vss vss sg13_lv_nmos w=1u l=8u  ; long: load adds < input offset
+xdown downsplit down vss vss sg13_lv_nmos w=1u l=8u  ; long: 8 um2, ~0.9 mV at the input
 xdowncascode down down downsplit vss sg13_lv_nmos w=8u l=1u  ; w/l 64x bottom: self-cascode
 xup upsplit up vss vss sg13_lv_nmos w=1u l=8u  ; as down
 xupcascode up up upsplit vss sg13_lv_nmos w=8u l=1u  ; as down
 xfold foldsplit up vss vss sg13_lv_nmos w=1u l=8u  ; copy of up
 xfoldcascode lift up foldsplit vss sg13_lv_nmos w=8u l=1u  ; as down
-xlift lift lift vdd vdd sg13_lv_pmos w=2u l=2u  ; small gate: lift pole above 4x ugf
+xlift lift lift vdd vdd sg13_lv_pmos w=2u l=2u  ; small gate: lift pole well above ugf
 xpullhigh1 drive lift vdd vdd sg13_lv_pmos w=2u l=2u  ; four lift units: slew 4x
 xpullhigh2 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
 xpullhigh3 drive lift vdd vdd sg13_lv_pmos w=2u l=2u

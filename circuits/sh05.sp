@@ -1,6 +1,6 @@
 * shunt switch, 0.5 dB step from its on-resistance
 .subckt sh05 inp inn outp outn b vdd vgh vss
-xdrv b gse gsh vdd vgh vss drv
+xdrv b gsh vdd vgh vss drvf
 xsh inp gs inn vss sg13_lv_nmos w=1.8u l=0.13u ng=6   $ six units of the ronref replica, ~840 ohm p-n
 xrg gsh gs vss rppd w=0.5u l=38.65u b=0                $ 20 kohm on ~5 fF
 * through wires

@@ -1,6 +1,6 @@
 * shunt switch, 1 dB step from its on-resistance
 .subckt sh1 inp inn outp outn b vdd vgh vss
-xdrv b gse gsh vdd vgh vss drv
+xdrv b gsh vdd vgh vss drvf
 xsh inp gs inn vss sg13_lv_nmos w=3.6u l=0.13u ng=12  $ twelve units of the ronref replica, ~420 ohm p-n
 xrg gsh gs vss rppd w=0.5u l=38.65u b=0                $ 20 kohm on ~10 fF
 * through wires

@@ -1,0 +1,57 @@
+ronref operating point, fine-bit unit and droop
+* a probe unit with 0 V on its source and 10 mV on its drain reads the fine-bit switch's ron;
+* an inverter on vgh charges 50 fF of fine-bit gates through 3 kohm at 1 us
+
+vsupply vdd 0 {vdd}
+xdut vdd vgh 0 ronref
+
+* fine-bit unit
+vprobe probe 0 dc 10m
+xprobe probe vgh 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
+* fine-bit driver and gates
+vcontrol control 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+xdriverp gate control vgh vgh sg13_lv_pmos w=2u l=0.13u
+xdrivern gate control 0 0 sg13_lv_nmos w=1u l=0.13u
+xgateresistor gate gateend 0 rppd w=0.5u l=5.4u b=0
+xgates gateend 0 cparasitic c=50f
+
+.control
+optran 0 0 0 10n 30u 10u
+op
+let idd = -i(vsupply)*1e6
+let supply = v(vdd)
+let rail = v(vgh)
+let headroom = supply - rail
+let iref = @n.xdut.xmirror2.nsg13_lv_pmos[ids]
+let ireplica = @n.xdut.xmirror3.nsg13_lv_pmos[ids]
+let vref = v(xdut.reference)*1000
+let vreplica = v(xdut.replica)*1000
+let offset = vreplica - vref
+let rref = v(xdut.reference)/iref
+let rreplica = v(xdut.replica)/ireplica
+let ronunit = 0.01/(-i(vprobe))
+let ratio = 32*ronunit/rref
+echo "vgh_v = $&rail"
+echo "headroom_v = $&headroom"
+echo "idd_ua = $&idd"
+echo "vref_mv = $&vref"
+echo "offset_mv = $&offset"
+echo "rref_ohm = $&rref"
+echo "ron_replica_ohm = $&rreplica"
+echo "ron_unit_ohm = $&ronunit"
+echo "ron_ratio = $&ratio"
+
+tran 1n 4u 0 2n
+meas tran before find v(vgh) at=0.99u
+meas tran lowest min v(vgh) from=1u to=4u
+let droop = (before - lowest)*1000
+let outside = (abs(v(vgh) - before) gt 0.01*before) and (time gt 1u)
+let recover = (vecmax(time*outside) - 1u)*1e6
+if recover < 0
+  let recover = 0
+end
+echo "droop_mv = $&droop"
+echo "droop_recover_us = $&recover"
+.endc
+.end

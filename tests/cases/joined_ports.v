@@ -1,0 +1,8 @@
+module joined(y, a);
+  output y;
+  wire y;
+  input a;
+  wire a;
+
+  assign y = a;
+endmodule

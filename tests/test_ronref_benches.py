@@ -1,0 +1,118 @@
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+root = pathlib.Path(__file__).resolve().parent.parent
+
+
+def run_bench(bench, stub, params):
+    body = (root / "benches" / bench).read_text().splitlines()
+    lines = [body[0], ".param vdd=1.2"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines.append(f".include {root / 'tests' / 'cases' / stub}")
+    lines += body[1:]
+    with tempfile.TemporaryDirectory() as folder:
+        deck = pathlib.Path(folder) / "deck.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
+
+
+def known_loop():
+    pole = 1 / (2 * math.pi * 5e3 * 1e-9)
+    gain = lambda f: 100 / ((1 + 1j * f / pole) * (1 + 1j * f / 1e6))
+    low, high = 1e3, 1e8
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return low, 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
+
+
+def test_loop_known_answer():
+    ugf, margin = known_loop()
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": 0.02})
+    assert abs(figures["pm_deg"] - margin) < 0.5, figures
+    assert abs(figures["ugf_hz"] / ugf - 1) < 0.02, figures
+    assert abs(figures["dc_gain_db"] - 40) < 0.1, figures
+
+
+def test_loop_positive_feedback_has_no_margin():
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": -0.02})
+    assert figures["pm_deg"] < 0, figures
+
+
+def test_loop_half_gain_moves_margin():
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": 0.01})
+    ugf, margin = known_loop()
+    assert figures["pm_deg"] > margin + 10, figures
+
+
+def test_loop_without_break_gives_nothing():
+    figures = run_bench("ronref_loop.sp", "ronref_start_stub.sp",
+                        rail(1e-6, 1e-6))
+    assert "pm_deg" not in figures, figures
+
+
+def rail(fast, slow, gain=0.75):
+    return {"startgain": gain, "fasttau": fast, "slowtau": slow}
+
+
+def settle_after_ramp(tau, ramp):
+    lag = 0.9 / ramp * tau * (1 - math.exp(-ramp / tau))
+    return tau * math.log(lag / 0.009)
+
+
+def test_start_known_answer():
+    expected = 1 + settle_after_ramp(1, 1)
+    figures = run_bench("ronref_start.sp", "ronref_start_stub.sp", rail(1e-6, 1e-6))
+    assert abs(figures["settle_fast_us"] - expected) < 0.05, figures
+    assert figures["settle_slow_us"] < 0.1, figures
+    assert abs(figures["settle_us"] - expected) < 0.05, figures
+
+
+def test_start_twice_slower():
+    expected = 1 + settle_after_ramp(2, 1)
+    figures = run_bench("ronref_start.sp", "ronref_start_stub.sp", rail(2e-6, 2e-6))
+    assert abs(figures["settle_us"] - expected) < 0.1, figures
+
+
+def test_start_slow_ramp_worse():
+    expected = settle_after_ramp(5, 100)
+    figures = run_bench("ronref_start.sp", "ronref_start_stub.sp", rail(1e-6, 5e-6))
+    assert abs(figures["settle_slow_us"] - expected) < 0.1, figures
+    assert figures["settle_fast_us"] < expected - 2, figures
+    assert abs(figures["settle_us"] - expected) < 0.1, figures
+
+
+def test_start_never_starting_is_huge():
+    figures = run_bench("ronref_start.sp", "ronref_start_stub.sp",
+                        rail(1e-6, 1e-6, gain=0))
+    assert figures["settle_us"] >= 1000, figures
+
+
+def test_start_still_drifting_is_huge():
+    figures = run_bench("ronref_start.sp", "ronref_start_stub.sp",
+                        rail(30e-6, 30e-6))
+    assert figures["settle_us"] >= 1000, figures
+
+
+if __name__ == "__main__":
+    if shutil.which("ngspice") is None:
+        sys.exit("ngspice not found")
+    failed = 0
+    for name, test in sorted(globals().items()):
+        if name.startswith("test_"):
+            try:
+                test()
+                print(f"pass {name}")
+            except Exception as error:
+                failed += 1
+                print(f"FAIL {name}: {error}")
+    sys.exit(1 if failed else 0)

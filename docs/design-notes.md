@@ -1,0 +1,92 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are from the
+schematic (estimated wire loads) at the corner named, from hand runs of the benches unless a
+`signoff sim` run is named.
+
+## RF cells and chain
+
+**pi2's series resistor would not simulate.** A 14 ohm rppd drawn 4 um wide asked for a negative
+length, because the two contact heads alone give 35 ohm um / w (17.5 ohm at 4 um), and ngspice
+stopped with "parameter l out of bounds". Low-value rppd resistors are now drawn wide (pi2's series
+arm 20 um by 0.81 um, bt8's shunt arms 10 um) so that the body carries most of the value.
+
+**Cells designed from pad formulas fell short of their relative step.** pi4 gave 3.77 dB and pi2
+1.85 dB at 6 GHz in the cell bench (`benches/cells.sp`, tt), because the shunt switch's
+on-resistance adds to each shunt arm and the reference state has its own loss. The shunt resistors
+were reduced by half the switch's on-resistance and the cells re-measured: pi4 4.07 dB, pi2 2.04 dB,
+bt8 8.00 dB, sh1 1.01 dB, sh05 0.52 dB.
+
+**bt8's relative phase was 7.8 degrees at 10 GHz.** The off series switch across the bridge passes
+the signal through its capacitance in the attenuation state and leads the phase. A cmim across
+each shunt resistor makes the shunt arm fall with frequency as well. Sweeping its side from 1 to
+18 um moved the phase at 10 GHz from 9.3 to -1.3 degrees; 14 um (about 0.3 pF) gives 1.2 degrees and
+a relative step flat within 0.01 dB from 6 to 10 GHz.
+
+**S22 was -10.7 dB at tt.** The output half of the chain (pi4, pi2 and the fine bits) has no
+inductor, and the junction capacitance of 150 and 125 um series switches loaded the output. Smaller
+pi switches and L4 raised from 390 to 550 pH gave -13.3 dB, but see the next entry.
+
+**The 31 to 32 step reached 1.08 dB at ss_hot.** The pi cells lost 5 to 9 percent of their step at
+ss_hot (4 dB bit 3.66 dB, 2 dB bit 1.72 dB) while the bridged-T cells held within 2 percent. Both
+switches of a pi cell were to blame: the series switch's on-resistance sets the reference-state
+loss, and the small shunt switch (90 ohm of a 426 ohm arm) moved the attenuation-state loss. The
+shunt switches were made three times wider, so they are under a tenth of their arm, and the series
+switches went back to 150 and 120 um with L4 kept at 550 pH. The widest carry step at ss_hot fell to
+0.84 dB and the narrowest at ff_cold rose to 0.17 dB (`steps`, hand runs at each corner), at the
+cost of S22, now -10.6 dB at ss_hot.
+
+**The fine bits' switches read 15 percent weak once drawn as ronref units.** A 3 um single-finger
+switch gave 1.04 dB, ten 0.3 um fingers of the same total width 0.85 dB, because of the narrow-width
+effect. The fine switches are built of the replica's own 0.3 um unit so that they track it, and
+their unit counts were set from that measurement: twelve for sh1 and six for sh05.
+
+**The carry steps still spread 0.17 to 0.84 dB over the corners.** Every bit below 8 dB grows at
+ff_cold (rppd low, switches strong) and shrinks at ss_hot, while the bridged-T cells hold. The fine
+bits follow rppd by design (plus or minus 10 percent), which is a third of the spread; the pi cells'
+series switches are the rest. This is kept as it is for now and is the first item for the corner
+work.
+
+## ronref
+
+**An amplifier offset of 9 mV.** Output mirrors ratioed by width (3 um against 1 um at 8 um length)
+shifted their threshold through the narrow-width effect. Every ratioed mirror is now a set of
+identical repeated units, which gave 0.3 mV.
+
+**A 0.15 um replica unit read 43 percent low against wider devices.** The unit is 0.3 um, and the
+fine switches use 0.3 um fingers.
+
+**Halving a mirror's current with a longer device cut the beta multiplier's drop to 43 mV at
+ss_cold,** because the long device's threshold moved. The half-current device keeps the core
+geometry and its PMOS is halved instead.
+
+**A start-up circuit compared leakages.** It sensed the mirror current against an off NMOS, so with
+the core held off the mirror's own leakage read as running. It was replaced by a fixed pull-up
+against a sense NMOS on the core node.
+
+**The start-up pull-up was too slow for a 1 us ramp.** Four long devices in series formed a
+distributed RC of tens of microseconds. A single 0.15 by 50 um device replaced them.
+
+**Start-up took 7 to 9 us at ss_cold.** The mirror gate line (about 0.5 pF) slewed on the core's
+own current. The start-up now pulls that line down too; the worst case is 5.8 us.
+
+**A plain operating point diverged at ss_cold** and rppd returned NaN. The ronref benches start
+from a transient operating point (`optran`), which is the powered-up state.
+
+**The stack reads 10 to 14 percent above a unit at 0 V,** because the upper units lose gate drive
+and see body effect with 55 to 90 mV across the stack. The ratio (0.87) is written in the cell
+beside the reference value.
+
+**Phase margin was 60 to 65 degrees** with 1.5 pF on vgh. 2 pF and shorter cascodes gave 74 to 79
+degrees over the four corners.
+
+## Sequencer
+
+**Yosys reported the outputs undriven.** `check -assert` failed with "b[5:0] used but has no
+driver" because the mapped kit cells had no port directions. The script reads the Liberty with
+`read_liberty -lib` before the RTL.
+
+## Benches
+
+**`sp lin 2` gave one frequency.** The cell bench uses five points from 6 to 10 GHz and reads the
+first and the last.
