@@ -1,13 +1,13 @@
 * rf chain between four 50 ohm single-ended ports, each through a 1 nF dc block;
 * the control bits reach the drivers through a kit buffer
 vdd vdd 0 {vdd}
-.param k5=0 k4=0 k3=0 k2=0 k1=0 k0=0
-vk5 k5 0 {k5*vdd}
-vk4 k4 0 {k4*vdd}
-vk3 k3 0 {k3*vdd}
-vk2 k2 0 {k2*vdd}
-vk1 k1 0 {k1*vdd}
-vk0 k0 0 {k0*vdd}
+
+vk5 k5 0 0
+vk4 k4 0 0
+vk3 k3 0 0
+vk2 k2 0 0
+vk1 k1 0 0
+vk0 k0 0 0
 xk5 b5 k5 vdd 0 sg13g2_buf_1
 xk4 b4 k4 vdd 0 sg13g2_buf_1
 xk3 b3 k3 vdd 0 sg13g2_buf_1

@@ -5,6 +5,11 @@ giastep sparam: the rf chain in all 64 states, 0.1 to 10 GHz
 .control
 set wr_singlescale
 set wr_vecnames
+* each state starts from the last one's operating point: the bits are
+* altered in place, never re-parsed, so the self-biased ronref stays up
+op
+setplot const
+let high = op1.vdd
 let code = 0
 while code < 64
   let k = code
@@ -18,13 +23,18 @@ while code < 64
   let k = k - 4*b2
   let b1 = floor(k/2)
   let b0 = k - 2*b1
-  alterparam k5 = $&b5
-  alterparam k4 = $&b4
-  alterparam k3 = $&b3
-  alterparam k2 = $&b2
-  alterparam k1 = $&b1
-  alterparam k0 = $&b0
-  reset
+  let v5 = b5*high
+  let v4 = b4*high
+  let v3 = b3*high
+  let v2 = b2*high
+  let v1 = b1*high
+  let v0 = b0*high
+  alter vk5 dc = $&v5
+  alter vk4 dc = $&v4
+  alter vk3 dc = $&v3
+  alter vk2 dc = $&v2
+  alter vk1 dc = $&v1
+  alter vk0 dc = $&v0
   sp lin 100 0.1e9 10e9
   wrdata sparam_{$&code}.dat s_1_1 s_1_3 s_3_1 s_3_3 s_2_1 s_2_3 s_4_1 s_4_3 s_2_2 s_2_4 s_4_2 s_4_4
   setplot const

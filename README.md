@@ -1,0 +1,74 @@
+# giastep
+
+giastep is a 6-bit, fully differential digital step attenuator hard macro for the transmit chain
+of a phased-array radio on IHP SG13G2. It attenuates 0 to 31.5 dB in 0.5 dB steps from 0.1 to
+10 GHz between 100 ohm differential ports, from a 1.08 to 1.32 V supply over -40 to 85 C, with no
+trim. A power-down pin forces full attenuation at once, and a sequencer clocked at 100 MHz latches
+the code and releases it two clock edges after power-down falls.
+
+The attenuator is a hybrid chain, most significant bit first. The 16 dB bit is two switched
+bridged-T cells and the 8 dB bit a third. The 4 dB and 2 dB bits are switched pi cells. The 1 dB and
+0.5 dB bits are single sg13_lv_nmos shunt switches whose on-resistance sets the step; their gates
+are driven from `vgh`, a rail that holds a replica switch at a fixed ratio to an rppd resistor so
+that their on-resistance follows the resistors instead of the transistors' corner. Four
+compensation inductors (modelled as L in series with R at Q = 10, outside the drawn core) absorb
+the switches' capacitance. Every resistor is rppd, every signal node sits at 0 V, and each switch
+gate is driven rail to rail through its own rppd gate resistor.
+
+## Block diagram
+
+```
+ code5..0  le  clk  rst_n  pd
+     |      |   |     |     |
+ +---v------v---v-----v-----v---+   b5..b0 (1 = attenuate)      +--------+
+ | giastep_seq (kit cells)      |------------------------------>| drivers|<-- vgh -- ronref
+ +------------------------------+                               +---+----+
+                                                                    | gates
+ rfin ==L1==[bt8]==L2==[bt8]==L3==[bt8]==L4==[pi4]==[pi2]==[sh1]==[sh05]== rfout
+             16 dB (b5)           8 dB (b4)   4 dB   2 dB   1 dB   0.5 dB
+                                              (b3)   (b2)   (b1)   (b0)
+ core: the seven cells and their drivers, inductor taps as pins
+```
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| `giastep` | `circuits/giastep.sp` | `rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5..code0 vdd vss` |
+| `chain` | `circuits/chain.sp` | `rfin_p rfin_n rfout_p rfout_n b5..b0 vdd vss` |
+| `core` | `circuits/core.sp` | `tap1p tap1n .. tap7p tap7n outp outn b5..b0 vdd vgh vss` |
+| `bt8`, `pi4`, `pi2`, `sh1`, `sh05` | `circuits/NAME.sp` | `inp inn outp outn b vdd vgh vss` |
+| `drv`, `drvf` | `circuits/drv.sp`, `circuits/drvf.sp` | `b gse gsh vdd vgh vss`, `b gsh vdd vgh vss` |
+| `ronref` | `circuits/ronref.sp` | `vdd vgh vss` |
+| `giastep_seq` | `rtl/giastep_seq.sv`, built to `build/giastep_seq.sp` | `clk rst_n le pd code[5:0] b[5:0]` |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up a new machine (Debian, with the kit in `$PDK_ROOT` and the EDA tools on the
+path) and run the project:
+
+```
+make setup results    # installs the packages, builds the sequencer, runs the sign-off and prints its table
+make setup test       # installs the packages, builds, runs the pytest suite and the whole sign-off
+```
+
+`make test` is the project's test command; `.ci/run` calls it. It needs `signoff`, the sign-off
+command installed on the machine (`signoff help`), which judges every locked row of the
+specification from the benches in `benches/`. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`, which
+the test command prints at its end. `signoff sim signoff/giastep.toml BENCH --corner tt` runs one
+bench at one corner while designing.
+
+The parts not yet built are on that list: the Python model and its agreement row, the sequencer's
+own bench and its flow, the drawn core and its extraction, and the planted faults that go with
+them.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each failing case with its fix and its test.
+- `docs/review.md`: the result of each test or run that answers the review.
+- `docs/design-notes.md`: each design failure met, its cause and its fix.
