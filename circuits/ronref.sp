@@ -2,6 +2,9 @@
 * replica unit sg13_lv_nmos w=0.3u l=0.13u, n = 32 in series, rref = 182k (rppd, tt)
 * ron(unit) = rref/32 = 5.7k at the replica's bias; with 0 V on source and drain a unit reads
 * 0.87 x rref/32 (0.86 to 0.90 over corners)
+* vgh comes from a folded flipped follower (xfollow, xturn, xsource) that answers a gate-charge
+* step in nanoseconds; a slow amplifier moves the follower's gate (set) until the replica stack
+* reads rref. the follower's own sense current is vgh's only standing load.
 
 * reference resistor
 xreference reference vss vss rppd w=0.5u l=35.1u b=9  ; ~700 squares, 182k: 0.41 uA at 75 mV
@@ -44,7 +47,7 @@ xreplica32 replica vgh stack31 vss sg13_lv_nmos w=0.3u l=0.13u
 xmirror1 core bias vdd vdd sg13_lv_pmos w=2u l=16u  ; half of mirror2: m1 at 8x the core-unit density
 xmirror2 bias bias vdd vdd sg13_lv_pmos w=2u l=8u  ; long: strong inversion, 0.7% match to mirror3
 xmirror3 replica bias vdd vdd sg13_lv_pmos w=2u l=8u  ; equal to mirror2: current cancels
-xmirror4 tail bias vdd vdd sg13_lv_pmos w=1u l=8u  ; half current for the pair
+xmirror4 tail bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current: the pair only trims dc
 xcore core core vss vss sg13_lv_nmos w=2u l=4u  ; one unit: weak inversion
 xcore1 bias core reference vss sg13_lv_nmos w=2u l=4u  ; 16 units: delta vgs ~75 mV at tt
 xcore2 bias core reference vss sg13_lv_nmos w=2u l=4u
@@ -69,7 +72,7 @@ xsense kick core vss vss sg13_lv_nmos w=4u l=4u  ; two m1 units: 2i against the 
 xkick vdd kick core vss sg13_lv_nmos w=0.3u l=1u  ; injects into core while kick is high
 xkickbias bias kick vss vss sg13_lv_nmos w=0.3u l=4u  ; pulls the mirrors on; long: < 3 nA off
 
-* amplifier
+* slow amplifier: replica against reference, moves the follower's gate
 xinput1 down replica tail vdd sg13_lv_pmos w=8u l=2u  ; 16 um2: 0.8 mV pair offset
 xinput2 up reference tail vdd sg13_lv_pmos w=8u l=2u  ; same
 xdown downsplit down vss vss sg13_lv_nmos w=1u l=8u  ; long: 8 um2, ~0.9 mV at the input
@@ -78,25 +81,35 @@ xup upsplit up vss vss sg13_lv_nmos w=1u l=8u  ; as down
 xupcascode up up upsplit vss sg13_lv_nmos w=8u l=1u  ; as down
 xfold foldsplit up vss vss sg13_lv_nmos w=1u l=8u  ; copy of up
 xfoldcascode lift up foldsplit vss sg13_lv_nmos w=8u l=1u  ; as down
-xlift lift lift vdd vdd sg13_lv_pmos w=2u l=2u  ; small gate: lift pole well above ugf
-xpullhigh1 drive lift vdd vdd sg13_lv_pmos w=2u l=2u  ; four lift units: slew 4x
-xpullhigh2 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
-xpullhigh3 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
-xpullhigh4 drive lift vdd vdd sg13_lv_pmos w=2u l=2u
-xpulllow1 drivesplit down vss vss sg13_lv_nmos w=1u l=8u  ; four down units
-xpulllow2 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
-xpulllow3 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
-xpulllow4 drivesplit down vss vss sg13_lv_nmos w=1u l=8u
-xpulllowcascode1 drive down drivesplit vss sg13_lv_nmos w=8u l=1u  ; same split as down
-xpulllowcascode2 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
-xpulllowcascode3 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
-xpulllowcascode4 drive down drivesplit vss sg13_lv_nmos w=8u l=1u
+xlift liftsplit lift vdd vdd sg13_lv_pmos w=1u l=8u  ; long: 8 um2, as down
+xliftcascode lift lift liftsplit vdd sg13_lv_pmos w=8u l=1u  ; self-cascode: set sits 0.4 V off lift
+xpullhigh setsplithigh lift vdd vdd sg13_lv_pmos w=1u l=8u  ; one lift unit
+xpullhighcascode set lift setsplithigh vdd sg13_lv_pmos w=8u l=1u  ; same split as lift
+xpulllow setsplit down vss vss sg13_lv_nmos w=1u l=8u  ; one down unit
+xpulllowcascode set down setsplit vss sg13_lv_nmos w=8u l=1u  ; same split as down
+xhold set vss cap_cmim w=12.7u l=12.7u  ; 0.24 pF: slow loop crosses at 0.2-0.3 MHz
+
+* fast loop: vgh = set + vsg(xfollow)
+xfollow fold set vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 18-24 uS
+xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; six core units: 0.6-1.1 uA through xfollow
+xsink2 fold core vss vss sg13_lv_nmos w=2u l=4u
+xsink3 fold core vss vss sg13_lv_nmos w=2u l=4u
+xsink4 fold core vss vss sg13_lv_nmos w=2u l=4u
+xsink5 fold core vss vss sg13_lv_nmos w=2u l=4u
+xsink6 fold core vss vss sg13_lv_nmos w=2u l=4u
+xcascode cascode cascode vss vss sg13_lv_nmos w=0.3u l=32u  ; w/l 1/107 against xturn's 4: fold 0.13-0.26 V
+xcascodebias cascode bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current
+xturn gate cascode fold vss sg13_lv_nmos w=2u l=0.5u  ; folds the sense current into gate
+xgatebias gate bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current through xturn: fold pole > 30 MHz
+xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit, 0.18 um2
+xdegenerate vdd gatefoot vss rppd w=0.5u l=32u b=19  ; 340k: sets gate's resistance over the diode's mismatch
+xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: ~1 uA at rest, > 25 uA on a step
 
 * loop break, 0 V: ac injection for the loop bench
 vbreak drive vgh dc 0
 
 * decoupling
-xdecouple vgh vss cap_cmim w=36.5u l=36.5u  ; 1330 um2, 2.0 pF: 50 fF of gates droops < 25 mV
+xdecouple vgh vss cap_cmim w=81.6u l=81.6u  ; 10 pF: 26 fC of fine-bit gates droops 0.3%
 
 * wire loads
 xwirevgh vgh vss cparasitic c=10f
@@ -108,5 +121,9 @@ xwiretail tail vss cparasitic c=2f
 xwiredown down vss cparasitic c=3f
 xwireup up vss cparasitic c=3f
 xwirelift lift vss cparasitic c=3f
+xwireset set vss cparasitic c=3f
+xwirefold fold vss cparasitic c=2f
+xwirecascode cascode vss cparasitic c=2f
+xwiregate gate vss cparasitic c=2f
 xwiredrive drive vss cparasitic c=3f
 .ends ronref
