@@ -90,26 +90,26 @@ xpulllowcascode set down setsplit vss sg13_lv_nmos w=8u l=1u  ; same split as do
 xhold set vss cap_cmim w=12.7u l=12.7u  ; 0.24 pF: slow loop crosses at 0.2-0.3 MHz
 
 * fast loop: vgh = set + vsg(xfollow)
-xfollow fold set vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 18-24 uS
-xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; six core units: 0.6-1.1 uA through xfollow
+xfollow fold set vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 15-21 uS
+xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; five core units: 0.5-0.9 uA through xfollow
 xsink2 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink3 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink4 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink5 fold core vss vss sg13_lv_nmos w=2u l=4u
-xsink6 fold core vss vss sg13_lv_nmos w=2u l=4u
 xcascode cascode cascode vss vss sg13_lv_nmos w=0.3u l=32u  ; w/l 1/107 against xturn's 4: fold 0.13-0.26 V
 xcascodebias cascode bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current
 xturn gate cascode fold vss sg13_lv_nmos w=2u l=0.5u  ; folds the sense current into gate
 xgatebias gate bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current through xturn: fold pole > 30 MHz
 xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit, 0.18 um2
-xdegenerate vdd gatefoot vss rppd w=0.5u l=32u b=19  ; 340k: sets gate's resistance over the diode's mismatch
+xdegenerate vdd gatefoot vdd rppd w=0.5u l=32u b=19  ; 340k over an n-well: gate resistance set by rppd, not by the diode
 xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: ~1 uA at rest, > 25 uA on a step
 
 * loop break, 0 V: ac injection for the loop bench
 vbreak drive vgh dc 0
 
 * decoupling
-xdecouple vgh vss cap_cmim w=81.6u l=81.6u  ; 10 pF: 26 fC of fine-bit gates droops 0.3%
+xdecouple1 vgh vss cap_cmim w=63.2u l=63.2u  ; 6 pF, under the kit's 8 pF a cell
+xdecouple2 vgh vss cap_cmim w=63.2u l=63.2u  ; 12 pF in all: 26 fC of fine-bit gates droops 0.25%
 
 * wire loads
 xwirevgh vgh vss cparasitic c=10f

@@ -14,7 +14,7 @@ def run_bench(bench, stub, params):
     lines = [body[0], ".param vdd=1.2"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines.append(f".include {root / 'tests' / 'cases' / stub}")
-    lines += body[1:]
+    lines += [line for line in body[1:] if not line.startswith(".include ../circuits/")]
     with tempfile.TemporaryDirectory() as folder:
         deck = pathlib.Path(folder) / "deck.sp"
         deck.write_text("\n".join(lines) + "\n")
@@ -101,6 +101,35 @@ def test_start_still_drifting_is_huge():
     figures = run_bench("ronref_start.sp", "ronref_start_stub.sp",
                         rail(30e-6, 30e-6))
     assert figures["settle_us"] >= 1000, figures
+
+
+def dip(depth, back):
+    return {"dip": depth, "rec": back}
+
+
+def test_droop_known_answer():
+    figures = run_bench("ronref_droop.sp", "ronref_droop_stub.sp", dip(0.01, 9.8e-9))
+    assert abs(figures["droop_pct"] - 1.0) < 0.01, figures
+    assert abs(figures["recover_pct"] - 100 * 0.009 * (1 - 4.8 / 9.8) / 0.9) < 0.01, figures
+    assert abs(figures["vgh_v"] - 0.9) < 1e-6, figures
+
+
+def test_droop_recovered_before_five_ns():
+    figures = run_bench("ronref_droop.sp", "ronref_droop_stub.sp", dip(0.01, 2e-9))
+    assert abs(figures["droop_pct"] - 1.0) < 0.01, figures
+    assert figures["recover_pct"] < 0.01, figures
+
+
+def test_droop_never_recovered():
+    figures = run_bench("ronref_droop.sp", "ronref_droop_stub.sp", dip(0.02, 1))
+    assert abs(figures["droop_pct"] - 2.0) < 0.01, figures
+    assert abs(figures["recover_pct"] - 2.0) < 0.01, figures
+
+
+def test_droop_flat_rail_reads_zero():
+    figures = run_bench("ronref_droop.sp", "ronref_droop_stub.sp", dip(0, 1e-9))
+    assert abs(figures["droop_pct"]) < 1e-6, figures
+    assert abs(figures["recover_pct"]) < 1e-6, figures
 
 
 if __name__ == "__main__":

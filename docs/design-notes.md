@@ -80,6 +80,22 @@ beside the reference value.
 **Phase margin was 60 to 65 degrees** with 1.5 pF on vgh. 2 pF and shorter cascodes gave 74 to 79
 degrees over the four corners.
 
+**vgh sagged with every fine-bit event.** In `func` at tt the rail fell from 0.869 to 0.787 V over
+150 ns of code changes and recovered at about 20 uV/ns, so a state read 0.1 to 0.3 dB differently
+depending on its history. Each fine-bit turn-on draws about 15 fC from vgh, and the amplifier's
+output could source only about 40 nA. Two changes fixed it. The fine bits got their own driver
+(`drvf`), whose only stage on vgh is one small inverter, and ronref's output became a folded
+flipped follower whose pull-up answers a charge step in nanoseconds while a slow amplifier sets its
+gate, with 12 pF of cmim on vgh (two 6 pF cells, under the kit's 8 pF a cell). With the fine bits
+toggled every 10 ns for 300 ns (`benches/ronref_droop.sp`, `signoff sim` at the four corners) vgh
+now droops 0.39 to 0.43 percent, against 12 percent before.
+
+**The sign-off run's sparam and steps failed their operating point at ss_cold.** Each of the 64
+states was re-parsed (`alterparam` and `reset`), so the self-biased ronref started from zero every
+time, and code 50 failed gmin stepping, source stepping and the transient fallback. The benches now
+alter the bit sources in place, so each state starts from the last one's operating point, and the
+new ronref converges without the transient fallback.
+
 ## Sequencer
 
 **Yosys reported the outputs undriven.** `check -assert` failed with "b[5:0] used but has no
@@ -87,6 +103,25 @@ driver" because the mapped kit cells had no port directions. The script reads th
 `read_liberty -lib` before the RTL.
 
 ## Benches
+
+**ngspice read `p1db_$level.txt` as the variable `level.txt`.** The file name is written
+`p1db_{$level}.txt`.
+
+**A failed second run could let `wrdata` write the first run's vectors again.** The wake and p1db
+decks clear the plots between runs and announce their files before any run, so a failed run leaves
+a missing file and the post script fails.
+
+**A valid window was rejected by a few attoseconds.** Rounding put the window's end past the last
+sample; the window check allows 1e-9 of the run's length.
+
+**The DFT read 0.2 percent low on linearly interpolated samples** at 40 points a period, which broke
+the tests' tolerances. The tests sample at 80 points a period; in the benches the error cancels in
+the ratios that are reported.
+
+**The first func schedule took 7.5 minutes at tt** with two clock cycles a state and 15 ns to settle.
+One load a clock edge with 7 ns to settle and a 2 ns window takes 4 minutes, and tt settles within
+0.005 dB in 7 ns. A maximum step of 8 ps instead of 5 ps saved only 8 percent of the time points,
+because the truncation error sets the step.
 
 **`sp lin 2` gave one frequency.** The cell bench uses five points from 6 to 10 GHz and reads the
 first and the last.
