@@ -1,6 +1,8 @@
 ronref loop gain at the amplifier output, Tian's double injection
 * vbreak (0 V, inside the cell) sits between the amplifier output and vgh;
 * run 1 drives it with 1 V ac, run 2 injects 1 A ac into vgh
+* xfollow's source stays on vgh, so below ~0.3 MHz the slow loop also closes through it and
+* the return ratio here flattens near 25 dB; pm_deg is the margin of the pull-up's loop
 
 vsupply vdd 0 {vdd}
 xdut vdd vgh 0 ronref

@@ -4,31 +4,31 @@ xdrv b gse gsh vdd vdd vss drv
 
 * series switches and bridge
 xsep inp gsep outp vss sg13_lv_nmos w=170u l=0.13u ng=34   $ 4.1 ohm at tt, 5.9 at ss_hot: the reference path's share of the 40 ohm budget
-xsen inn gsen outn vss sg13_lv_nmos w=170u l=0.13u ng=34
+xsen inn gsen outn vss sg13_lv_nmos w=170u l=0.13u ng=34     $ twin of the p line
 xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.45 pF keeps rg*cg near 1.35 ns
 xrgn gse gsen vss rppd w=0.5u l=5.57u b=0                    $ one per switch, never shared by the lines
 xbrp inp outp vss rppd w=4u l=0.99u b=0                      $ 82 ohm bridge, z0*(k-1) for 8.45 dB
-xbrn inn outn vss rppd w=4u l=0.99u b=0
+xbrn inn outn vss rppd w=4u l=0.99u b=0                      $ twin of the p line
 
 * t arms
 xa1p inp mp vss rppd w=4u l=0.50u b=0                        $ 50 ohm, z0
-xa2p mp outp vss rppd w=4u l=0.50u b=0
-xa1n inn mn vss rppd w=4u l=0.50u b=0
-xa2n mn outn vss rppd w=4u l=0.50u b=0
+xa2p mp outp vss rppd w=4u l=0.50u b=0                       $ twin of the p line
+xa1n inn mn vss rppd w=4u l=0.50u b=0                        $ twin of the p line
+xa2n mn outn vss rppd w=4u l=0.50u b=0                       $ twin of the p line
 
 * shunt arm, switch at the differential midpoint
 xshp mp sp vss rppd w=10u l=0.85u b=0                        $ 29 ohm: z0/(k-1) less half the switch's ron
-xshn mn sn vss rppd w=10u l=0.85u b=0
+xshn mn sn vss rppd w=10u l=0.85u b=0                        $ twin of the p line
 xsh sp gshs sn vss sg13_lv_nmos w=120u l=0.13u ng=24         $ 6 ohm at tt, small against the 58 ohm arm
 xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~0.3 pF, 1.2 ns
 
 * phase correction: cmim across each shunt resistor
 xcpp mp sp cap_cmim w=14u l=14u                              $ ~0.3 pF cancels the off series switch's lead at 10 GHz
-xcpn mn sn cap_cmim w=14u l=14u
+xcpn mn sn cap_cmim w=14u l=14u                              $ twin of the p line
 
 * common-mode return, 10 kohm a line in each of the seven cells
-xcmp inp vss vss rppd w=0.5u l=19.19u b=0
-xcmn inn vss vss rppd w=0.5u l=19.19u b=0
+xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
+xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line
 
 * estimated wire loads
 xw1 inp vss cparasitic c=10f

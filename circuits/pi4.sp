@@ -4,27 +4,27 @@ xdrv b gse gsh vdd vdd vss drv
 
 * series switches across the series resistors
 xsep inp gsep outp vss sg13_lv_nmos w=150u l=0.13u ng=30     $ 4.7 ohm at tt: keeps the 4 dB step within 5% over corners
-xsen inn gsen outn vss sg13_lv_nmos w=150u l=0.13u ng=30
+xsen inn gsen outn vss sg13_lv_nmos w=150u l=0.13u ng=30     $ twin of the p line
 xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.4 pF, 1.2 ns
-xrgn gse gsen vss rppd w=0.5u l=5.57u b=0
+xrgn gse gsen vss rppd w=0.5u l=5.57u b=0                    $ twin of the p line
 xrsp inp outp vss rppd w=10u l=0.76u b=0                     $ 26.7 ohm, z0*(k^2-1)/(2k) for 4.45 dB
-xrsn inn outn vss rppd w=10u l=0.76u b=0
+xrsn inn outn vss rppd w=10u l=0.76u b=0                     $ twin of the p line
 
 * input shunt arm
 xpip inp aip vss rppd w=2u l=1.16u b=0                       $ 185 ohm: 200 ohm of the pi less half the switch's ron
-xpin inn ain vss rppd w=2u l=1.16u b=0
+xpin inn ain vss rppd w=2u l=1.16u b=0                       $ twin of the p line
 xshi aip gsi ain vss sg13_lv_nmos w=24u l=0.13u ng=6         $ ~30 ohm at tt, under a tenth of the arm so its corners barely move the step
 xrgi gsh gsi vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm on ~60 fF
 
 * output shunt arm
-xpop outp aop vss rppd w=2u l=1.16u b=0
-xpon outn aon vss rppd w=2u l=1.16u b=0
-xsho aop gso aon vss sg13_lv_nmos w=24u l=0.13u ng=6
-xrgo gsh gso vss rppd w=0.5u l=19.19u b=0
+xpop outp aop vss rppd w=2u l=1.16u b=0                      $ as the input arm
+xpon outn aon vss rppd w=2u l=1.16u b=0                      $ as the input arm
+xsho aop gso aon vss sg13_lv_nmos w=24u l=0.13u ng=6         $ as the input arm
+xrgo gsh gso vss rppd w=0.5u l=19.19u b=0                    $ as the input arm
 
 * common-mode return
-xcmp inp vss vss rppd w=0.5u l=19.19u b=0
-xcmn inn vss vss rppd w=0.5u l=19.19u b=0
+xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
+xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line
 
 * estimated wire loads
 xw1 inp vss cparasitic c=10f

@@ -82,7 +82,7 @@ xupcascode up up upsplit vss sg13_lv_nmos w=8u l=1u  ; as down
 xfold foldsplit up vss vss sg13_lv_nmos w=1u l=8u  ; copy of up
 xfoldcascode lift up foldsplit vss sg13_lv_nmos w=8u l=1u  ; as down
 xlift liftsplit lift vdd vdd sg13_lv_pmos w=1u l=8u  ; long: 8 um2, as down
-xliftcascode lift lift liftsplit vdd sg13_lv_pmos w=8u l=1u  ; self-cascode: set sits 0.4 V off lift
+xliftcascode lift lift liftsplit vdd sg13_lv_pmos w=8u l=1u  ; self-cascode: set sits up to 0.55 V below lift
 xpullhigh setsplithigh lift vdd vdd sg13_lv_pmos w=1u l=8u  ; one lift unit
 xpullhighcascode set lift setsplithigh vdd sg13_lv_pmos w=8u l=1u  ; same split as lift
 xpulllow setsplit down vss vss sg13_lv_nmos w=1u l=8u  ; one down unit
@@ -100,9 +100,9 @@ xcascode cascode cascode vss vss sg13_lv_nmos w=0.3u l=32u  ; w/l 1/107 against 
 xcascodebias cascode bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current
 xturn gate cascode fold vss sg13_lv_nmos w=2u l=0.5u  ; folds the sense current into gate
 xgatebias gate bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current through xturn: fold pole > 30 MHz
-xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit, 0.18 um2
-xdegenerate vdd gatefoot vdd rppd w=0.5u l=32u b=19  ; 340k over an n-well: gate resistance set by rppd, not by the diode
-xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: ~1 uA at rest, > 25 uA on a step
+xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit, 0.18 um2: 5 mV sigma
+xdegenerate vdd gatefoot vdd rppd w=0.5u l=32u b=19  ; 340k on an n-well: rppd, not the diode, sets gate's resistance
+xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: 0.5-0.9 uA idle, 26-29 uA on a step
 
 * loop break, 0 V: ac injection for the loop bench
 vbreak drive vgh dc 0

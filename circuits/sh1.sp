@@ -7,8 +7,8 @@ xrg gsh gs vss rppd w=0.5u l=38.65u b=0                $ 20 kohm on ~10 fF
 rwp inp outp 0.1
 rwn inn outn 0.1
 * common-mode return
-xcmp inp vss vss rppd w=0.5u l=19.19u b=0
-xcmn inn vss vss rppd w=0.5u l=19.19u b=0
+xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
+xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line
 * estimated wire loads
 xw1 inp vss cparasitic c=10f
 xw2 inn vss cparasitic c=10f

@@ -96,6 +96,47 @@ time, and code 50 failed gmin stepping, source stepping and the transient fallba
 alter the bit sources in place, so each state starts from the last one's operating point, and the
 new ronref converges without the transient fallback.
 
+**No microamp loop could follow a fine bit's turn-on.** One double turn-on takes 26 fC in 0.3 ns
+(135 uA peak), so the decoupling has to absorb the step: 2 pF dipped 1.5 percent. The rail now has
+12 pF, in two 6 pF cmim cells because the kit allows 8 pF a cell.
+
+**A second amplifier driving a pull-up gave only 0.1 mS at vgh** (droop 0.8 to 1.7 percent): its
+0.25 uA a side and its input pair's output conductance loaded the pull-up's gate. A flipped
+follower senses vgh with the pull-up's own standing current instead (15 to 21 uS).
+
+**The flipped follower's sense node hit a rail at the corners** (0.02 V at ss_cold, vgh at ff hot
+1.32 V) with a PMOS level shift, because the node tracked vdd less two source-gate drops. The
+sense current is folded through a cascode, and the fold node sits at 0.13 to 0.26 V.
+
+**The folded follower did not start** (vgh 0.03 V): the fold device at 0.13 um length, biased from
+the long core device, carried nothing because its threshold is higher. It has its own long, narrow
+cascode bias.
+
+**The pull-up mirror ratio was 30 at ff_cold and 16 at ss_cold** at 0.13 um length, through
+drain-induced barrier lowering (0.16 V across the pull-up, 0.5 V across its diode). Both are 0.3 um
+long.
+
+**Phase margin spread 42 to 66 degrees over mismatch** with a 0.15 by 0.3 um diode (about 30 percent
+current sigma). A 340 kohm rppd in the diode's source sets the gate's resistance and the diode grew
+to 0.6 by 0.3 um: 57 to 67.5 degrees over 20 seeds at ff_cold. The same resistor swings the gate
+further on a large step, so the pull-up sources 26 to 29 uA instead of 10 to 17.
+
+**The slow amplifier's offset reached -0.9 mV** once it drove the follower's gate near 0.4 V,
+through the finite gain of its PMOS output mirror. PMOS self-cascodes bring it to -0.2 mV.
+
+**Start-up at ff_cold stopped with "timestep too small"** with the degeneration rppd's body on vss.
+Its body is on vdd (drawn over an n-well).
+
+**The loop bench now sees only the fast loop.** The slow loop (amplifier to the follower's gate)
+closes through the follower's source on vgh, outside the break, so the return ratio flattens near
+25 dB below 0.3 MHz and `pm_deg` is the pull-up loop's margin. The slow loop's own margin, broken
+at the follower's gate in a scratch deck, was 67 to 72 degrees at the four corners; that deck is
+not yet a committed bench, and the item is on the pending list.
+
+**Quiescent current rises above 3 uA at hot corners outside the four of the limits** (3.2 to 3.7 uA
+at tt 85 C 1.32 V and ff 85 C), through the PTAT bias feeding the follower's sinks. The whole
+macro still idles at 3.2 uA at tt.
+
 ## Sequencer
 
 **Yosys reported the outputs undriven.** `check -assert` failed with "b[5:0] used but has no

@@ -19,7 +19,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D9 | `sparam` at 0.1 GHz, ss_hot, in the sign-off run | met: S11 -12.4 dB, worst over states and frequency; reference loss 4.84 dB |
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
 | D11 | per-bench wall time (below) | not met: the benches took 119 CPU-minutes in all against the plan's 45, `wake` alone 63, measured with every core busy; the whole sign-off run took 25 minutes of wall time on 8 cores, within the 30-minute aim |
-| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down, no value on any mismatch | met: gate levels agree with the code in all 64 states and in power-down; 3.2 uA worst at tt |
+| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down, no value on any mismatch | met: gate levels agree with the code in all 64 states and in power-down; 3.2 uA worst at tt. A hand run of `idle` on a copy of `giastep.sp` with b4 and b2 swapped gave no value ("gate levels disagree with the code: state 4: x8.gsh is high") |
 | R2 | `core` netlist holds the seven cells and drivers with inductor taps as pins | open: the core's layout, DRC, LVS and extraction are pending (`layout-core`) |
 
 ## Bench times
