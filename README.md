@@ -45,7 +45,7 @@ gate is driven rail to rail through its own rppd gate resistor.
 ## Results
 
 All figures are from the schematic (estimated wire loads, no extracted layout), from the sign-off
-run `signoff run signoff/giastep.toml` made by `make test` in a fresh clone of revision cc70c01.
+run `signoff run signoff/giastep.toml` made by `make test` in a fresh clone of revision 96f9659 (`.ci/run`, empty HOME).
 The worst corner is named beside the worst figure; mismatch rows are ten fixed seeds at tt.
 
 | row | limit | tt | worst over corners | verdict |
@@ -55,21 +55,25 @@ The worst corner is named beside the worst figure; mismatch rows are ten fixed s
 | RMS phase error, 0.1-10 GHz | <= 15 deg | 6.0 deg | 7.3 deg (ff_cold) | met |
 | differential S11, every state | <= -9 dB | -13.8 dB | -12.4 dB (ss_hot) | met |
 | differential S22, every state | <= -9 dB | -11.8 dB | -10.7 dB (ss_hot) | met |
-| smallest step at 6 GHz | >= 0.15 dB | 0.46 dB | 0.17 dB (ff_cold) | met |
+| smallest step at 6 GHz | >= 0.15 dB | 0.46 dB | 0.166 dB (ff_cold) | met |
 | largest step at 6 GHz | <= 0.85 dB | 0.61 dB | 0.83 dB (ss_hot) | met |
 | smallest / largest step, mismatch | 0.15 to 0.85 dB | 0.44 / 0.65 dB (worst seeds) | | met |
 | RMS amplitude error at 6 GHz, mismatch | <= 1.2 dB | 0.18 dB (worst seed) | | met |
 | wake-up after power-down | 0 to 50 ns | 22.8 ns | 23.8 ns (ss_cold) | met |
-| static supply current, any state | <= 10 uA | 3.2 uA | (tt only) | met |
+| static supply current, any state | <= 10 uA | 3.0 uA | (tt only) | met |
 | input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.9 dBm | 9.4 dBm (ff_cold) | met |
 | whole circuit through the sequencer, code error | <= 1.5 dB | 0.23 dB | 0.72 dB (ff_cold) | met |
-| ronref phase margin | >= 45 deg | 56 deg | 54 deg (ff_cold) | met |
-| ronref start-up | <= 10 us | 4.0 us | 5.0 us (ss_hot) | met |
+| ronref phase margin (pull-up loop) | >= 45 deg | 64 deg | 62 deg (ff_cold) | met |
+| ronref start-up | <= 10 us | 4.0 us | 5.1 us (ss_hot) | met |
 | model against transistors | +-0.2 dB | | | open: the model is not built |
 | sequencer bench and flow | | | | open: not built |
 
 The run ends SIGNOFF OPEN: every failure is a row whose bench is not built yet, listed in
-`signoff/pending`.
+`signoff/pending`. The ronref phase margin is that of its pull-up loop, broken at `vbreak`; the
+margin of its slow amplifier's loop is not yet a committed bench (`ronref-slow-loop` in
+`signoff/pending`). Sign-off notes that `ronref_loop` took its operating point from a transient: the
+bench asks for it (`optran`, a 10 us supply ramp, read at 30 us, after start-up's 5.1 us worst),
+because a plain operating point diverged at ss_cold.
 
 ## Use
 

@@ -135,7 +135,7 @@ not yet a committed bench, and the item is on the pending list.
 
 **Quiescent current rises above 3 uA at hot corners outside the four of the limits** (3.2 to 3.7 uA
 at tt 85 C 1.32 V and ff 85 C), through the PTAT bias feeding the follower's sinks. The whole
-macro still idles at 3.2 uA at tt.
+macro idles at 3.0 uA at tt (`idle` in the sign-off run of revision 96f9659).
 
 ## Sequencer
 

@@ -2,7 +2,7 @@
 
 Each finding of the plan's review (`doc/design_review.rst`) with the test or run that answers it
 and what that run gave. Figures are from the schematic with estimated wire loads; none is from an
-extracted layout yet. "Sign-off run" is `signoff run signoff/giastep.toml` on this revision, at the
+extracted layout yet. "Sign-off run" is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 96f9659, at the
 four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -40 C wcs; ff_cold
 1.32 V -40 C bcs) and ten fixed mismatch seeds at tt where a row asks for them.
 
@@ -12,31 +12,31 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D2 | `benches/cells.sp` (hand run, tt) and `steps` in the sign-off run | met: relative steps at 6 GHz bt8 8.00, pi4 4.07, pi2 2.04, sh1 1.01, sh05 0.52 dB; steps 0.46 to 0.61 dB at tt |
 | D3 | `benches/cells.sp` (hand run, tt); `sparam` in the sign-off run | met: bt8's relative phase 1.2 degrees at 10 GHz with its 0.3 pF correction; RMS phase error 6.0 degrees at tt, 7.3 at ff_cold |
 | D4 | `wake` in the sign-off run, each line driven from 50 ohm through 1 nF | met: wake 22.1 to 23.8 ns over the four corners; common-mode return 1.43 kohm a line (seven 10 kohm rppd) |
-| D5 | `steps` at every corner and ten mismatch seeds; `ronref_loop`, `ronref_start` in the sign-off run | met, with little margin: steps 0.17 dB (ff_cold) to 0.83 dB (ss_hot), 0.44 to 0.65 dB over the ten seeds; phase margin 54 to 62 degrees, start-up 3.2 to 5.0 us |
+| D5 | `steps` at every corner and ten mismatch seeds; `ronref_loop`, `ronref_start` in the sign-off run | met, with little margin: steps 0.166 dB (ff_cold) to 0.83 dB (ss_hot), 0.44 to 0.65 dB over the ten seeds; phase margin of the pull-up loop 62 to 70 degrees, start-up 3.2 to 5.1 us |
 | D6 | `func` and `sparam` at ss_hot and ff_cold in the sign-off run | met: func code error 0.56 dB at ss_hot and 0.72 dB at ff_cold, where code 63 reads 30.94 and 32.22 dB; RMS amplitude error 0.32 dB at ss_hot and 0.64 dB at ff_cold |
 | D7 | `func`, `wake` and their post-script tests (`tests/test_func_post.py`, `tests/test_wake_post.py`) | met: the tests check that pd doing nothing, a crossing before the edge and a short run give no value, and that a known exponential gives its time |
 | D8 | `sparam` at ss_hot in the sign-off run | met: 0.32 dB, against a budget of 1.0 dB |
 | D9 | `sparam` at 0.1 GHz, ss_hot, in the sign-off run | met: S11 -12.4 dB, worst over states and frequency; reference loss 4.84 dB |
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
-| D11 | per-bench wall time (below) | not met: the benches took 119 CPU-minutes in all against the plan's 45, `wake` alone 63, measured with every core busy; the whole sign-off run took 25 minutes of wall time on 8 cores, within the 30-minute aim |
-| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down, no value on any mismatch | met: gate levels agree with the code in all 64 states and in power-down; 3.2 uA worst at tt. A hand run of `idle` on a copy of `giastep.sp` with b4 and b2 swapped gave no value ("gate levels disagree with the code: state 4: x8.gsh is high") |
+| D11 | per-bench wall time (below) | not met: the benches took 78 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 17 minutes of wall time on 8 cores, within the 30-minute aim |
+| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down, no value on any mismatch | met: gate levels agree with the code in all 64 states and in power-down; 3.0 uA worst at tt. A hand run of `idle` on a copy of `giastep.sp` with b4 and b2 swapped gave no value ("gate levels disagree with the code: state 4: x8.gsh is high") |
 | R2 | `core` netlist holds the seven cells and drivers with inductor taps as pins | open: the core's layout, DRC, LVS and extraction are pending (`layout-core`) |
 
 ## Bench times
 
-Wall time of each run on one thread, from the logs of the sign-off run above (8 cores).
+Wall time of each run on one thread, from the file times of the sign-off run above (8 cores, the
+machine running nothing else).
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sparam (64 states, 100 frequencies) | 61 s | 57 s | 55 s | 53 s |
-| steps (64 states at 6 GHz; ten seeds at tt, 40 to 60 s each) | 60 s | 53 s | 58 s | 57 s |
-| func | 294 s | 291 s | 465 s | 318 s |
-| wake (two runs) | 874 s | 847 s | 1200 s | 874 s |
-| idle | 362 s | | | |
-| p1db | 130 s | 137 s | 135 s | 127 s |
-| ronref_loop | 7 s | 9 s | 12 s | 10 s |
-| ronref_start | 17 s | 16 s | 16 s | 15 s |
+| sparam (64 states, 100 frequencies) | 33 s | 30 s | 44 s | 40 s |
+| steps (64 states at 6 GHz; ten seeds at tt, 25 to 43 s each) | 32 s | 29 s | 43 s | 38 s |
+| func | 186 s | 186 s | 289 s | 191 s |
+| wake (two runs) | 562 s | 568 s | 888 s | 567 s |
+| idle | 226 s | | | |
+| p1db | 77 s | 81 s | 80 s | 79 s |
+| ronref_loop | 5 s | 5 s | 5 s | 4 s |
+| ronref_start | 11 s | 11 s | 12 s | 11 s |
 
-The planted fault reran `steps` at the four corners in 39 s. The whole run, pytest included, took
-25 minutes. These times were taken with every core busy; `func` alone at tt took 4 minutes and
-`wake` 12 minutes on an otherwise idle machine.
+The sign-off's spec check took 922 s and the planted fault, `steps` at the four corners, 54 s. The
+whole of `.ci/run`, set-up and pytest included, took 17 minutes (07:45 to 08:02 UTC).
