@@ -56,8 +56,10 @@ def measure(folder):
                 if high != bool(level):
                     mismatches.append(f"state {state}: {cell}.{gate} is {'high' if high else 'low'}")
     if mismatches:
-        raise rf.MeasurementError("gate levels disagree with the code: " + "; ".join(mismatches[:8]))
-    return [("idd_max_ua", worst * 1e6)]
+        # a wrong bit map gives no current figure: the count alone is reported
+        print("idle_post: gate levels disagree with the code: " + "; ".join(mismatches[:8]), file=sys.stderr)
+        return [("gate_mismatches", len(mismatches))]
+    return [("gate_mismatches", 0), ("idd_max_ua", worst * 1e6)]
 
 
 if __name__ == "__main__":

@@ -90,7 +90,7 @@ reason for none, and the test or run that covers it. Results of those runs are i
      - serious
      - ``idle`` loads every code through the sequencer and compares each cell's gate levels
        with its bit in every state and in power-down; any mismatch gives no value.
-     - ``idle``
+     - ``idle``; planted fault ``seq_b4_b2_swapped``
    * - R2
      - The seven cells are never assembled in a drawn block, so the wiring between them and to
        the inductor taps is neither checked nor extracted; 20 fF a node would cost most of the

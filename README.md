@@ -62,6 +62,7 @@ The worst corner is named beside the worst figure; mismatch rows are ten fixed s
 | wake-up after power-down | 0 to 50 ns | 22.8 ns | 23.8 ns (ss_cold) | met |
 | static supply current, any state | <= 10 uA | 3.0 uA | (tt only) | met |
 | input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.9 dBm | 9.4 dBm (ff_cold) | met |
+| switch gates at the wrong level for their bit (project row `gate_map`) | 0 | 0 | (tt only) | met |
 | whole circuit through the sequencer, code error | <= 1.5 dB | 0.23 dB | 0.72 dB (ff_cold) | met |
 | ronref phase margin (pull-up loop) | >= 45 deg | 64 deg | 62 deg (ff_cold) | met |
 | ronref start-up | <= 10 us | 4.0 us | 5.1 us (ss_hot) | met |

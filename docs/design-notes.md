@@ -166,3 +166,11 @@ because the truncation error sets the step.
 
 **`sp lin 2` gave one frequency.** The cell bench uses five points from 6 to 10 GHz and reads the
 first and the last.
+
+**A crossed bit wire could not be caught as a planted fault.** `idle` compared every cell's gate
+levels with its code bit and, on a mismatch, exited with no figure at all. With b4 and b2 swapped
+between the sequencer and the chain, sign-off ran `idle` and reported an error, not a failing row,
+and a crash is no catch. The post now reports the count of wrong gates as `gate_mismatches`, judged
+by the project's own row `gate_map` (at most 0), and still gives no current figure when the count is
+not zero; the swap gives 128 wrong gates (x8 and x2, two gates each, in the 32 codes where b4 and
+b2 differ), which `tests/test_idle_post.py` checks on a synthetic run.

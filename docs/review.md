@@ -19,7 +19,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D9 | `sparam` at 0.1 GHz, ss_hot, in the sign-off run | met: S11 -12.4 dB, worst over states and frequency; reference loss 4.84 dB |
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
 | D11 | per-bench wall time (below) | not met: the benches took 78 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 17 minutes of wall time on 8 cores, within the 30-minute aim |
-| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down, no value on any mismatch | met: gate levels agree with the code in all 64 states and in power-down; 3.0 uA worst at tt. A hand run of `idle` on a copy of `giastep.sp` with b4 and b2 swapped gave no value ("gate levels disagree with the code: state 4: x8.gsh is high") |
+| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt (sign-off run of 96f9659 for the current; `signoff sim ... idle --corner tt` for the count). The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`; see the fault line of the sign-off run |
 | R2 | `core` netlist holds the seven cells and drivers with inductor taps as pins | open: the core's layout, DRC, LVS and extraction are pending (`layout-core`) |
 
 ## Bench times
