@@ -45,7 +45,7 @@ gate is driven rail to rail through its own rppd gate resistor.
 ## Results
 
 All figures are from the schematic (estimated wire loads, no extracted layout), from the sign-off
-run `signoff run signoff/giastep.toml` made by `make test` in a fresh clone of revision 96f9659 (`.ci/run`, empty HOME).
+run `signoff run signoff/giastep.toml` made by `make test` in a fresh clone of revision 045a186 (`.ci/run`, empty HOME).
 The worst corner is named beside the worst figure; mismatch rows are ten fixed seeds at tt.
 
 | row | limit | tt | worst over corners | verdict |

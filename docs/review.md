@@ -2,7 +2,7 @@
 
 Each finding of the plan's review (`doc/design_review.rst`) with the test or run that answers it
 and what that run gave. Figures are from the schematic with estimated wire loads; none is from an
-extracted layout yet. "Sign-off run" is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 96f9659, at the
+extracted layout yet. "Sign-off run" is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 045a186, at the
 four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -40 C wcs; ff_cold
 1.32 V -40 C bcs) and ten fixed mismatch seeds at tt where a row asks for them.
 
@@ -18,8 +18,8 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D8 | `sparam` at ss_hot in the sign-off run | met: 0.32 dB, against a budget of 1.0 dB |
 | D9 | `sparam` at 0.1 GHz, ss_hot, in the sign-off run | met: S11 -12.4 dB, worst over states and frequency; reference loss 4.84 dB |
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
-| D11 | per-bench wall time (below) | not met: the benches took 78 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 17 minutes of wall time on 8 cores, within the 30-minute aim |
-| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt (sign-off run of 96f9659 for the current; `signoff sim ... idle --corner tt` for the count). The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`; see the fault line of the sign-off run |
+| D11 | per-bench wall time (below) | not met: the benches took 77 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 19 minutes of wall time on 8 cores, within the 30-minute aim |
+| R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt in the sign-off run. The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`: the sign-off run's faults check passed 2 of 2 |
 | R2 | `core` netlist holds the seven cells and drivers with inductor taps as pins | open: the core's layout, DRC, LVS and extraction are pending (`layout-core`) |
 
 ## Bench times
@@ -29,14 +29,15 @@ machine running nothing else).
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sparam (64 states, 100 frequencies) | 33 s | 30 s | 44 s | 40 s |
-| steps (64 states at 6 GHz; ten seeds at tt, 25 to 43 s each) | 32 s | 29 s | 43 s | 38 s |
-| func | 186 s | 186 s | 289 s | 191 s |
-| wake (two runs) | 562 s | 568 s | 888 s | 567 s |
-| idle | 226 s | | | |
-| p1db | 77 s | 81 s | 80 s | 79 s |
-| ronref_loop | 5 s | 5 s | 5 s | 4 s |
-| ronref_start | 11 s | 11 s | 12 s | 11 s |
+| sparam (64 states, 100 frequencies) | 33 s | 30 s | 44 s | 39 s |
+| steps (64 states at 6 GHz; ten seeds at tt, 27 to 37 s each) | 31 s | 28 s | 42 s | 38 s |
+| func | 187 s | 192 s | 289 s | 184 s |
+| wake (two runs) | 573 s | 561 s | 867 s | 559 s |
+| idle | 224 s | | | |
+| p1db | 75 s | 81 s | 78 s | 84 s |
+| ronref_loop | 5 s | 6 s | 7 s | 5 s |
+| ronref_start | 13 s | 11 s | 13 s | 12 s |
 
-The sign-off's spec check took 922 s and the planted fault, `steps` at the four corners, 54 s. The
-whole of `.ci/run`, set-up and pytest included, took 17 minutes (07:45 to 08:02 UTC).
+The sign-off's spec check took 899 s and the two planted faults (`steps` at the four corners, `idle`
+at tt) 238 s. The whole of `.ci/run`, set-up and pytest included, took 19 minutes (08:52 to 09:11
+UTC).
