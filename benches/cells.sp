@@ -6,7 +6,7 @@ vb b 0 dc {bit*vdd}
 xbuf bk b vdd 0 sg13g2_buf_1
 xref vdd vgh 0 ronref
 
-* each cell between its own pair of differential ports
+* each cell between its own pair of differential ports; a shunt bit has both on its one node pair
 v1 i1p i1n dc 0 ac 1 portnum 1 z0 100
 v2 o1p o1n dc 0 ac 0 portnum 2 z0 100
 xbt8 i1p i1n o1p o1n bk vdd vgh 0 bt8
@@ -17,11 +17,11 @@ v5 i3p i3n dc 0 ac 0 portnum 5 z0 100
 v6 o3p o3n dc 0 ac 0 portnum 6 z0 100
 xpi2 i3p i3n o3p o3n bk vdd vgh 0 pi2
 v7 i4p i4n dc 0 ac 0 portnum 7 z0 100
-v8 o4p o4n dc 0 ac 0 portnum 8 z0 100
-xsh1 i4p i4n o4p o4n bk vdd vgh 0 sh1
+v8 i4p i4n dc 0 ac 0 portnum 8 z0 100
+xsh1 i4p i4n bk vdd vgh 0 sh1
 v9 i5p i5n dc 0 ac 0 portnum 9 z0 100
-v10 o5p o5n dc 0 ac 0 portnum 10 z0 100
-xsh05 i5p i5n o5p o5n bk vdd vgh 0 sh05
+v10 i5p i5n dc 0 ac 0 portnum 10 z0 100
+xsh05 i5p i5n bk vdd vgh 0 sh05
 
 .control
 sp lin 5 6e9 10e9

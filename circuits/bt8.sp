@@ -30,11 +30,4 @@ xcpn mn sn cap_cmim w=14u l=14u                              $ twin of the p lin
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
 xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line
 
-* estimated wire loads
-xw1 inp vss cparasitic c=10f
-xw2 inn vss cparasitic c=10f
-xw3 outp vss cparasitic c=10f
-xw4 outn vss cparasitic c=10f
-xw5 mp vss cparasitic c=5f
-xw6 mn vss cparasitic c=5f
 .ends bt8

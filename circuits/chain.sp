@@ -1,5 +1,6 @@
 * rf chain: core, compensation inductors and the gate rail
 .include core.sp
+.include ronref.sp
 .subckt chain rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vss
 .param q=10 fq=10e9 twopi=6.2831853
 xcore tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vgh vss core

@@ -10,6 +10,4 @@ xn3 gse bb vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ edge well under the 1.5 ns
 xp3 gse bb vgh vgh sg13_lv_pmos w=8u l=0.13u ng=4            $ twice the nmos: even edges into the gate resistors
 xn4 gsh bn vss vss sg13_lv_nmos w=4u l=0.13u ng=2            $ as xn3
 xp4 gsh bn vgh vgh sg13_lv_pmos w=8u l=0.13u ng=4            $ as xp3
-xcw1 gse vss cparasitic c=10f                        $ route to the cell's gate resistors
-xcw2 gsh vss cparasitic c=10f
 .ends drv

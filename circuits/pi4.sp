@@ -26,9 +26,4 @@ xrgo gsh gso vss rppd w=0.5u l=19.19u b=0                    $ as the input arm
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
 xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line
 
-* estimated wire loads
-xw1 inp vss cparasitic c=10f
-xw2 inn vss cparasitic c=10f
-xw3 outp vss cparasitic c=10f
-xw4 outn vss cparasitic c=10f
 .ends pi4
