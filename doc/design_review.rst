@@ -5,7 +5,7 @@ The plan was reviewed twice by reading, before any simulation. The first round p
 findings D1 to D11, each of which changed the plan before the first circuit was written. The
 second round added R1 and R2. The table keeps each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Results of those runs are in
-``docs/review.md``.
+``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ reason for none, and the test or run that covers it. Results of those runs are i
      - The whole-circuit transients at 6 GHz cost 5 to 10 minutes a corner.
      - moderate
      - Short settle windows, DFT over whole cycles, a measured time for every bench.
-     - time table in ``docs/review.md``
+     - time table in ``doc/review.md``
    * - R1
      - Swapped bit wires between the sequencer and the cells (b4 with b2, or any pair within the
        odd or the even bits) pass ``func``, whose codes 0, 21, 42 and 63 cannot tell them apart,

@@ -100,5 +100,5 @@ them.
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each failing case with its fix and its test.
-- `docs/review.md`: the result of each test or run that answers the review.
-- `docs/design-notes.md`: each design failure met, its cause and its fix.
+- `doc/review.md`: the result of each test or run that answers the review.
+- `doc/design-notes.md`: each design failure met, its cause and its fix.
