@@ -1,46 +1,76 @@
-ronref loop gain at the amplifier output, Tian's double injection
-* vbreak (0 V, inside the cell) sits between the amplifier output and vgh;
-* run 1 drives it with 1 V ac, run 2 injects 1 A ac into vgh
-* xfollow's source stays on vgh, so below ~0.3 MHz the slow loop also closes through it and
-* the return ratio here flattens near 25 dB; pm_deg is the margin of the pull-up's loop
+ronref loop gains at its two breaks, Tian's double injection
+* vbreak (0 V, inside the cell) sits between the pull-up and vgh: the pull-up's loop (fast);
+* vbreakset (0 V) sits between the slow amplifier's output and the follower's gate: the slow loop
+* each break in turn, the other loop closed: run 1 drives the break with 1 V ac, run 2 injects
+* 1 A ac into its far side. pm_deg is the lower of the two margins
 
 vsupply vdd 0 {vdd}
 xdut vdd vgh 0 ronref
 iinject 0 vgh dc 0 ac 0
+iinjectset 0 xdut.setgate dc 0 ac 0
 
 .control
 * operating point by a 10 us supply ramp, as the part powers up
 optran 0 0 0 10n 30u 10u
 
+* pull-up loop
 alter @v.xdut.vbreak[acmag] = 1
-alter @iinject[acmag] = 0
 ac dec 40 1 1g
 let voltageratio = -v(xdut.drive)/v(vgh)
-
 alter @v.xdut.vbreak[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 1 1g
+alter @iinject[acmag] = 0
 let currentthrough = i(v.xdut.vbreak)
 let currentratio = -currentthrough/(currentthrough + 1)
-
-* return ratio from the two injections
 let loopgain = (ac1.voltageratio*currentratio - 1)/(ac1.voltageratio + currentratio + 2)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
-
-meas ac ugf when gain_db=0 fall=1
-meas ac phase_ugf find phase_deg at=ugf
-let dc_gain = gain_db[0]
+meas ac ugf_fast when gain_db=0 fall=1
+meas ac phase_fast find phase_deg at=ugf_fast
+let dc_fast = gain_db[0]
 let dc_phase = phase_deg[0]
-
 * a loop that is positive at dc has no margin
 if abs(dc_phase) < 90
-  let pm = 180 + phase_ugf
+  let pm_fast = 180 + phase_fast
 else
-  let pm = -abs(dc_phase)
+  let pm_fast = -abs(dc_phase)
 end
+
+* slow loop
+alter @v.xdut.vbreakset[acmag] = 1
+ac dec 40 1 1g
+let voltageratio = -v(xdut.set)/v(xdut.setgate)
+alter @v.xdut.vbreakset[acmag] = 0
+alter @iinjectset[acmag] = 1
+ac dec 40 1 1g
+let currentthrough = i(v.xdut.vbreakset)
+let currentratio = -currentthrough/(currentthrough + 1)
+let loopgain = (ac3.voltageratio*currentratio - 1)/(ac3.voltageratio + currentratio + 2)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac ugf_slow when gain_db=0 fall=1
+meas ac phase_slow find phase_deg at=ugf_slow
+let dc_slow = gain_db[0]
+let dc_phase = phase_deg[0]
+if abs(dc_phase) < 90
+  let pm_slow = 180 + phase_slow
+else
+  let pm_slow = -abs(dc_phase)
+end
+
+* the fast loop's figures sit in the plot of its current run
+let pm_fast = ac2.pm_fast
+let ugf_fast = ac2.ugf_fast
+let dc_fast = ac2.dc_fast
+* the lower margin; no value unless both loops gave one
+let pm = (pm_fast le pm_slow)*pm_fast + (pm_slow lt pm_fast)*pm_slow
 echo "pm_deg = $&pm"
-echo "ugf_hz = $&ugf"
-echo "dc_gain_db = $&dc_gain"
+echo "pm_fast_deg = $&pm_fast"
+echo "ugf_fast_hz = $&ugf_fast"
+echo "dc_gain_fast_db = $&dc_fast"
+echo "pm_slow_deg = $&pm_slow"
+echo "ugf_slow_hz = $&ugf_slow"
+echo "dc_gain_slow_db = $&dc_slow"
 .endc
 .end

@@ -90,7 +90,7 @@ xpulllowcascode set down setsplit vss sg13_lv_nmos w=8u l=1u  ; same split as do
 xhold set vss cap_cmim w=12.7u l=12.7u  ; 0.24 pF: slow loop crosses at 0.2-0.3 MHz
 
 * fast loop: vgh = set + vsg(xfollow)
-xfollow fold set vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 15-21 uS
+xfollow fold setgate vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 15-21 uS
 xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; five core units: 0.5-0.9 uA through xfollow
 xsink2 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink3 fold core vss vss sg13_lv_nmos w=2u l=4u
@@ -104,8 +104,9 @@ xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit
 xdegenerate vdd gatefoot vdd rppd w=0.5u l=32u b=19  ; 340k on an n-well: rppd, not the diode, sets gate's resistance
 xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: 0.5-0.9 uA idle, 26-29 uA on a step
 
-* loop break, 0 V: ac injection for the loop bench
+* loop breaks, 0 V: ac injection for the loop bench, pull-up loop and slow loop
 vbreak drive vgh dc 0
+vbreakset set setgate dc 0
 
 * decoupling
 xdecouple1 vgh vss cap_cmim w=63.2u l=63.2u  ; 6 pF, under the kit's 8 pF a cell

@@ -25,38 +25,77 @@ def run_bench(bench, stub, params):
             re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
 
 
-def known_loop():
-    pole = 1 / (2 * math.pi * 5e3 * 1e-9)
-    gain = lambda f: 100 / ((1 + 1j * f / pole) * (1 + 1j * f / 1e6))
-    low, high = 1e3, 1e8
+def known_loop(dc, scale=1):
+    fast = 1 / (2 * math.pi * 5e3 * 1e-9) / scale
+    gain = lambda f: dc / ((1 + 1j * f / fast) * (1 + 1j * f / (1e6 / scale)))
+    low, high = 1e0, 1e8
     for _ in range(100):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
     return low, 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
 
 
-def test_loop_known_answer():
-    ugf, margin = known_loop()
-    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": 0.02})
+def loops(fast, slow):
+    return {"loopgm": fast, "slowgm": slow}
+
+
+def test_loop_known_answer_fast_worse():
+    ugf, margin = known_loop(100)
+    slowugf, slowmargin = known_loop(50, scale=10)
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", loops(0.02, 0.01))
+    assert abs(figures["pm_fast_deg"] - margin) < 0.5, figures
+    assert abs(figures["ugf_fast_hz"] / ugf - 1) < 0.02, figures
+    assert abs(figures["dc_gain_fast_db"] - 40) < 0.1, figures
+    assert abs(figures["pm_slow_deg"] - slowmargin) < 0.5, figures
+    assert abs(figures["ugf_slow_hz"] / slowugf - 1) < 0.02, figures
+    assert abs(figures["dc_gain_slow_db"] - 34) < 0.1, figures
     assert abs(figures["pm_deg"] - margin) < 0.5, figures
-    assert abs(figures["ugf_hz"] / ugf - 1) < 0.02, figures
-    assert abs(figures["dc_gain_db"] - 40) < 0.1, figures
 
 
-def test_loop_positive_feedback_has_no_margin():
-    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": -0.02})
+def test_loop_known_answer_slow_worse():
+    ugf, margin = known_loop(50)
+    slowugf, slowmargin = known_loop(100, scale=10)
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", loops(0.01, 0.02))
+    assert abs(figures["pm_fast_deg"] - margin) < 0.5, figures
+    assert abs(figures["ugf_fast_hz"] / ugf - 1) < 0.02, figures
+    assert abs(figures["pm_slow_deg"] - slowmargin) < 0.5, figures
+    assert abs(figures["ugf_slow_hz"] / slowugf - 1) < 0.02, figures
+    assert abs(figures["pm_deg"] - slowmargin) < 0.5, figures
+
+
+def test_loop_positive_fast_feedback_has_no_margin():
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", loops(-0.02, 0.01))
+    assert figures["pm_fast_deg"] < 0, figures
+    assert figures["pm_slow_deg"] > 40, figures
     assert figures["pm_deg"] < 0, figures
 
 
-def test_loop_half_gain_moves_margin():
-    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", {"loopgm": 0.01})
-    ugf, margin = known_loop()
-    assert figures["pm_deg"] > margin + 10, figures
+def test_loop_positive_slow_feedback_has_no_margin():
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", loops(0.01, -0.02))
+    assert figures["pm_fast_deg"] > 40, figures
+    assert figures["pm_slow_deg"] < 0, figures
+    assert figures["pm_deg"] < 0, figures
 
 
 def test_loop_without_break_gives_nothing():
     figures = run_bench("ronref_loop.sp", "ronref_start_stub.sp",
                         rail(1e-6, 1e-6))
+    assert "pm_deg" not in figures, figures
+
+
+def test_loop_without_slow_break_gives_nothing():
+    stub = (root / "tests" / "cases" / "ronref_loop_stub.sp").read_text()
+    stub = stub.replace("vbreakset set setgate dc 0", "rjoin set setgate 1m")
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "stub.sp"
+        path.write_text(stub)
+        figures = run_bench("ronref_loop.sp", path, loops(0.02, 0.01))
+    assert "pm_deg" not in figures, figures
+    assert "pm_slow_deg" not in figures, figures
+
+
+def test_loop_slow_loop_never_crossing_gives_nothing():
+    figures = run_bench("ronref_loop.sp", "ronref_loop_stub.sp", loops(0.02, 1e-4))
     assert "pm_deg" not in figures, figures
 
 

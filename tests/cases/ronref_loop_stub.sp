@@ -1,5 +1,6 @@
-* two-pole loop with a known return ratio, in place of ronref:
-* dc gain loopgm * 5k, poles at 31.83 kHz (vgh) and 1 MHz (sense)
+* two independent two-pole loops with known return ratios, in place of ronref:
+* fast, through vbreak: dc gain loopgm * 5k, poles at 31.83 kHz (vgh) and 1 MHz (sense)
+* slow, through vbreakset: dc gain slowgm * 5k, poles at 3.183 kHz (setgate) and 100 kHz
 .subckt ronref vdd vgh vss
 gamplifier drive vss sense vss {loopgm}
 routput drive vss 10k
@@ -9,4 +10,12 @@ cload vgh vss 1n
 ebuffer buffered vss vgh vss 1
 rsense buffered sense 1k
 csense sense vss 159.155p
+gslow set vss slowsense vss {slowgm}
+rslowoutput set vss 10k
+vbreakset set setgate dc 0
+rslowload setgate vss 10k
+cslowload setgate vss 10n
+eslowbuffer slowbuffered vss setgate vss 1
+rslowsense slowbuffered slowsense 1k
+cslowsense slowsense vss 1.59155n
 .ends ronref
