@@ -5,7 +5,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png
 .DELETE_ON_ERROR:
 
 all: sequencer
@@ -25,6 +25,21 @@ build/giastep_seq.sp: build/giastep_seq.v scripts/verilog_to_spice.py
 clean-sequencer:
 	rm -f build/giastep_seq.v build/giastep_seq.sp build/giastep_seq.yosys.log build/giastep_seq.stat.txt
 
+
+# layout: the drawn core, every device size read from the cell files
+
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_CELLS = $(addprefix circuits/,bt8.sp pi4.sp pi2.sp sh1.sp sh05.sp drv.sp drvf.sp)
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py $(CORE_CELLS)
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds layout/png.py
+	$(KLAYOUT) -r layout/png.py
 
 # set-up: the packages that the build, the benches and the tests use
 

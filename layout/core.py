@@ -1,0 +1,617 @@
+# giastep core: the seven attenuator cells and their drivers, msb first, drawn on sg13g2.
+# every device size comes from the cell files at run time; only the wiring is drawn here.
+# run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+import os
+import re
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "core.gds")
+
+
+def um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    text = text.strip().lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def parse(name):
+    """{device: {w, l, ng, b}} of one cell file's subcircuit, sizes in um."""
+    sizes = {}
+    for line in open(os.path.join(ROOT, "circuits", name + ".sp")):
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX" and "=" in line:
+            sizes[words[0].lower()] = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+    return sizes
+
+
+CELLS = {name: parse(name) for name in ("bt8", "pi4", "pi2", "sh1", "sh05", "drv", "drvf")}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+LAYER = {name: ly.layer(*n) for name, n in {
+    "act": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nw": (31, 0), "extb": (111, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0)}.items()}
+TEXT = {m: ly.layer(n, 25) for m, n in {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}.items()}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# via between METALS[i] and METALS[i+1]: name, size, space in arrays, enclosure below, enclosure above
+VIAS = [("v1", 0.19, 0.29, 0.05, 0.05), ("v2", 0.19, 0.29, 0.05, 0.05), ("v3", 0.19, 0.29, 0.05, 0.05),
+        ("v4", 0.19, 0.29, 0.05, 0.05), ("tv1", 0.42, 0.42, 0.10, 0.42), ("tv2", 0.9, 1.06, 0.5, 0.5)]
+MINW = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64, "tm2": 2.0}
+
+
+def g(v):
+    return round(v / 0.005) * 0.005
+
+
+class Pen:
+    """Draws into one cell through a transformation (the n half is the p half mirrored in the axis)."""
+
+    def __init__(self, cell, t=pya.DCplxTrans()):
+        self.cell, self.t = cell, t
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = self.t * pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2)))
+        self.cell.shapes(LAYER[layer]).insert(b)
+        return b
+
+    def vias(self, i, x1, y1, x2, y2):
+        """an array of the via above METALS[i] filling the box, metal drawn on both sides."""
+        name, size, space, elo, ehi = VIAS[i]
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        e = max(elo, ehi)
+        # a narrow wire keeps 0.01 on its sides and 0.05 at its ends (V1.c, V1.c1)
+        ex = e if x2 - x1 >= size + 2 * e or name[0] == "t" else 0.01
+        ey = e if y2 - y1 >= size + 2 * e or name[0] == "t" else 0.01
+        sp = space
+        nx = int((x2 - x1 - 2 * ex + sp) / (size + sp) + 1e-6)
+        ny = int((y2 - y1 - 2 * ey + sp) / (size + sp) + 1e-6)
+        if name[0] == "v" and (nx < 3 or ny < 3):   # the wider array space applies from 3 x 3
+            sp = 0.22
+            nx = int((x2 - x1 - 2 * ex + sp) / (size + sp) + 1e-6)
+            ny = int((y2 - y1 - 2 * ey + sp) / (size + sp) + 1e-6)
+            if nx >= 3 and ny >= 3:
+                nx = 2
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no room for {name} in {x1},{y1},{x2},{y2}")
+        pitch = size + sp
+        x0 = g((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        y0 = g((y1 + y2 - (ny - 1) * pitch - size) / 2)
+        for a in range(nx):
+            for b in range(ny):
+                self.box(name, x0 + a * pitch, y0 + b * pitch, x0 + a * pitch + size, y0 + b * pitch + size)
+        self.box(METALS[i], x1, y1, x2, y2)
+        self.box(METALS[i + 1], x1, y1, x2, y2)
+        return nx * ny
+
+    def stack(self, lo, hi, x1, y1, x2, y2):
+        """metal lo to metal hi over one box; returns the via count a level."""
+        counts = []
+        for i in range(METALS.index(lo), METALS.index(hi)):
+            counts.append(self.vias(i, x1, y1, x2, y2))
+        return counts
+
+    def place(self, pcell, x, y, rot=0, **params):
+        """one kit PCell, its origin at (x, y) in this pen's frame."""
+        c = ly.create_cell(pcell, "SG13_dev", {k: str(v) for k, v in params.items()})
+        self.cell.insert(pya.DCellInstArray(c.cell_index(), self.t * pya.DCplxTrans(1, rot, False, g(x), g(y))))
+        return c
+
+    def label(self, metal, text, x, y):
+        p = self.t * pya.DPoint(x, y)
+        self.cell.shapes(TEXT[metal]).insert(pya.DText(text, p.x, p.y))
+
+
+def shapes(cell, layer):
+    r = pya.Region(cell.begin_shapes_rec(LAYER[layer])).merged()
+    return sorted((b.to_dtype(ly.dbu) for b in (p.bbox() for p in r.each())), key=lambda b: b.left)
+
+
+# ---- a switch: one multi-finger sg13_lv_nmos, strips up to a top bus (even) and a bottom bus (odd),
+# gate strap at the bottom with its pad on the left, substrate ties along both long sides.
+# local frame: fingers vertical, activ from (0, 0) to (xa, wf).
+
+
+def switch(d, hb, ga, name):
+    w, l, ng = d["w"], d["l"], d["ng"]
+    GA = GB = ga
+    cell = ly.create_cell(name)
+    p = Pen(cell)
+    dev = p.place("nmos", 0, 0, w=w, l=l, ng=int(ng))
+    wf = g(um(w) / int(ng))
+    strips = [b for b in shapes(dev, "m1")]
+    gates = shapes(dev, "poly")
+    xa = shapes(dev, "act")[0].right
+    v1 = 0
+    for k, s in enumerate(strips):
+        cx = (s.left + s.right) / 2
+        p.box("m1", cx - 0.13, 0 if k % 2 == 0 else min(0, wf - 0.36), cx + 0.13, max(wf, 0.36) if k % 2 == 0 else wf)
+        v1 += p.vias(0, cx - 0.13, 0, cx + 0.13, wf) if wf < 1 else sum(
+            p.vias(0, cx - 0.13, y, cx + 0.13, y + 0.29) for y in [0.0 + 0.48 * i for i in range(int((wf - 0.29) / 0.48) + 1)])
+        if k % 2 == 0:   # top bus; widened once clear of the odd strips
+            p.box("m2", cx - 0.13, 0, cx + 0.13, wf + GA + 0.1)
+            p.box("m2", cx - 0.38, wf + 0.3, cx + 0.38, wf + GA + 0.1)
+        else:
+            p.box("m2", cx - 0.13, -GB - 0.1, cx + 0.13, wf)
+            p.box("m2", cx - 0.38, -GB - 0.1, cx + 0.38, -0.3)
+    # gate strap: poly bar below the activ, contacts on it, metal1 out to a pad on the left
+    for gt in gates:
+        p.box("poly", gt.left, -0.8, gt.right, gt.bottom + 0.01)
+    p.box("poly", -0.9, -0.8, gates[-1].right, -0.44)
+    x = 0.1
+    while x + 0.16 <= gates[-1].right - 0.07:
+        p.box("cont", x, -0.70, x + 0.16, -0.54)
+        x += 0.36
+    p.box("cont", -0.74, -0.70, -0.58, -0.54)
+    p.box("m1", -1.4, -0.75, gates[-1].right, -0.49)
+    pad = (-1.4, -0.95, -0.6, -0.29)
+    p.box("m1", *pad)
+    # substrate ties on both long sides and the right end, joined in metal1
+    p.place("ptap1", 0, wf + 0.55, w=f"{g(xa + 1.4)}u", l="0.78u")
+    p.place("ptap1", 0, -1.95, w=f"{g(xa + 1.4)}u", l="0.78u")
+    p.place("ptap1", xa + 0.62, -0.75, w="0.78u", l=f"{g(wf + 0.9)}u")
+    p.box("m1", xa + 0.76, -1.8, xa + 1.26, wf + 1.18)
+    top = (0, wf + GA, xa, wf + GA + hb)
+    bot = (0, -GB - hb, xa, -GB)
+    p.box("m2", *top)
+    p.box("m2", *bot)
+    return cell, dict(wf=wf, xa=xa, top=top, bot=bot, gate=pad, vss=(xa + 0.76, -1.8, xa + 1.26, wf + 1.18),
+                      strips=len(strips), v1=v1, cont=sum(len(shapes(dev, "cont")) for _ in [0]))
+
+
+# ---- a gate driver on the axis: nmos below, pmos above, one inverter a column.
+# local frame: the axis is y = 0; the bundle of metal4 tracks passes over it.
+def driver(kind, name, track, vgh_apart):
+    """kind drv or drvf; track: {net: y} of the bundle; vgh_apart: the last stage's pmos on its own well."""
+    d = CELLS[kind]
+    cell = ly.create_cell(name)
+    p = Pen(cell)
+    stages = [("xn1", "xp1", "b", "bn"), ("xn2", "xp2", "bn", "bb"), ("xn3", "xp3", "bb", "gse"), ("xn4", "xp4", "bn", "gsh")]
+    if kind == "drvf":
+        stages = [("xn1", "xp1", "b", "bn"), ("xn2", "xp2", "bn", "gsh")]
+    fn = max(um(d[n]["w"]) / int(d[n]["ng"]) for n, _, _, _ in stages)
+    fp = max(um(d[q]["w"]) / int(d[q]["ng"]) for _, q, _, _ in stages)
+    yn, yp = -(0.8 + fn + 0.8), 0.8 + fp + 1.2          # substrate tie and well tie rows
+    x, cols, outs, wells = 2.8, {}, {}, []
+    for i, (n, q, a, y) in enumerate(stages):
+        apart = vgh_apart and i == len(stages) - 1
+        if apart:
+            x += 2.2                                          # well to well of another potential
+        wn, wp = g(um(d[n]["w"]) / int(d[n]["ng"])), g(um(d[q]["w"]) / int(d[q]["ng"]))
+        dn = p.place("nmos", x, -0.8 - wn, w=d[n]["w"], l=d[n]["l"], ng=int(d[n]["ng"]))
+        dp = p.place("pmos", x, 0.8, w=d[q]["w"], l=d[q]["l"], ng=int(d[q]["ng"]))
+        gates = [b.moved(x, -0.8 - wn) for b in shapes(dn, "poly")] + [b.moved(x, 0.8) for b in shapes(dp, "poly")]
+        right = max(b.right for b in gates)
+        for b in gates:
+            p.box("poly", b.left, -0.2, b.right, 0.2 if b.bottom < 0 else b.bottom + 0.01)
+            if b.bottom < 0:
+                p.box("poly", b.left, b.top - 0.01, b.right, 0.2)
+            else:
+                p.box("poly", b.left, -0.2, b.right, b.bottom + 0.01)
+        p.box("poly", x - 0.75, -0.2, right, 0.2)
+        p.box("cont", x - 0.61, -0.08, x - 0.45, 0.08)
+        p.box("m1", x - 0.75, -0.15, x - 0.31, 0.15)
+        cols[a] = cols.get(a, []) + [x - 0.53]
+        for dev, y0, w, sup in ((dn, -0.8 - wn, wn, yn), (dp, 0.8, wp, yp)):
+            for k, s in enumerate(shapes(dev, "m1")):
+                cx = x + (s.left + s.right) / 2
+                if k % 2 == 0:        # source to its rail
+                    p.box("m1", cx - 0.08, min(y0, sup), cx + 0.08, max(y0 + w, sup))
+                else:                 # drain up to metal2
+                    p.box("m1", cx - 0.13, y0, cx + 0.13, y0 + w)
+                    p.vias(0, cx - 0.13, y0, cx + 0.13, y0 + min(w, 0.29))
+                    p.box("m2", cx - 0.13, y0, cx + 0.13, y0 + w)
+                    outs.setdefault(y, []).append(cx)
+        xd = outs[y][0]
+        p.box("m2", xd - 0.13, -0.8 - wn, xd + 0.13, 0.8 + wp)
+        extra = [c for c in outs[y][1:]]
+        if extra:
+            p.box("m2", xd - 0.13, 0.8 + wp - 0.3, max(extra) + 0.13, 0.8 + wp)
+        right = max(right, x + max(shapes(dn, "act")[0].right, shapes(dp, "act")[0].right))
+        wells.append((x - 0.9, right + 0.4, apart))
+        x = right + 1.2
+    xr = x
+    # rails: substrate tie under the nmos row, well ties over the pmos (vgh apart where asked)
+    p.place("ptap1", 0.3, yn - 0.39, w=f"{g(xr - 0.3)}u", l="0.78u")
+    p.box("m1", 0.3, yn - 0.25, xr, yn + 0.25)
+    for x1, x2, apart in wells:
+        pass
+    groups = [[w for w in wells if not w[2]], [w for w in wells if w[2]]]
+    for grp in groups:
+        if not grp:
+            continue
+        x1, x2 = grp[0][0], grp[-1][1]
+        p.box("nw", x1, 0.49, x2, yp + 0.5 + 0.24)
+        p.place("ntap1", x1 + 0.3, yp - 0.5, w=f"{g(x2 - x1 - 0.6)}u", l="1u")
+        p.box("m1", x1 + 0.3, yp - 0.25, x2 - 0.3, yp + 0.25)
+    # supplies down from the bundle at the left edge; vgh at the right edge
+    p.box("m1", 0.3, yn - 0.25, 0.8, yn + 0.25)
+    p.vias(0, 0.3, yn - 0.25, 0.8, yn + 0.25)
+    p.box("m2", 0.3, yn - 0.25, 0.8, track["vss"] + 0.3)
+    p.stack("m2", "m4", 0.3, track["vss"] - 0.3, 0.8, track["vss"] + 0.3)
+    x1 = groups[0][0][0]
+    p.box("m1", 1.1, yp - 0.25, x1 + 0.5, yp + 0.25)
+    p.vias(0, 1.1, yp - 0.25, 1.6, yp + 0.25)
+    p.box("m2", 1.1, track["vdd"] - 0.3, 1.6, yp + 0.25)
+    p.stack("m2", "m4", 1.1, track["vdd"] - 0.3, 1.6, track["vdd"] + 0.3)
+    if groups[1]:
+        x2 = groups[1][-1][1]
+        p.box("m1", x2 - 0.5, yp - 0.25, x2 + 0.9, yp + 0.25)
+        p.vias(0, x2 + 0.4, yp - 0.25, x2 + 0.9, yp + 0.25)
+        p.box("m2", x2 + 0.4, track["vgh"] - 0.3, x2 + 0.9, yp + 0.25)
+        p.stack("m2", "m4", x2 + 0.4, track["vgh"] - 0.3, x2 + 0.9, track["vgh"] + 0.3)
+    # inputs: metal2 up from each gate pad; stage to stage on metal3 rails at y = -1 (bn) and +1 (bb)
+    rail = {"bn": -1.0, "bb": 1.0}
+    for net, xs in cols.items():
+        for xg in xs:
+            p.vias(0, xg - 0.22, -0.15, xg + 0.22, 0.15)
+            if net == "b":
+                p.box("m2", xg - 0.22, -0.25, xg + 0.22, 0.25)
+                continue
+            yr = rail[net]
+            p.box("m2", xg - 0.145, min(0, yr) - 0.15, xg + 0.145, max(0, yr) + 0.15)
+            p.vias(1, xg - 0.145, yr - 0.15, xg + 0.145, yr + 0.15)
+    for net in ("bn", "bb"):
+        if net not in outs or net not in cols:
+            continue
+        xd = outs[net][0]
+        p.vias(1, xd - 0.13, rail[net] - 0.15, xd + 0.13, rail[net] + 0.15)
+        xs = cols[net] + [xd]
+        p.box("m3", min(xs) - 0.145, rail[net] - 0.15, max(xs) + 0.145, rail[net] + 0.15)
+    return cell, dict(b=cols["b"][0], gse=outs.get("gse", [None])[0], gsh=outs["gsh"][0], width=xr + 1.3,
+                      top=yp + 0.75, bottom=yn - 0.4)
+
+
+
+# ---- resistors: every rppd upright, its heads metal1 bars at the bottom and the top
+def res(p, x, y, d):
+    w, l = um(d["w"]), um(d["l"])
+    p.place("rppd", x, y, w=d["w"], l=d["l"], b=d.get("b", "0"))
+    return dict(w=w, l=l, bot=(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), top=(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43))
+
+
+def pad(p, head, up, hi="m2", reach=2.2):
+    """metal2 over a head, reaching away from the body, stacked to hi in its outer part; returns the outer part."""
+    x1, y1, x2, y2 = head
+    p.vias(0, x1, y1, x2, y2)
+    outer = (x1, y2 + 0.3, x2, y2 + reach) if up else (x1, y1 - reach, x2, y1 - 0.3)
+    p.box("m2", x1, min(y1, outer[1]), x2, max(y2, outer[3]))
+    if hi != "m2":
+        p.stack("m2", hi, *outer)
+    return outer
+
+
+def sizes(cell, dev):
+    return CELLS[cell][dev]
+
+
+# ---- floorplan: the axis is y = 0; the p line above, the n line its mirror image below
+TRACK = {"b5": 4, "b4": 3, "b3": 2, "vdd": 1, "vss": 0, "vgh": -1, "b2": -2, "b1": -3, "b0": -4}  # metal4, 0.6 wide
+HB = 6.0      # series-switch bus width
+AXIS = 4.9    # axis switches keep their buses clear of the bundle
+top = ly.create_cell("core")
+DRV = driver("drv", "drv", TRACK, False)
+DRVF = driver("drvf", "drvf", TRACK, True)
+EST = []      # hand estimates of series resistance, printed at the end
+
+
+def pens(cx):
+    return Pen(top, pya.DCplxTrans(1, 0, False, cx, 0)), Pen(top, pya.DCplxTrans(1, 0, True, cx, 0))
+
+
+def place_driver(p, kind, bit):
+    cell, info = DRVF if kind == "drvf" else DRV
+    p.cell.insert(pya.DCellInstArray(cell.cell_index(), p.t))
+    xb, yb = info["b"], TRACK[bit]
+    p.stack("m3", "m4", xb - 0.3, yb - 0.3, xb + 0.3, yb + 0.3)
+    p.box("m3", xb - 0.145, min(0, yb), xb + 0.145, max(0, yb))
+    p.vias(1, xb - 0.145, -0.25, xb + 0.145, 0.25)
+    return info
+
+
+def axis_switch(p, d, x0, name):
+    """a shunt switch centred on the axis: top bus on the p side, bottom bus on the n side, vss to the bundle."""
+    wf = g(um(d["w"]) / int(d["ng"]))
+    c, i = switch(d, 2.0, max(2.6, AXIS - wf / 2), name)
+    p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * pya.DCplxTrans(1, 0, False, x0, -wf / 2)))
+    s = {k: (i[k][0] + x0, i[k][1] - wf / 2, i[k][2] + x0, i[k][3] - wf / 2) for k in ("top", "bot", "gate", "vss")}
+    v = s["vss"]
+    p.stack("m1", "m4", v[0], -0.3, v[2], 0.3)
+    return s | {"xa": i["xa"]}
+
+
+def series_switch(p, d, xl, ty, name):
+    """a quarter turn: even strips to the input bus on the left, odd to the output bus on the right."""
+    wf = g(um(d["w"]) / int(d["ng"]))
+    c, i = switch(d, HB, 2.6, name)
+    tx = xl + HB + 2.6 + wf
+    p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * pya.DCplxTrans(1, 90, False, tx, ty)))
+    s = {k: (tx - i[k][3], ty + i[k][0], tx - i[k][1], ty + i[k][2]) for k in ("top", "bot", "gate", "vss")}
+    for k in ("top", "bot"):
+        counts = p.stack("m2", "tm1", *s[k])
+    return s | {"xa": i["xa"], "tx": tx, "wf": wf, "info": i, "counts": counts}
+
+
+def gate_route(p, x_drv, y_run, x_res, y_res):
+    """driver column up on metal2, across on metal3, up again on metal2 to a gate-resistor head."""
+    p.box("m2", x_drv - 0.13, 0, x_drv + 0.13, y_run + 0.2)
+    p.vias(1, x_drv - 0.145, y_run - 0.2, x_drv + 0.145, y_run + 0.2)
+    p.box("m3", min(x_drv, x_res) - 0.145, y_run - 0.2, max(x_drv, x_res) + 0.145, y_run + 0.2)
+    p.vias(1, x_res - 0.145, y_run - 0.2, x_res + 0.145, y_run + 0.2)
+    p.box("m2", x_res - 0.145, min(y_run, y_res) - 0.2, x_res + 0.145, max(y_run, y_res))
+
+
+def cm_return(p, x, ty, d, bus_x):
+    """the 10 kohm common-mode return beside the input bus: line at its foot, vss ring at its head."""
+    r = res(p, x, ty + 0.6, d)
+    p.vias(0, *r["bot"])
+    p.box("m2", r["bot"][0], r["bot"][1], bus_x + 0.5, r["bot"][3])
+    return r["top"]
+
+
+def bt8_levels():
+    """heights of the bridged-t from the axis up; the series switch's row sets the line for every cell."""
+    S = CELLS["bt8"]
+    wf = um(S["xsh"]["w"]) / int(S["xsh"]["ng"])
+    y2 = max(AXIS, wf / 2 + 2.6) + 2.0 + 0.8
+    ymp = max(y2 + um(S["xcpp"]["l"]) + 1.2, y2 + 0.73 + um(S["xshp"]["l"]) + 0.43) + 1.6
+    yt = ymp + 4.0
+    yb = max(ymp + 6.3, yt)
+    s_bot = yb + um(S["xbrp"]["l"]) + 0.43 + 2.2 + 0.5
+    s_bot = max(s_bot, ymp + 1.5 + um(S["xrgp"]["l"]) + 0.6 + 0.43 + 0.3)
+    return dict(y2=y2, ymp=ymp, yt=yt, yb=yb, ty=s_bot + 1.5)
+
+
+def bt8(cx, name, bit, L):
+    S = CELLS["bt8"]
+    pp, pn = pens(cx)
+    info = place_driver(pp, "drv", bit)
+    dw = info["width"]
+    ax1 = dw + 2.0
+    # axis: shunt switch and its gate resistor
+    x0 = dw + 3.2
+    sh = axis_switch(pp, S["xsh"], x0, name + "_xsh")
+    rl = um(S["xrgs"]["l"])
+    rg = res(pp, dw + 0.6, -rl / 2, S["xrgs"])
+    pp.vias(0, *rg["top"])
+    gx = info["gsh"]
+    pp.box("m2", gx - 0.13, 0, gx + 0.13, rg["top"][3])
+    pp.box("m2", gx - 0.13, rg["top"][1], rg["top"][2], rg["top"][3])
+    gp = sh["gate"]
+    pp.box("m1", rg["bot"][0], rg["bot"][1], gp[0] + 0.5, rg["bot"][3])
+    pp.box("m1", gp[0], rg["bot"][1], gp[0] + 0.5, gp[3])
+    cw, cl = um(S["xcpp"]["w"]), um(S["xcpp"]["l"])
+    cm_x = ax1 + 0.6
+    xr = cm_x + cw + 1.6
+    ws = um(S["xshp"]["w"])
+    for p in (pp, pn):
+        bus = sh["top"]
+        # shunt arm: sp bar along the bus to the cmim's bottom plate and the arm resistor
+        p.box("m2", min(bus[0], cm_x + 1), bus[1], xr + ws, bus[3])
+        p.vias(1, min(bus[0], cm_x + 1), bus[1], xr + ws, bus[3])
+        p.place("cmim", cm_x, L["y2"] + 0.6, w=S["xcpp"]["w"], l=S["xcpp"]["l"])
+        p.box("m5", cm_x + 1, bus[1], cm_x + cw - 1, L["y2"] + 1.0)
+        p.stack("m3", "m5", cm_x + 1, bus[1], cm_x + cw - 1, bus[3])
+        a = res(p, xr, L["y2"] + 0.73, S["xshp"])
+        p.vias(0, *a["bot"])
+        p.box("m2", a["bot"][0], bus[1], a["bot"][2], a["bot"][3])
+        # mp: metal3 bar joining the t arms, the arm resistor and the cmim's top plate
+        ymp = L["ymp"]
+        p.box("m3", ax1 + 2.0, ymp, xr + ws, ymp + 1.0)
+        p.vias(0, *a["top"])
+        xm = a["top"][0] + ws / 2
+        p.box("m2", xm - 1.0, a["top"][1], xm + 1.0, ymp + 1.0)
+        p.vias(1, xm - 1.0, ymp, xm + 1.0, ymp + 1.0)
+        xs = cm_x + cw - 4.5
+        p.stack("m3", "tm1", xs, ymp, xs + 4.0, ymp + 2.0)
+        p.box("tm1", xs, L["y2"] + 0.6 + cl - 2.0, xs + 4.0, ymp + 2.0)
+        # series switch and its gate resistor
+        sw = series_switch(p, S["xsep"], ax1, L["ty"], name + "_xse")
+        gpd = sw["gate"]
+        lg = um(S["xrgp"]["l"])
+        s_bot = L["ty"] - 1.5
+        r = res(p, gpd[0] + 0.05, s_bot - 0.6 - lg, S["xrgp"])
+        p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
+        p.vias(0, *r["bot"])
+        xg = (r["bot"][0] + r["bot"][2]) / 2
+        gate_route(p, info["gse"], ymp - 1.0, xg, r["bot"][3])
+        # t arms under the buses, bridge between them
+        bx1, bx2 = sw["bot"][0], sw["bot"][2]
+        for x, dev in ((ax1 + 1.0, "xa1p"), (bx1 + 1.0, "xa2p")):
+            t = res(p, x, L["yt"], S[dev])
+            up = pad(p, t["top"], True, "tm1")
+            p.box("tm1", up[0], up[1], up[2], L["ty"] + 1)
+            p.vias(0, *t["bot"])
+            xm = (t["bot"][0] + t["bot"][2]) / 2
+            p.box("m2", xm - 0.5, ymp, xm + 0.5, t["bot"][3])
+            p.vias(1, xm - 0.5, ymp, xm + 0.5, ymp + 1.0)
+        b = res(p, ax1 + HB + 1.8, L["yb"], S["xbrp"])
+        up = pad(p, b["top"], True, "tm1")
+        p.box("tm1", ax1, up[1], up[2], up[3])
+        dn = pad(p, b["bot"], False, "tm1")
+        p.box("tm1", dn[0], dn[1], bx2, dn[3])
+        p.box("tm1", bx1, dn[1], bx2, L["ty"] + 1)
+        # common-mode return beside the input bus
+        head = cm_return(p, ax1 - 1.2, L["ty"], S["xcmp"], ax1)
+        yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw)
+
+
+def pi(cell, cx, name, bit, ty):
+    S = CELLS[cell]
+    pp, pn = pens(cx)
+    info = place_driver(pp, "drv", bit)
+    dw = info["width"]
+    wfs = um(S["xshi"]["w"]) / int(S["xshi"]["ng"])
+    # axis: input shunt switch left of the line's buses, output shunt switch right of them
+    x0i = dw + 3.2
+    shi = axis_switch(pp, S["xshi"], x0i, name + "_xshi")
+    ax1 = x0i + shi["xa"] + 3.0
+    wf = um(S["xsep"]["w"]) / int(S["xsep"]["ng"])
+    bx2 = ax1 + 2 * HB + 5.2 + wf
+    ws = um(S["xrsp"]["w"])
+    x1 = ax1 + 1.0
+    xo = max(x1 + ws + 1.7, bx2 - HB)          # output strip beside the series resistor
+    x0o = max(bx2, xo + 2.0) + 2.6
+    sho = axis_switch(pp, S["xsho"], x0o, name + "_xsho")
+    # gate resistors of the shunt switches, upright across the axis
+    rl = um(S["xrgi"]["l"])
+    heads = []
+    for x, sh in ((dw + 0.6, shi), (x0o + sho["xa"] + 2.0, sho)):
+        r = res(pp, x, -rl / 2, S["xrgi"])
+        pp.vias(0, *r["top"])
+        heads.append((r["top"][0] + r["top"][2]) / 2)
+        gp = sh["gate"]
+        pp.box("m1", min(r["bot"][0], gp[0]), r["bot"][1], max(r["bot"][2], gp[0] + 0.5), r["bot"][3])
+        pp.box("m1", gp[0], r["bot"][1], gp[0] + 0.5, gp[3])
+    yh = rl / 2 + 0.28
+    gx = info["gsh"]
+    pp.box("m2", gx - 0.13, 0, gx + 0.13, yh + 0.2)
+    pp.vias(1, gx - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
+    pp.box("m3", gx - 0.145, yh - 0.2, heads[1] + 0.145, yh + 0.2)
+    for x in heads:
+        pp.vias(1, x - 0.145, yh - 0.2, x + 0.145, yh + 0.2)
+        pp.box("m2", x - 0.145, yh - 0.3, x + 0.145, yh + 0.2)
+    for p in (pp, pn):
+        sw = series_switch(p, S["xsep"], ax1, ty, name + "_xse")
+        s_bot = ty - 1.5
+        gpd = sw["gate"]
+        lg = um(S["xrgp"]["l"])
+        r = res(p, gpd[0] + 0.05, s_bot - 0.6 - lg, S["xrgp"])
+        p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
+        p.vias(0, *r["bot"])
+        xg = (r["bot"][0] + r["bot"][2]) / 2
+        y_g = r["bot"][1] - 1.0
+        gate_route(p, info["gse"], y_g, xg, r["bot"][3])
+        # series resistor below, its head pads on the top metal: input up-left, output round the right
+        ls = um(S["xrsp"]["l"])
+        yb = y_g - 1.0 - 2.2 - 0.43 - ls - 0.43
+        rs = res(p, x1, yb, S["xrsp"])
+        up = pad(p, rs["top"], True, "tm1")
+        p.box("tm1", up[0], up[1], up[0] + 2.0, ty + 1)
+        dn = pad(p, rs["bot"], False, "tm1")
+        p.box("tm1", dn[0], dn[1], xo + 2.0, dn[3])
+        p.box("tm1", xo, dn[1], xo + 2.0, ty + 2.0)
+        p.box("tm1", min(xo, bx2 - 2.0), ty, max(xo + 2.0, bx2), ty + 2.0)
+        # shunt arms: resistor beside each bus, metal2 down to its axis switch
+        for xa_, sh, side in ((x0i + shi["xa"] / 2 - 1.0, shi, -1), (x0o + sho["xa"] / 2 - 1.0, sho, 1)):
+            d = S["xpip"]
+            a = res(p, xa_, ty - 0.6 - um(d["l"]), d)
+            p.vias(0, *a["top"])
+            bus_x = ax1 + 0.5 if side < 0 else bx2 - 0.5
+            p.box("m2", min(a["top"][0], bus_x), a["top"][1], max(a["top"][2], bus_x), ty + 0.5)
+            p.vias(0, *a["bot"])
+            xm = xa_ + um(d["w"]) / 2
+            p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
+        head = cm_return(p, ax1 - 1.2, ty, S["xcmp"], ax1)
+        yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw, right=x0o + sho["xa"] + 3.0)
+
+
+def shunt(cell, cx, name, bit, ty, line_top):
+    S = CELLS[cell]
+    pp, pn = pens(cx)
+    info = place_driver(pp, "drvf", bit)
+    dw = info["width"]
+    x0 = dw + 3.2
+    sh = axis_switch(pp, S["xsh"], x0, name + "_xsh")
+    rl = um(S["xrg"]["l"])
+    r = res(pp, dw + 0.6, -rl / 2, S["xrg"])
+    pp.vias(0, *r["top"])
+    gx = info["gsh"]
+    pp.box("m2", gx - 0.13, 0, gx + 0.13, r["top"][3])
+    pp.box("m2", gx - 0.13, r["top"][1], r["top"][2], r["top"][3])
+    gp = sh["gate"]
+    xm = r["bot"][2] + 0.3
+    pp.box("m1", r["bot"][0], r["bot"][1], xm + 0.5, r["bot"][3])
+    pp.box("m1", xm, r["bot"][1], xm + 0.5, gp[3])
+    pp.box("m1", xm, gp[1], gp[2], gp[3])
+    out = []
+    for p in (pp, pn):
+        bus = sh["top"]
+        p.stack("m2", "tm1", bus[0], bus[1], max(bus[2], bus[0] + 1.7), bus[3])
+        p.box("tm1", bus[0], bus[1], max(bus[2], bus[0] + 1.7), line_top)
+        xc = x0 + max(sh["xa"], 1.7) + 2.6
+        c = res(p, xc, ty - 0.6 - um(S["xcmp"]["l"]), S["xcmp"])
+        pad(p, c["top"], True)
+        p.box("m2", xc - 0.6, c["top"][3] + 0.3, xc + 1.1, ty + 2.0)
+        p.stack("m2", "tm1", xc - 0.6, ty, xc + 1.1, ty + 2.0)
+        p.vias(0, *c["bot"])
+        p.box("m2", xc + 0.05, -0.3, xc + 0.45, c["bot"][3])
+        p.stack("m2", "m4", xc - 0.05, -0.3, xc + 0.55, 0.3)
+        out.append(dict(p=p, right=xc + 2.5))
+    return out
+
+
+# ---- the row of cells, msb first, the line pins at the core's edge
+L = bt8_levels()
+TY = L["ty"]
+LINE = TY + HB            # the output line's top edge
+ports, nets, vss_heads, cx = [], [], [], 0.0
+taps = iter(range(1, 8))
+for name, bit in (("x16a", "b5"), ("x16b", "b5"), ("x8", "b4")):
+    halves = list(bt8(cx, name, bit, L))
+    for h in halves:
+        vss_heads += [(h["p"], b) for b in h["vss"]]
+    k = next(taps)
+    ports += [(f"tap{k}", halves, "inp"), (f"tap{k + 1}", halves, "outp")]
+    next(taps)
+    nets += [(name, cx, DRV[1])]
+    cx += DRV[1]["width"] + 2.0 + 0.6 + um(CELLS["bt8"]["xcpp"]["w"]) + 1.6 + um(CELLS["bt8"]["xshp"]["w"]) + 3.0
+lines = []
+for cell, name, bit in (("pi4", "x4", "b3"), ("pi2", "x2", "b2")):
+    halves = list(pi(cell, cx, name, bit, TY))
+    for h in halves:
+        vss_heads += [(h["p"], b) for b in h["vss"]]
+    lines.append(halves)
+    nets += [(name, cx, DRV[1])]
+    cx = cx + halves[0]["right"] + 3.0
+ports.append(("tap7", lines[0], "inp"))
+for cell, name, bit in (("sh1", "x1", "b1"), ("sh05", "x05", "b0")):
+    halves = shunt(cell, cx, name, bit, TY, LINE)
+    nets += [(name, cx, DRVF[1])]
+    cx = cx + halves[0]["right"] + 3.0
+
+# ring of vss: substrate tie and metal1 round the core, metal1 up from every tie bar and return head
+XL, XR = -4.0, cx + 2.0
+YR = max(TY + 0.6 + um(CELLS["bt8"]["xcmp"]["l"]) + 0.43, TY + 17.64 + 1.26) + 1.5
+pp, pn = pens(0)
+for p in (pp, pn):
+    p.place("ptap1", XL, YR + 0.6, w=f"{g(XR - XL)}u", l="0.78u")
+    p.box("m1", XL, YR, XR, YR + 2.0)
+    p.place("ptap1", XL + 0.6, 0.3, w="0.78u", l=f"{g(YR - 0.3)}u")
+    p.place("ptap1", XR - 1.38, 0.3, w="0.78u", l=f"{g(YR - 0.3)}u")
+pp.box("m1", XL, -YR - 2.0, XL + 2.0, YR + 2.0)
+pp.box("m1", XR - 2.0, -YR - 2.0, XR, YR + 2.0)
+for x in (XL, XR - 2.0):
+    pp.stack("m1", "m4", x + 0.2, -0.3, x + 1.8, 0.3)
+for p, b in vss_heads:
+    p.box("m1", b[0], b[1], b[2], YR + 0.5)
+
+# bundle: bits and supplies on metal4 along the axis, pins at the left edge
+for net, y in TRACK.items():
+    pp.box("m4", XL - 3.0, y - 0.3, XR - 0.4, y + 0.3)
+    pp.label("m4", net, XL - 2.8, y)
+
+# line pins: each tap a top-metal stub through the ring to the core's edge
+EDGE = YR + 3.0
+for net, halves, key in ports:
+    for h, side in zip(halves, "pn"):
+        p, bus = h["p"], h[key]
+        p.box("tm1", bus[0], bus[1], bus[2], EDGE)
+        p.label("tm1", net + side, (bus[0] + bus[2]) / 2, EDGE - 1.0)
+# the 4 dB cell's output joins the 2 dB cell's input; the output line runs to the right edge
+for a, b, side in zip(lines[0], lines[1], "pn"):
+    xa, xb = a["p"].t.disp.x, b["p"].t.disp.x
+    a["p"].box("tm1", a["outp"][0], TY, xb - xa + b["inp"][2], TY + HB)
+    b["p"].box("tm1", b["outp"][0], TY, XR - xb + 1.0, LINE)
+    b["p"].label("tm1", "out" + side, XR - xb, TY + HB / 2)
+# gate nets probed by the benches, labelled on their driver columns
+for name, x, info in nets:
+    pp.label("m2", f"{name}_gsh", x + info["gsh"], 0)
+    if info.get("gse"):
+        pp.label("m2", f"{name}_gse", x + info["gse"], 0)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+print(f"core {XR - XL:.1f} x {2 * EDGE:.1f} um")
