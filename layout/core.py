@@ -324,6 +324,10 @@ def axis_switch(p, d, x0, name):
 
 def series_switch(p, d, xl, ty, name):
     """a quarter turn: even strips to the input bus on the left, odd to the output bus on the right."""
+    # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11, m2 0.088 ohm/sq),
+    # bt8 34 x 5 um, per terminal of 17-18 strips: contacts 14 a strip 0.07, via1 10 a strip 0.05,
+    # strips m1||m2 0.26 wide and their 0.76 wide runs 0.04, bus via2-4 444 a level 0.06, topvia1 120 0.02:
+    # about 0.24 ohm. one contact column a 0.51 um finger pitch holds contacts and via1 alone at 0.12 ohm.
     wf = g(um(d["w"]) / int(d["ng"]))
     c, i = switch(d, HB, 2.6, name)
     tx = xl + HB + 2.6 + wf
@@ -593,7 +597,9 @@ for net, y in TRACK.items():
     pp.box("m4", XL - 3.0, y - 0.3, XR - 0.4, y + 0.3)
     pp.label("m4", net, XL - 2.8, y)
 
-# line pins: each tap a top-metal stub through the ring to the core's edge
+# line pins: each tap a top-metal stub through the ring to the core's edge.
+# line estimate on topmetal1 (0.018 ohm/sq): each tap stub 6 wide, ~7 long, 0.02; each bus fed along its
+# length, 0.02; the 4 dB to 2 dB join ~5 sq 0.09; the output run ~10 sq 0.18: about 0.6 ohm a line in all.
 EDGE = YR + 3.0
 for net, halves, key in ports:
     for h, side in zip(halves, "pn"):
