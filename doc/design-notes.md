@@ -174,3 +174,34 @@ and a crash is no catch. The post now reports the count of wrong gates as `gate_
 by the project's own row `gate_map` (at most 0), and still gives no current figure when the count is
 not zero; the swap gives 128 wrong gates (x8 and x2, two gates each, in the 32 codes where b4 and
 b2 differ), which `tests/test_idle_post.py` checks on a synthetic run.
+
+## Layout
+
+**The first switch cell measured 0.3 um wide.** Its activ came back as one finger's box, because a
+PCell's shapes were read unmerged. The script merges each layer's shapes before it measures them.
+
+**Via1 would not fit on a 0.26 um finger strip** at 0.05 um enclosure on all sides. Narrow wires keep
+0.01 um on their sides and 0.05 um at their ends (V1.c, V1.c1), as the rules allow.
+
+**Every bit was shorted to vdd in LVS.** In the driver, the vdd strap's metal3 landing overlapped the
+bit input's metal3 column. The vdd strap moved left of the first inverter, clear of the input.
+
+**Two gate-drive nets were shorted to vgh.** In the fine-bit driver the vgh strap lay over the last
+stage's drain column. The strap moved past the well's right edge, with the tie rail extended to it.
+
+**The 0.3 um fingers of the fine-bit switches broke M1.d** (metal1 area under 0.09 um2). Their strips'
+metal1 reaches 0.36 um, toward each strip's own bus.
+
+**Ports and return heads were drawn at the first cell's place.** Their boxes were in a cell's frame but
+drawn with the core's pen; each is now drawn with the pen of the cell half it came from.
+
+**The extracted core is over its capacitance budget.** Node to vss: taps 14-15 fF, m4p 35 fF, outp
+38 fF; the 6 um top-metal join and output run carry most of it. Across each series switch the
+interleaved finger strips (metal1 and metal2, 0.25 um apart) add 54-59 fF between its terminals, and
+41 fF between sp and sn across bt8's shunt switch. Not fixed yet: narrower, shorter runs for m4 and
+the output, and fewer metal levels over the fingers, traded against the terminal resistance.
+
+**The series-switch terminal cannot reach 0.1 ohm** with one contact column a finger: at the kit's
+17 ohm a contact and 9 ohm a via1, the contacts (14 a 5 um finger) and one via1 column alone give
+0.12 ohm for 17 strips. The drawn terminal is estimated at 0.24 ohm, inside the 0.25 ohm that the
+steps keep in hand at ss_hot (K2), not inside the 0.1 ohm target.
