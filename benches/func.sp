@@ -12,13 +12,13 @@ giastep func: whole macro through the sequencer, 6 GHz tone, codes 0 21 42 63, p
 * schedule: the clock starts rising at e0 + k*tclk and a code is loaded on every edge; each state
 * settles for settle after its change and is measured over span (12 cycles) before the next edge
 .param tclk=10n tr=100p settle=7n span=2n
-.param e0=5n e1={e0+tclk} e2={e0+2*tclk} e3={e0+3*tclk} e4={e0+4*tclk} e5={e0+5*tclk}
-.param e6={e0+6*tclk} e8={e0+8*tclk}
-.param pdon={e5+1n} pdoff={e6+2n}
-.param tstop={e8+settle+span+0.2n}
+.param e0=2n e1={e0+tclk} e2={e0+2*tclk} e3={e0+3*tclk} e4={e0+4*tclk} e5={e0+5*tclk}
+.param e7={e0+7*tclk}
+.param pdon={e5+0.5n} pdoff={e5+settle+span+0.2n}
+.param tstop={e7+settle+span+0.2n}
 .csparam span={span} ftone={ftone}
 .csparam wcode0={e1+settle} wcode21={e2+settle} wcode42={e3+settle} wcode63={e4+settle}
-.csparam wpd21={pdon+settle} wwake21={e8+settle}
+.csparam wpd21={e5+settle} wwake21={e7+settle}
 
 vdd vdd 0 {vdd}
 
@@ -34,12 +34,13 @@ coutn rfout_n loadn 1n
 rlp loadp 0 50
 rln loadn 0 50
 
-* control: reset, load 0 at e0 (out at e1), 21 at e2, 42 at e3, 63 at e4, 21 at e5, pd over 21,
-* pd released between e6 and e7 so that 21 is out again at e8
+* control: reset, load 0 at e0 (out at e1), 21 at e2, 42 at e3, 63 at e4, 21 at e5; pd from 0.5 ns
+* after e5, so a pd that waited for a clock edge leaves 21 in its window; pd falls 0.8 ns before e6,
+* so that 21 is out again at e7
 vclk clk_source 0 pulse(0 {vdd} {e0} {tr} {tr} {tclk/2-tr} {tclk})
 vrst rst_source 0 pwl(0 0 1n 0 {1n+tr} {vdd})
-vle le_source 0 pwl(0 0
-+ {e0-2n} 0 {e0-2n+tr} {vdd} {e0+2n} {vdd} {e0+2n+tr} 0
+vle le_source 0 pwl(0 {vdd}
++ {e0+2n} {vdd} {e0+2n+tr} 0
 + {e2-2n} 0 {e2-2n+tr} {vdd} {e2+2n} {vdd} {e2+2n+tr} 0
 + {e3-2n} 0 {e3-2n+tr} {vdd} {e3+2n} {vdd} {e3+2n+tr} 0
 + {e4-2n} 0 {e4-2n+tr} {vdd} {e4+2n} {vdd} {e4+2n+tr} 0
@@ -61,8 +62,10 @@ rcode0 even_source code0 100
 
 xdut rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5 code4 code3 code2 code1 code0 vdd 0 giastep
 
-* about 33 points a period of the tone
-.tran 1p {tstop} 0 5p
+* the tone limits the step: trtol 20 lets the time step reach tmax, 7 ps (24 points a period); both
+* change the attenuations by under 0.01 dB against 5 ps at the default trtol
+.option trtol=20
+.tran 1p {tstop} 0 7p
 .save v(loadp) v(loadn)
 
 .control

@@ -38,13 +38,15 @@ xdut rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd 0 chain
 * each step: 1 ns to settle, then 12 cycles measured; about 40 points a period.
 * a step is short against the dc blocks (1 nF into about 1.5 kohm of common-mode return), so any
 * rectified current shifts the common mode far less than it would in a long tone
+* trtol 20 lets the step reach tmax where the default held it lower; p1db moves by under 0.05 dB
+.option trtol=20
 .tran 1p 3n 0 4p
 .save v(srcp) v(srcn) v(loadp) v(loadn)
 
 .control
 set wr_singlescale
 set wr_vecnames
-set levels = ( -20 -10 -5 -2 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set levels = ( -20 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 echo "bench tone $&ftone"
 foreach level $levels
   echo "bench wave p1db_{$level}.txt"

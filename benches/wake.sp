@@ -12,9 +12,9 @@ giastep wake: 6 GHz output from the fall of pd back to code 0, pd falling at two
 * schedule: the clock starts rising at e0 + k*tclk; code 0 is out from e1, pd is high from pdon
 * to e3 + lag, and the run goes on for 100 ns past that
 .param tclk=10n tr=100p
-.param e0=5n e1={e0+tclk} e3={e0+3*tclk}
+.param e0=2n e1={e0+tclk} e3={e0+3*tclk}
 .param pdon={e1+11n}
-.param tstop={e3+102n}
+.param tstop={e3+101n}
 .csparam ftone={ftone}
 
 * pd 50 ps after the clock: past the removal time of the synchroniser (under 0.05 ns in the kit's
@@ -38,7 +38,7 @@ rln loadn 0 50
 * control: reset, load 0 at e0, pd from pdon to e3 + lag
 vclk clk_source 0 pulse(0 {vdd} {e0} {tr} {tr} {tclk/2-tr} {tclk})
 vrst rst_source 0 pwl(0 0 1n 0 {1n+tr} {vdd})
-vle le_source 0 pwl(0 0 {e0-2n} 0 {e0-2n+tr} {vdd} {e0+2n} {vdd} {e0+2n+tr} 0)
+vle le_source 0 pwl(0 {vdd} {e0+2n} {vdd} {e0+2n+tr} 0)
 vpd pd_source 0 pwl(0 0 {pdon} 0 {pdon+tr} {vdd} {e3+lag} {vdd} {e3+lag+tr} 0)
 vcode code_source 0 0
 rclk clk_source clk 100
@@ -54,8 +54,10 @@ rcode0 code_source code0 100
 
 xdut rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5 code4 code3 code2 code1 code0 vdd 0 giastep
 
-* about 33 points a period of the tone
-.tran 1p {tstop} 0 5p
+* the tone limits the step: trtol 20 lets the time step reach tmax, 7 ps (24 points a period); the
+* settled envelope moves by under 0.01 dB and the wake time by under 0.05 ns against 5 ps
+.option trtol=20
+.tran 1p {tstop} 0 7p
 .save v(loadp) v(loadn) v(pd)
 
 .control

@@ -175,6 +175,22 @@ by the project's own row `gate_map` (at most 0), and still gives no current figu
 not zero; the swap gives 128 wrong gates (x8 and x2, two gates each, in the 32 codes where b4 and
 b2 differ), which `tests/test_idle_post.py` checks on a synthetic run.
 
+**A larger maximum step alone did not speed up wake.** At the default trtol, a 10 ps maximum step
+ran the first 60 ns of `wake` in the same time as 5 ps: the truncation error still held the step
+near 4 ps, and a fifth of the time points were rejected. With trtol 20 the step reaches its maximum.
+At 7 ps, with shorter schedules, `wake` and `func` take 55 percent of their former time (wake 22.72 ns, code error 0.372 dB
+at tt, as before). At 8 and 10 ps rejections return, and the recovering envelope moves by up to
+0.1 dB against 5 ps.
+
+**Trapezoidal integration and a higher gear order did not help.** `method=trap` had not finished the
+same 60 ns after three minutes, against 104 s with gear; `maxord=3` and `maxord=4` changed no time
+point. Matrix loading (the models) takes 89 percent of the run, so a faster solver cannot help much.
+
+**A shorter func schedule first raised pd before 21 was latched.** The output then stayed at the
+full range from code 63 through pd, and a pd that waited for a clock edge would have read right.
+pd now rises 0.5 ns after the edge that latches 21, with the window before the next edge, and falls
+0.8 ns before that edge, so that 21 is out again one clock cycle earlier than before.
+
 ## Layout
 
 **The first switch cell measured 0.3 um wide.** Its activ came back as one finger's box, because a
