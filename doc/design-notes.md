@@ -178,9 +178,9 @@ b2 differ), which `tests/test_idle_post.py` checks on a synthetic run.
 **A larger maximum step alone did not speed up wake.** At the default trtol, a 10 ps maximum step
 ran the first 60 ns of `wake` in the same time as 5 ps: the truncation error still held the step
 near 4 ps, and a fifth of the time points were rejected. With trtol 20 the step reaches its maximum.
-At 7 ps, with shorter schedules, `wake` and `func` take 55 percent of their former time (wake 22.72 ns, code error 0.372 dB
-at tt, as before). At 8 and 10 ps rejections return, and the recovering envelope moves by up to
-0.1 dB against 5 ps.
+At 7 ps, with shorter schedules, `wake` and `func` take 55 percent of their former time (wake
+22.72 ns, code error 0.372 dB at tt, as before). At 8 and 10 ps rejections return, and the
+recovering envelope moves by up to 0.1 dB against 5 ps.
 
 **Trapezoidal integration and a higher gear order did not help.** `method=trap` had not finished the
 same 60 ns after three minutes, against 104 s with gear; `maxord=3` and `maxord=4` changed no time
