@@ -109,14 +109,16 @@ def shapes(cell, layer):
     return sorted((b.to_dtype(ly.dbu) for b in (p.bbox() for p in r.each())), key=lambda b: b.left)
 
 
-# ---- a switch: one multi-finger sg13_lv_nmos, strips up to a top bus (even) and a bottom bus (odd),
-# gate strap at the bottom with its pad on the left, substrate ties along both long sides.
+# ---- a switch: one multi-finger sg13_lv_nmos. the kit's metal1 finger strips are left as drawn over the
+# channel; even strips run on in metal1 past the activ's top edge to a collector bar, odd strips past its
+# bottom edge (over the poly gate bar) to another, so that the two terminals meet only strip to strip in
+# metal1 and each collector is a bus outside the device. gate contacted at the poly bar's left end;
+# substrate ties at both ends of the device.
 # local frame: fingers vertical, activ from (0, 0) to (xa, wf).
 
 
 def switch(d, hb, ga, name):
     w, l, ng = d["w"], d["l"], d["ng"]
-    GA = GB = ga
     cell = ly.create_cell(name)
     p = Pen(cell)
     dev = p.place("nmos", 0, 0, w=w, l=l, ng=int(ng))
@@ -124,41 +126,32 @@ def switch(d, hb, ga, name):
     strips = [b for b in shapes(dev, "m1")]
     gates = shapes(dev, "poly")
     xa = shapes(dev, "act")[0].right
-    v1 = 0
     for k, s in enumerate(strips):
         cx = (s.left + s.right) / 2
-        p.box("m1", cx - 0.13, 0 if k % 2 == 0 else min(0, wf - 0.36), cx + 0.13, max(wf, 0.36) if k % 2 == 0 else wf)
-        v1 += p.vias(0, cx - 0.13, 0, cx + 0.13, wf) if wf < 1 else sum(
-            p.vias(0, cx - 0.13, y, cx + 0.13, y + 0.29) for y in [0.0 + 0.48 * i for i in range(int((wf - 0.29) / 0.48) + 1)])
-        if k % 2 == 0:   # top bus; widened once clear of the odd strips
-            p.box("m2", cx - 0.13, 0, cx + 0.13, wf + GA + 0.1)
-            p.box("m2", cx - 0.38, wf + 0.3, cx + 0.38, wf + GA + 0.1)
+        if k % 2 == 0:   # on to the top collector, widened once clear of the odd strips' ends
+            p.box("m1", s.left, wf - 0.1, s.right, wf + ga)
+            p.box("m1", cx - 0.25, wf + 0.3, cx + 0.25, wf + ga)
         else:
-            p.box("m2", cx - 0.13, -GB - 0.1, cx + 0.13, wf)
-            p.box("m2", cx - 0.38, -GB - 0.1, cx + 0.38, -0.3)
-    # gate strap: poly bar below the activ, contacts on it, metal1 out to a pad on the left
+            p.box("m1", s.left, -ga, s.right, 0.1)
+            p.box("m1", cx - 0.25, -ga, cx + 0.25, -0.3)
+    # gate bar: poly below the activ, under the odd strips; one contact pad at its left end
     for gt in gates:
         p.box("poly", gt.left, -0.8, gt.right, gt.bottom + 0.01)
     p.box("poly", -0.9, -0.8, gates[-1].right, -0.44)
-    x = 0.1
-    while x + 0.16 <= gates[-1].right - 0.07:
-        p.box("cont", x, -0.70, x + 0.16, -0.54)
-        x += 0.36
     p.box("cont", -0.74, -0.70, -0.58, -0.54)
-    p.box("m1", -1.4, -0.75, gates[-1].right, -0.49)
+    p.box("m1", -1.4, -0.75, -0.53, -0.49)
     pad = (-1.4, -0.95, -0.6, -0.29)
     p.box("m1", *pad)
-    # substrate ties on both long sides and the right end, joined in metal1
-    p.place("ptap1", 0, wf + 0.55, w=f"{g(xa + 1.4)}u", l="0.78u")
-    p.place("ptap1", 0, -1.95, w=f"{g(xa + 1.4)}u", l="0.78u")
+    # substrate ties: a column at the right end of the device
     p.place("ptap1", xa + 0.62, -0.75, w="0.78u", l=f"{g(wf + 0.9)}u")
     p.box("m1", xa + 0.76, -1.8, xa + 1.26, wf + 1.18)
-    top = (0, wf + GA, xa, wf + GA + hb)
-    bot = (0, -GB - hb, xa, -GB)
-    p.box("m2", *top)
-    p.box("m2", *bot)
+    # collectors: metal1 bars with a via1 array up to metal2
+    top = (-0.1, wf + ga, xa + 0.1, wf + ga + hb)
+    bot = (-0.1, -ga - hb, xa + 0.1, -ga)
+    p.vias(0, *top)
+    p.vias(0, *bot)
     return cell, dict(wf=wf, xa=xa, top=top, bot=bot, gate=pad, vss=(xa + 0.76, -1.8, xa + 1.26, wf + 1.18),
-                      strips=len(strips), v1=v1, cont=sum(len(shapes(dev, "cont")) for _ in [0]))
+                      strips=len(strips))
 
 
 # ---- a gate driver on the axis: nmos below, pmos above, one inverter a column.
@@ -290,6 +283,7 @@ def sizes(cell, dev):
 # ---- floorplan: the axis is y = 0; the p line above, the n line its mirror image below
 TRACK = {"b5": 4, "b4": 3, "b3": 2, "vdd": 1, "vss": 0, "vgh": -1, "b2": -2, "b1": -3, "b0": -4}  # metal4, 0.6 wide
 HB = 6.0      # series-switch bus width
+GS = 1.0      # strip run from the activ to a series switch's collector
 AXIS = 4.9    # axis switches keep their buses clear of the bundle
 top = ly.create_cell("core")
 DRV = driver("drv", "drv", TRACK, False)
@@ -329,8 +323,8 @@ def series_switch(p, d, xl, ty, name):
     # strips m1||m2 0.26 wide and their 0.76 wide runs 0.04, bus via2-4 444 a level 0.06, topvia1 120 0.02:
     # about 0.24 ohm. one contact column a 0.51 um finger pitch holds contacts and via1 alone at 0.12 ohm.
     wf = g(um(d["w"]) / int(d["ng"]))
-    c, i = switch(d, HB, 2.6, name)
-    tx = xl + HB + 2.6 + wf
+    c, i = switch(d, HB, GS, name)
+    tx = xl + HB + GS + wf
     p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * pya.DCplxTrans(1, 90, False, tx, ty)))
     s = {k: (tx - i[k][3], ty + i[k][0], tx - i[k][1], ty + i[k][2]) for k in ("top", "bot", "gate", "vss")}
     for k in ("top", "bot"):
@@ -423,7 +417,8 @@ def bt8(cx, name, bit, L):
         gate_route(p, info["gse"], ymp - 1.0, xg, r["bot"][3])
         # t arms under the buses, bridge between them
         bx1, bx2 = sw["bot"][0], sw["bot"][2]
-        for x, dev in ((ax1 + 1.0, "xa1p"), (bx1 + 1.0, "xa2p")):
+        xbr = min(ax1 + 1.0 + um(S["xa1p"]["w"]) + 2.8, sw["tx"] - 1.3 - um(S["xbrp"]["w"]))   # clear of the gate resistor
+        for x, dev in ((ax1 + 1.0, "xa1p"), (max(bx1 + 1.0, xbr + um(S["xbrp"]["w"]) + 2.8), "xa2p")):
             t = res(p, x, L["yt"], S[dev])
             up = pad(p, t["top"], True, "tm1")
             p.box("tm1", up[0], up[1], up[2], L["ty"] + 1)
@@ -431,12 +426,12 @@ def bt8(cx, name, bit, L):
             xm = (t["bot"][0] + t["bot"][2]) / 2
             p.box("m2", xm - 0.5, ymp, xm + 0.5, t["bot"][3])
             p.vias(1, xm - 0.5, ymp, xm + 0.5, ymp + 1.0)
-        b = res(p, ax1 + HB + 1.8, L["yb"], S["xbrp"])
+        b = res(p, xbr, L["yb"], S["xbrp"])
         up = pad(p, b["top"], True, "tm1")
         p.box("tm1", ax1, up[1], up[2], up[3])
         dn = pad(p, b["bot"], False, "tm1")
         p.box("tm1", dn[0], dn[1], bx2, dn[3])
-        p.box("tm1", bx1, dn[1], bx2, L["ty"] + 1)
+        p.box("tm1", max(bx1, up[2] + 1.7), dn[1], bx2, L["ty"] + 1)
         # common-mode return beside the input bus
         head = cm_return(p, ax1 - 1.2, L["ty"], S["xcmp"], ax1)
         yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw)
@@ -453,7 +448,7 @@ def pi(cell, cx, name, bit, ty):
     shi = axis_switch(pp, S["xshi"], x0i, name + "_xshi")
     ax1 = x0i + shi["xa"] + 3.0
     wf = um(S["xsep"]["w"]) / int(S["xsep"]["ng"])
-    bx2 = ax1 + 2 * HB + 5.2 + wf
+    bx2 = ax1 + 2 * HB + 2 * GS + wf
     ws = um(S["xrsp"]["w"])
     x1 = ax1 + 1.0
     xo = max(x1 + ws + 1.7, bx2 - HB)          # output strip beside the series resistor
