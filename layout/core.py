@@ -113,7 +113,7 @@ def shapes(cell, layer):
 # channel; even strips run on in metal1 past the activ's top edge to a collector bar, odd strips past its
 # bottom edge (over the poly gate bar) to another, so that the two terminals meet only strip to strip in
 # metal1 and each collector is a bus outside the device. gate contacted at the poly bar's left end;
-# substrate ties at both ends of the device.
+# a substrate tie column at the right end.
 # local frame: fingers vertical, activ from (0, 0) to (xa, wf).
 
 
@@ -318,10 +318,11 @@ def axis_switch(p, d, x0, name):
 
 def series_switch(p, d, xl, ty, name):
     """a quarter turn: even strips to the input bus on the left, odd to the output bus on the right."""
-    # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11, m2 0.088 ohm/sq),
-    # bt8 34 x 5 um, per terminal of 17-18 strips: contacts 14 a strip 0.07, via1 10 a strip 0.05,
-    # strips m1||m2 0.26 wide and their 0.76 wide runs 0.04, bus via2-4 444 a level 0.06, topvia1 120 0.02:
-    # about 0.24 ohm. one contact column a 0.51 um finger pitch holds contacts and via1 alone at 0.12 ohm.
+    # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11 ohm/sq),
+    # bt8 34 x 5 um, per terminal of 17 strips: contacts 14 a strip 0.071; the kit's 0.16 um strips fed from
+    # one end (r/3) 0.067; their runs to the collector, 3.3 sq, 0.021; collector 17.8 x 6 with via1-4 at 444
+    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm. contacts and strips alone hold 0.14 ohm, so
+    # 0.1 ohm would need metal2 over the fingers, which is the 35-40 fF across the switch that was removed.
     wf = g(um(d["w"]) / int(d["ng"]))
     c, i = switch(d, HB, GS, name)
     tx = xl + HB + GS + wf
@@ -593,8 +594,9 @@ for net, y in TRACK.items():
     pp.label("m4", net, XL - 2.8, y)
 
 # line pins: each tap a top-metal stub through the ring to the core's edge.
-# line estimate on topmetal1 (0.018 ohm/sq): each tap stub 6 wide, ~7 long, 0.02; each bus fed along its
-# length, 0.02; the 4 dB to 2 dB join ~5 sq 0.09; the output run ~10 sq 0.18: about 0.6 ohm a line in all.
+# line estimate (topmetal1 0.018, topmetal2 0.011 ohm/sq): each tap stub 6 wide, ~7 long, 0.02 (seven);
+# each bus fed along its length, 0.02 (ten); the 4 dB to 2 dB join, topmetal1 and 2 together, 41 x 6 um,
+# 0.047; the output run, both, 72 x 6 um to the pin, 0.082: about 0.47 ohm a line in all.
 EDGE = YR + 3.0
 for net, halves, key in ports:
     for h, side in zip(halves, "pn"):
@@ -604,8 +606,8 @@ for net, halves, key in ports:
 # the 4 dB cell's output joins the 2 dB cell's input; the output line runs to the right edge
 for a, b, side in zip(lines[0], lines[1], "pn"):
     xa, xb = a["p"].t.disp.x, b["p"].t.disp.x
-    a["p"].box("tm1", a["outp"][0], TY, xb - xa + b["inp"][2], TY + HB)
-    b["p"].box("tm1", b["outp"][0], TY, XR - xb + 1.0, LINE)
+    a["p"].vias(5, a["outp"][0], TY, xb - xa + b["inp"][2], TY + HB)
+    b["p"].vias(5, b["outp"][0], TY, XR - xb + 1.0, LINE)
     b["p"].label("tm1", "out" + side, XR - xb, TY + HB / 2)
 # gate nets probed by the benches, labelled on their driver columns
 for name, x, info in nets:

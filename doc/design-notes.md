@@ -211,13 +211,33 @@ metal1 reaches 0.36 um, toward each strip's own bus.
 **Ports and return heads were drawn at the first cell's place.** Their boxes were in a cell's frame but
 drawn with the core's pen; each is now drawn with the pen of the cell half it came from.
 
-**The extracted core is over its capacitance budget.** Node to vss: taps 14-15 fF, m4p 35 fF, outp
-38 fF; the 6 um top-metal join and output run carry most of it. Across each series switch the
-interleaved finger strips (metal1 and metal2, 0.25 um apart) add 54-59 fF between its terminals, and
-41 fF between sp and sn across bt8's shunt switch. Not fixed yet: narrower, shorter runs for m4 and
-the output, and fewer metal levels over the fingers, traded against the terminal resistance.
+**The extracted core was over its capacitance budget.** Across each series switch the interleaved
+finger strips (metal1 and metal2, 0.25 um apart) added 54-59 fF between its terminals, and 41 fF between
+sp and sn across bt8's shunt switch; one line carried about 1000 fF. Cause: every strip was widened and
+doubled in metal2 over the channel, next to the other terminal's. Fix: the fingers keep the kit's 0.16 um
+metal1 (0.35 um apart), even strips run on in metal1 past one edge of the activ and odd strips past the
+other (over the poly gate bar, now contacted at its end only) to collector bars outside the device, where
+via1 to topvia1 arrays take them up. Across a series switch 21 fF remain, of which about 17 fF is the
+kit's own strips (34 gaps, 5 um, 98 aF/um in Magic's sidewall table), fixed by w and ng; sp-sn fell to
+6.3 fF. Still over budget: each tap 14-16 fF to vss (a 6 x 17.8 um collector stacked metal1 to topmetal1
+and its stub), m4p 37 fF and outp 45 fF to vss (two such collectors each, the 47 um join and the 78 um
+output run, the fine bits' stacks). An inset of 1 um for metal3 to topmetal1 over the collectors saved
+1 fF a tap and cost 0.1 ohm in vias; it was dropped.
 
-**The series-switch terminal cannot reach 0.1 ohm** with one contact column a finger: at the kit's
-17 ohm a contact and 9 ohm a via1, the contacts (14 a 5 um finger) and one via1 column alone give
-0.12 ohm for 17 strips. The drawn terminal is estimated at 0.24 ohm, inside the 0.25 ohm that the
-steps keep in hand at ss_hot (K2), not inside the 0.1 ohm target.
+**The bridge resistor met the series gate resistor** (pSD.b, EXTB.b, EXTB.c, Sal.b, TM1.b) once the
+collectors moved 1.6 um closer to the device. Cause: the bridge sat at a fixed offset from the input bus.
+Fix: the bridge sits clear of the gate resistor (1.3 um), the second t arm clear of the bridge, and the
+output's topmetal1 column starts 1.7 um from the bridge's input pad. A strip run of 0.5 um instead of
+1 um broke the same rules and added 0.7 fF across each switch; it stays at 1 um.
+
+**The series-switch terminal cannot reach 0.1 ohm** within the capacitance budget: at the kit's 17 ohm a
+contact, the contacts (14 a 5 um finger, 17 strips) give 0.071 ohm and the kit's 0.16 um strips fed from
+one end 0.067 ohm, 0.14 ohm before any via; only metal2 over the fingers lowers that, and metal2 there is
+the 35-40 fF across the switch that was removed. The drawn terminal is estimated at 0.26 ohm (collector
+via1 to via4 at 444 a level, 0.081; topvia1 at 120, 0.018; strip runs 0.021), just over the 0.25 ohm
+that the steps were shown to keep in hand at ss_hot (K2). The line is estimated at 0.47 ohm with the
+join and the output run on topmetal1 and topmetal2 together (0.6 ohm on topmetal1 alone).
+
+**Substrate ties are one column at one end of each switch**, not rows along both long sides: the long
+sides now carry the two collectors, and a row between the fingers and a collector would short the
+metal1 strip runs.
