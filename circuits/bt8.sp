@@ -17,10 +17,10 @@ xa1n inn mn vss rppd w=4u l=0.50u b=0                        $ twin of the p lin
 xa2n mn outn vss rppd w=4u l=0.50u b=0                       $ twin of the p line
 
 * shunt arm, switch at the differential midpoint
-xshp mp sp vss rppd w=10u l=0.85u b=0                        $ 29 ohm: z0/(k-1) less half the switch's ron
-xshn mn sn vss rppd w=10u l=0.85u b=0                        $ twin of the p line
-xsh sp gshs sn vss sg13_lv_nmos w=120u l=0.13u ng=24         $ 6 ohm at tt, small against the 58 ohm arm
-xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~0.3 pF, 1.2 ns
+xshp mp sp vss rppd w=10u l=0.86u b=0                        $ 25 ohm: z0/(k-1) less half the switch's ron, trimmed so the carry steps centre at tt
+xshn mn sn vss rppd w=10u l=0.86u b=0                        $ twin of the p line
+xsh sp gshs sn vss sg13_lv_nmos w=60u l=0.13u ng=12          $ 12 ohm at tt: half the old width, less coff; its corner shift moves the 8 dB step with the lower bits
+xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~0.15 pF, 0.6 ns
 
 * phase correction: cmim across each shunt resistor
 xcpp mp sp cap_cmim w=14u l=14u                              $ ~0.3 pF cancels the off series switch's lead at 10 GHz
