@@ -321,8 +321,9 @@ def series_switch(p, d, xl, ty, name):
     # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11 ohm/sq),
     # bt8 34 x 5 um, per terminal of 17 strips: contacts 14 a strip 0.071; the kit's 0.16 um strips fed from
     # one end (r/3) 0.067; their runs to the collector, 3.3 sq, 0.021; collector 17.8 x 6 with via1-4 at 444
-    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm. contacts and strips alone hold 0.14 ohm, so
-    # 0.1 ohm would need metal2 over the fingers, which is the 35-40 fF across the switch that was removed.
+    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm (pi2 38 fingers 0.23, pi4 48 fingers 0.19).
+    # contacts and strips alone hold 0.14 ohm (bt8), so 0.1 ohm would need metal2 over the fingers, which is
+    # the 35-40 fF across the switch that was removed.
     wf = g(um(d["w"]) / int(d["ng"]))
     c, i = switch(d, HB, GS, name)
     tx = xl + HB + GS + wf
@@ -547,12 +548,13 @@ def shunt(cell, cx, name, bit, ty, line_top):
 L = bt8_levels()
 TY = L["ty"]
 LINE = TY + HB            # the output line's top edge
-ports, nets, vss_heads, cx = [], [], [], 0.0
+ports, nets, vss_heads, cx, XA = [], [], [], 0.0, 0.0
 taps = iter(range(1, 8))
 for name, bit in (("x16a", "b5"), ("x16b", "b5"), ("x8", "b4")):
     halves = list(bt8(cx, name, bit, L))
     for h in halves:
         vss_heads += [(h["p"], b) for b in h["vss"]]
+        XA = max(XA, h["sw"]["xa"])
     k = next(taps)
     ports += [(f"tap{k}", halves, "inp"), (f"tap{k + 1}", halves, "outp")]
     next(taps)
@@ -563,6 +565,7 @@ for cell, name, bit in (("pi4", "x4", "b3"), ("pi2", "x2", "b2")):
     halves = list(pi(cell, cx, name, bit, TY))
     for h in halves:
         vss_heads += [(h["p"], b) for b in h["vss"]]
+        XA = max(XA, h["sw"]["xa"])
     lines.append(halves)
     nets += [(name, cx, DRV[1])]
     cx = cx + halves[0]["right"] + 3.0
@@ -574,7 +577,7 @@ for cell, name, bit in (("sh1", "x1", "b1"), ("sh05", "x05", "b0")):
 
 # ring of vss: substrate tie and metal1 round the core, metal1 up from every tie bar and return head
 XL, XR = -4.0, cx + 2.0
-YR = max(TY + 0.6 + um(CELLS["bt8"]["xcmp"]["l"]) + 0.43, TY + 17.64 + 1.26) + 1.5
+YR = max(TY + 0.6 + um(CELLS["bt8"]["xcmp"]["l"]) + 0.43, TY + XA + 1.26) + 1.5   # over the longest series switch
 pp, pn = pens(0)
 for p in (pp, pn):
     p.place("ptap1", XL, YR + 0.6, w=f"{g(XR - XL)}u", l="0.78u")
@@ -594,14 +597,15 @@ for net, y in TRACK.items():
     pp.label("m4", net, XL - 2.8, y)
 
 # line pins: each tap a top-metal stub through the ring to the core's edge.
-# line estimate (topmetal1 0.018, topmetal2 0.011 ohm/sq): each tap stub 6 wide, ~7 long, 0.02 (seven);
-# each bus fed along its length, 0.02 (ten); the 4 dB to 2 dB join, topmetal1 and 2 together, 41 x 6 um,
-# 0.047; the output run, both, 72 x 6 um to the pin, 0.082: about 0.47 ohm a line in all.
+# line estimate (topmetal1 0.018, topmetal2 0.011 ohm/sq, 0.0068 together): each bt8 tap stub 6 x 12.8 um
+# on both, 0.015 (six), tap7's 6 x 5.7 um 0.006; each bus fed along its length, 0.02 (ten); the 4 dB to 2 dB
+# join on both, 41 x 6 um, 0.047; the output run on both, 72 x 6 um to the pin, 0.082: about 0.42 ohm a line.
 EDGE = YR + 3.0
 for net, halves, key in ports:
     for h, side in zip(halves, "pn"):
         p, bus = h["p"], h[key]
         p.box("tm1", bus[0], bus[1], bus[2], EDGE)
+        p.vias(5, bus[0], bus[3], bus[2], EDGE)
         p.label("tm1", net + side, (bus[0] + bus[2]) / 2, EDGE - 1.0)
 # the 4 dB cell's output joins the 2 dB cell's input; the output line runs to the right edge
 for a, b, side in zip(lines[0], lines[1], "pn"):

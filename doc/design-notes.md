@@ -217,12 +217,13 @@ sp and sn across bt8's shunt switch; one line carried about 1000 fF. Cause: ever
 doubled in metal2 over the channel, next to the other terminal's. Fix: the fingers keep the kit's 0.16 um
 metal1 (0.35 um apart), even strips run on in metal1 past one edge of the activ and odd strips past the
 other (over the poly gate bar, now contacted at its end only) to collector bars outside the device, where
-via1 to topvia1 arrays take them up. Across a series switch 21 fF remain, of which about 17 fF is the
-kit's own strips (34 gaps, 5 um, 98 aF/um in Magic's sidewall table), fixed by w and ng; sp-sn fell to
-6.3 fF. Still over budget: each tap 14-16 fF to vss (a 6 x 17.8 um collector stacked metal1 to topmetal1
-and its stub), m4p 37 fF and outp 45 fF to vss (two such collectors each, the 47 um join and the 78 um
-output run, the fine bits' stacks). An inset of 1 um for metal3 to topmetal1 over the collectors saved
-1 fF a tap and cost 0.1 ohm in vias; it was dropped.
+via1 to topvia1 arrays take them up. Across bt8's series switch 21.5 fF remain, of which about 17 fF is
+the kit's own strips (34 gaps, 5 um, 98 aF/um in Magic's sidewall table), fixed by w and ng; across pi2's
+(38 fingers) 27 fF and pi4's (48 fingers) 30 fF; sp-sn fell to 6.3 fF. Still over budget: each tap
+15-20 fF to vss (a collector 6 um wide, stacked metal1 to topmetal1, and its stub), m4p 44 fF and outp
+48 fF to vss (two such collectors each, the 47 um join and the 78 um output run, the fine bits' stacks).
+An inset of 1 um for metal3 to topmetal1 over the collectors saved 1 fF a tap and cost 0.1 ohm in
+vias; it was dropped.
 
 **The bridge resistor met the series gate resistor** (pSD.b, EXTB.b, EXTB.c, Sal.b, TM1.b) once the
 collectors moved 1.6 um closer to the device. Cause: the bridge sat at a fixed offset from the input bus.
@@ -235,8 +236,13 @@ contact, the contacts (14 a 5 um finger, 17 strips) give 0.071 ohm and the kit's
 one end 0.067 ohm, 0.14 ohm before any via; only metal2 over the fingers lowers that, and metal2 there is
 the 35-40 fF across the switch that was removed. The drawn terminal is estimated at 0.26 ohm (collector
 via1 to via4 at 444 a level, 0.081; topvia1 at 120, 0.018; strip runs 0.021), just over the 0.25 ohm
-that the steps were shown to keep in hand at ss_hot (K2). The line is estimated at 0.47 ohm with the
-join and the output run on topmetal1 and topmetal2 together (0.6 ohm on topmetal1 alone).
+that the steps were shown to keep in hand at ss_hot (K2); pi2's is 0.23 and pi4's 0.19 ohm. The line is
+estimated at 0.42 ohm with the tap stubs, the join and the output run on topmetal1 and topmetal2
+together (0.6 ohm on topmetal1 alone).
+
+**The vss ring cut through pi4's series switch** once it grew to 48 fingers (Act.c, Gat.c, Cnt.j and a
+short of tap7 to vss in LVS). Cause: the ring's height was the 34-finger switch's length written as a
+number. Fix: the ring clears the longest series switch that the script placed.
 
 **Substrate ties are one column at one end of each switch**, not rows along both long sides: the long
 sides now carry the two collectors, and a row between the fingers and a collector would short the
