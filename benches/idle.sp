@@ -4,7 +4,11 @@ giastep idle: static supply current in every state and in power-down, with each 
 .param vdd=1.2
 .param tstate=40n t0=80n edge=100p
 vsup vdd 0 {vdd}
-xdut inp inn outp outn clk rst_n le pd code5 code4 code3 code2 code1 code0 vdd 0 giastep
+* giastep's parts at the top level, so that the probes reach the gate nets of the drawn core
+xcontrol clk rst_n le pd code5 code4 code3 code2 code1 code0 b5 b4 b3 b2 b1 b0 vdd 0 control
+xlines inp inn tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n lines
+xcore tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn b5 b4 b3 b2 b1 b0 vdd vgh 0 core
+xref vdd vgh 0 ronref
 
 * no rf: each line parked on 50 ohm through its dc block
 rsp sp 0 50
@@ -42,9 +46,9 @@ rc3 c3s code3 100
 rc4 c4s code4 100
 rc5 c5s code5 100
 
-.save i(vsup) v(xdut.xchain.xcore.x16a.gsh) v(xdut.xchain.xcore.x16a.gse) v(xdut.xchain.xcore.x16b.gsh) v(xdut.xchain.xcore.x16b.gse)
-+ v(xdut.xchain.xcore.x8.gsh) v(xdut.xchain.xcore.x8.gse) v(xdut.xchain.xcore.x4.gsh) v(xdut.xchain.xcore.x4.gse)
-+ v(xdut.xchain.xcore.x2.gsh) v(xdut.xchain.xcore.x2.gse) v(xdut.xchain.xcore.x1.gsh) v(xdut.xchain.xcore.x05.gsh)
+.save i(vsup) v(xcore.x16a.gsh) v(xcore.x16a.gse) v(xcore.x16b.gsh) v(xcore.x16b.gse)
++ v(xcore.x8.gsh) v(xcore.x8.gse) v(xcore.x4.gsh) v(xcore.x4.gse)
++ v(xcore.x2.gsh) v(xcore.x2.gse) v(xcore.x1.gsh) v(xcore.x05.gsh)
 .tran 0.1n {t0+65*tstate}
 * the schedule, for the post script
 .meas tran idle_t0 param='t0'
@@ -54,5 +58,5 @@ rc5 c5s code5 100
 run
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat i(vsup) v(xdut.xchain.xcore.x16a.gsh) v(xdut.xchain.xcore.x16a.gse) v(xdut.xchain.xcore.x16b.gsh) v(xdut.xchain.xcore.x16b.gse) v(xdut.xchain.xcore.x8.gsh) v(xdut.xchain.xcore.x8.gse) v(xdut.xchain.xcore.x4.gsh) v(xdut.xchain.xcore.x4.gse) v(xdut.xchain.xcore.x2.gsh) v(xdut.xchain.xcore.x2.gse) v(xdut.xchain.xcore.x1.gsh) v(xdut.xchain.xcore.x05.gsh)
+wrdata idle.dat i(vsup) v(xcore.x16a.gsh) v(xcore.x16a.gse) v(xcore.x16b.gsh) v(xcore.x16b.gse) v(xcore.x8.gsh) v(xcore.x8.gse) v(xcore.x4.gsh) v(xcore.x4.gse) v(xcore.x2.gsh) v(xcore.x2.gse) v(xcore.x1.gsh) v(xcore.x05.gsh)
 .endc

@@ -20,7 +20,7 @@ def logged(text, name):
 
 
 def node(cell, gate):
-    return f"v(xdut.xchain.xcore.{cell}.{gate})"
+    return f"v(xcore.{cell}.{gate})"
 
 
 def expected(state):

@@ -16,9 +16,9 @@ def gate_levels(code, bit_of=lambda bit: bit):
     levels = {}
     for cell, bit, series in idle_post.CELLS:
         on = (code >> bit_of(bit)) & 1
-        levels[f"v(xdut.xchain.xcore.{cell}.gsh)"] = VDD * on
+        levels[f"v(xcore.{cell}.gsh)"] = VDD * on
         if series:
-            levels[f"v(xdut.xchain.xcore.{cell}.gse)"] = VDD * (1 - on)
+            levels[f"v(xcore.{cell}.gse)"] = VDD * (1 - on)
     return levels
 
 
