@@ -47,6 +47,36 @@ bits follow rppd by design (plus or minus 10 percent), which is a third of the s
 series switches are the rest. This is kept as it is for now and is the first item for the corner
 work.
 
+**The carry steps spread 0.13 to 0.77 dB once the wire-load estimates left the drawn cells.**
+`steps` at the four corners (`signoff sim`, schematic) gave each bit's relative step at ss_hot,
+ss_cold and ff_cold against tt: fine bits -9.5, -9.2 and +10 percent, 2 dB bit -7.3, -2.7 and +6.0,
+4 dB bit -4.8, -1.7 and +3.6, 8 and 16 dB bits -1.7, -0.2 and +0.9. The carry steps (7->8, 15->16,
+31->32, 47->48) follow the difference between the bridged-T bits and the sum of the bits below
+them. Three causes were separated. The fine bits follow rppd (plus or minus 10 percent in the kit's
+resistor corners) by design. The pi cells follow their series switches' on-resistance, which sets
+their reference-state loss. The bridged-T cells are matched pads, whose loss does not move to first
+order with a common scale of their resistors (a 10 percent scale moves an 8.45 dB pad by 0.02 dB,
+and a pad detuned to -20 dB return loss by 0.09 dB). No cell built of rppd can follow the fine
+bits' 10 percent, and every bit moving by 10 percent would add 18.3 x 0.1 = 1.8 dB of RMS amplitude
+error over the 64 states. The fix therefore takes the spread down where it can and centres it:
+
+- pi series switches 1.6 times wider: the 2 dB bit moved -6.6 instead of -7.6 percent at ss_hot
+  and the carry spread narrowed by 0.03 dB, but S22 fell to -8.0 dB at ss_hot. Reverted.
+- pi shunt switches twice as wide: no change in the spread. Reverted.
+- bt8's shunt switch halved to 60 um: the 8 dB bit moves -2.2 instead of -1.7 percent at ss_hot,
+  with less off-capacitance. Kept.
+- Every bit trimmed in the chain at tt, where the inductors and neighbours move it from its value
+  alone (the fine bits read 0.56 and 1.09 dB in the chain against 0.52 and 1.02 dB alone): the fine
+  bits by ronref's reference (182 to 200 kohm), the pi cells by their arms, the bridged-T cells by
+  their shunt arms, so that the carry steps sit at 0.48 to 0.53 dB at tt.
+- L4 from 550 to 680 pH for S22 (-10.5 to -11.1 dB at ss_hot, schematic).
+
+The steps now run from 0.20 dB (47->48, ff_cold) to 0.79 dB (15->16, ss_hot) on the schematic. The
+design target of 0.3 to 0.7 dB at every corner is not met at ff_cold and ss_hot; the rows' limits
+of 0.15 and 0.85 dB hold with 0.05 and 0.06 dB of room. The remaining spread is the fine bits'
+tracking of rppd, which a switch whose on-resistance sets the step cannot avoid without an
+off-chip reference.
+
 ## ronref
 
 **An amplifier offset of 9 mV.** Output mirrors ratioed by width (3 um against 1 um at 8 um length)
@@ -127,15 +157,24 @@ through the finite gain of its PMOS output mirror. PMOS self-cascodes bring it t
 **Start-up at ff_cold stopped with "timestep too small"** with the degeneration rppd's body on vss.
 Its body is on vdd (drawn over an n-well).
 
-**The loop bench now sees only the fast loop.** The slow loop (amplifier to the follower's gate)
-closes through the follower's source on vgh, outside the break, so the return ratio flattens near
-25 dB below 0.3 MHz and `pm_deg` is the pull-up loop's margin. The slow loop's own margin, broken
-at the follower's gate in a scratch deck, was 67 to 72 degrees at the four corners; that deck is
-not yet a committed bench, and the item is on the pending list.
+**The loop bench saw only the fast loop.** The slow loop (amplifier to the follower's gate)
+closes through the follower's source on vgh, outside the break at `vbreak`, so the return ratio
+flattened near 25 dB below 0.3 MHz. A second 0 V break, `vbreakset`, sits between the amplifier's
+output and the follower's gate, and `ronref_loop` breaks each loop in turn; `pm_deg` is the lower
+margin (the slow loop's, 64 to 69 degrees over the four corners).
 
-**Quiescent current rises above 3 uA at hot corners outside the four of the limits** (3.2 to 3.7 uA
-at tt 85 C 1.32 V and ff 85 C), through the PTAT bias feeding the follower's sinks. The whole
-macro idles at 3.0 uA at tt (`idle` in the sign-off run of revision 96f9659).
+**The fast loop's figures were lost in the loop bench.** ngspice keeps vectors in the plot that was
+current when they were made, and the slow loop's runs open new plots. They are read back as `ac2.*`.
+
+**A missing slow loop still printed `pm_deg`.** An `if` on an undefined vector failed silently and
+left the fast loop's margin. The lower margin is now computed arithmetically, so a missing value
+voids it, and a test covers it.
+
+**ronref drew 3.17 to 3.67 uA at the hot crossings** (ff and ss with bcs passives at 85 C). Its
+bias is proportional to temperature, and 1.5 uA of it went through five follower sinks. Three sinks
+and a 100 um start-up pull-up bring it to 2.4 to 2.96 uA there and 1.3 to 2.1 uA at the four
+corners. Halving the amplifier's tail current instead slowed start-up to 7.5 us at ss_cold, and
+halving the cascode bias saved only 0.13 uA.
 
 ## Sequencer
 
