@@ -321,7 +321,7 @@ def series_switch(p, d, xl, ty, name):
     # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11 ohm/sq),
     # bt8 34 x 5 um, per terminal of 17 strips: contacts 14 a strip 0.071; the kit's 0.16 um strips fed from
     # one end (r/3) 0.067; their runs to the collector, 3.3 sq, 0.021; collector 17.8 x 6 with via1-4 at 444
-    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm (pi2 38 fingers 0.23, pi4 48 fingers 0.19).
+    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm; near 1/ng: pi4 30 fingers 0.29, pi2 24 fingers 0.37.
     # contacts and strips alone hold 0.14 ohm (bt8), so 0.1 ohm would need metal2 over the fingers, which is
     # the 35-40 fF across the switch that was removed.
     wf = g(um(d["w"]) / int(d["ng"]))

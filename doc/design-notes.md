@@ -257,10 +257,11 @@ doubled in metal2 over the channel, next to the other terminal's. Fix: the finge
 metal1 (0.35 um apart), even strips run on in metal1 past one edge of the activ and odd strips past the
 other (over the poly gate bar, now contacted at its end only) to collector bars outside the device, where
 via1 to topvia1 arrays take them up. Across bt8's series switch 21.5 fF remain, of which about 17 fF is
-the kit's own strips (34 gaps, 5 um, 98 aF/um in Magic's sidewall table), fixed by w and ng; across pi2's
-(38 fingers) 27 fF and pi4's (48 fingers) 30 fF; sp-sn fell to 6.3 fF. Still over budget: each tap
-15-20 fF to vss (a collector 6 um wide, stacked metal1 to topmetal1, and its stub), m4p 44 fF and outp
-48 fF to vss (two such collectors each, the 47 um join and the 78 um output run, the fine bits' stacks).
+the kit's own strips (34 gaps, 5 um, 98 aF/um in Magic's sidewall table), fixed by w and ng; across pi4's
+(30 fingers) 20 fF and pi2's (24 fingers) 19 fF; sp-sn fell to 6.3 fF. Still over budget: each tap
+14.5-16.5 fF to vss (a collector 6 um wide, stacked metal1 to topmetal1, and its stub), m4p 37 fF and
+outp 45 fF to vss (two such collectors each, the 47 um join and the 78 um output run, the fine bits'
+stacks); 458 fF a line with each capacitor counted once.
 An inset of 1 um for metal3 to topmetal1 over the collectors saved 1 fF a tap and cost 0.1 ohm in
 vias; it was dropped.
 
@@ -275,7 +276,8 @@ contact, the contacts (14 a 5 um finger, 17 strips) give 0.071 ohm and the kit's
 one end 0.067 ohm, 0.14 ohm before any via; only metal2 over the fingers lowers that, and metal2 there is
 the 35-40 fF across the switch that was removed. The drawn terminal is estimated at 0.26 ohm (collector
 via1 to via4 at 444 a level, 0.081; topvia1 at 120, 0.018; strip runs 0.021), just over the 0.25 ohm
-that the steps were shown to keep in hand at ss_hot (K2); pi2's is 0.23 and pi4's 0.19 ohm. The line is
+that the steps were shown to keep in hand at ss_hot (K2). The estimate goes near 1/ng: pi4's 30-finger
+switch is 0.29 ohm a terminal and pi2's 24-finger one 0.37 ohm, over that margin. The line is
 estimated at 0.42 ohm with the tap stubs, the join and the output run on topmetal1 and topmetal2
 together (0.6 ohm on topmetal1 alone).
 
