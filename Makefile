@@ -8,7 +8,7 @@ STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 .PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png
 .DELETE_ON_ERROR:
 
-all: sequencer
+all: sequencer layout
 
 # sequencer: RTL to kit cells to SPICE
 

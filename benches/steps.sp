@@ -11,7 +11,7 @@ set wr_vecnames
 * fails at ss with bcs passives, -40 c
 optran 0 0 0 10n 30u 10u
 op
-optran 1 1 1 10n 30u 10u
+optran 1 1 1 20n 15u 5u
 setplot const
 let high = op1.vdd
 let code = 0
