@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice by reading, before any simulation. The first round produced the
 findings D1 to D11, each of which changed the plan before the first circuit was written. The
-second round added R1 and R2. The table keeps each failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Results of those runs are in
-``doc/review.md``.
+second round added R1 and R2, and a review of the plan for the drawn core added K1 to K5. The
+table keeps each failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Results of those runs are in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -98,4 +98,42 @@ reason for none, and the test or run that covers it. Results of those runs are i
      - serious
      - A ``core`` block holds the seven cells and their drivers with the inductor taps as pins;
        it is the block to draw, check and extract.
-     - ``core`` netlist now; its layout, DRC, LVS and extraction are pending
+     - ``signoff run signoff/core.toml``: DRC, LVS, extraction and ``core_step_min`` on the
+       extracted core
+   * - K1
+     - The locked mismatch rows run at tt only. At ss_hot and ff_cold the same ten seeds put
+       steps outside 0.15 to 0.85 dB (3 and 2 of 10), which CI would not show.
+     - serious
+     - Carry steps re-centred on the schematic; the project's rows
+       ``step_min_mismatch_extremes`` and ``step_max_mismatch_extremes`` hold both step rows
+       at ss_hot and ff_cold with ten seeds.
+     - the two rows in ``signoff/giastep.toml``
+   * - K2
+     - Extraction gives capacitance only, so the contact and via resistance at the series
+       switches reaches no simulation; 0.5 ohm a terminal takes step 31->32 past 0.85 dB at
+       ss_hot.
+     - serious
+     - A hand estimate beside the code that draws each terminal, under 0.1 ohm; one run of
+       ``steps`` at ss_hot with 0.25 ohm added at every terminal.
+     - estimates in ``layout/core.py``; the run is pending
+   * - K3
+     - ``idle`` probes gate nets inside ``core``; with the core extracted those probes have no
+       vector, so ``gate_map`` and ``idd_static`` are not measured and the bit-swap fault has
+       nothing to break.
+     - serious
+     - ``idle`` instantiates the sequencer, the core, the inductors and ``ronref`` at its own top
+       level, and the layout labels the probed gate nets.
+     - ``idle``; planted fault ``seq_b4_b2_swapped``
+   * - K4
+     - ``chain.sp`` used ``ronref`` without including it, so a configuration listing ``core``
+       alone stopped on an unknown subcircuit.
+     - moderate
+     - ``chain.sp`` includes ``ronref.sp``.
+     - ``signoff run signoff/core.toml``
+   * - K5
+     - Once drawn, a circuit fault in a drawn cell's file no longer reaches the simulated netlist,
+       so ``pi2_shunt_at_pi4`` would pass unnoticed.
+     - serious
+     - ``layout/core.py`` reads every device size from the cell files, and an in-core fault
+       rebuilds with ``make layout``.
+     - the faults check of ``signoff run signoff/giastep.toml``
