@@ -6,13 +6,8 @@ giastep steps: the rf chain in all 64 states at 6 GHz
 set wr_singlescale
 set wr_vecnames
 * each state starts from the last one's operating point: the bits are
-* altered in place, never re-parsed, so the self-biased ronref stays up.
-* the first comes from a supply ramp, because the plain operating point
-* fails at ss with bcs passives, -40 c. a later state whose operating point
-* fails (the extracted core at ss_cold) ramps for 12 us, past ronref's start-up
-optran 0 0 0 10n 30u 10u
+* altered in place, never re-parsed, so the self-biased ronref stays up
 op
-optran 1 1 1 40n 12u 2u
 setplot const
 let high = op1.vdd
 let code = 0
