@@ -77,6 +77,14 @@ of 0.15 and 0.85 dB hold with 0.05 and 0.06 dB of room. The remaining spread is 
 tracking of rppd, which a switch whose on-resistance sets the step cannot avoid without an
 off-chip reference.
 
+**steps' operating point failed at ss transistors with bcs passives, -40 C** (a crossing, schematic):
+Newton, gmin and source stepping all failed. A supply-ramp operating point (`optran`) for the first
+state mended that crossing, but at the ss_cold corner the states after the first then failed their
+own operating point and fell back to a transient one, which left every state at 14.64 dB in the
+sign-off run. The benches keep the plain operating point; the crossing stays open in the pending
+list. On the extracted core the same corner fails every state's operating point and the run
+outlasts the time-out.
+
 ## ronref
 
 **An amplifier offset of 9 mV.** Output mirrors ratioed by width (3 um against 1 um at 8 um length)
