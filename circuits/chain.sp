@@ -23,8 +23,8 @@ l3p tap4p l3p_r 390p                    $ 390 pH: between the 16 dB and 8 dB cel
 r3p l3p_r tap5p {twopi*fq*390p/q}       $ loss of l3
 l3n tap4n l3n_r 390p                    $ twin of the p line
 r3n l3n_r tap5n {twopi*fq*390p/q}       $ twin of the p line
-l4p tap6p l4p_r 680p                    $ 680 pH: the output half has no inductor of its own; 550 pH gave S22 -10.5 dB at ss_hot
-r4p l4p_r tap7p {twopi*fq*680p/q}       $ loss of l4
-l4n tap6n l4n_r 680p                    $ twin of the p line
-r4n l4n_r tap7n {twopi*fq*680p/q}       $ twin of the p line
+l4p tap6p l4p_r 550p                    $ 550 pH: the output half has no inductor of its own; 680 pH took step 47->48 to 0.143 dB at ff_cold
+r4p l4p_r tap7p {twopi*fq*550p/q}       $ loss of l4
+l4n tap6n l4n_r 550p                    $ twin of the p line
+r4n l4n_r tap7n {twopi*fq*550p/q}       $ twin of the p line
 .ends lines

@@ -69,9 +69,12 @@ error over the 64 states. The fix therefore takes the spread down where it can a
   alone (the fine bits read 0.56 and 1.09 dB in the chain against 0.52 and 1.02 dB alone): the fine
   bits by ronref's reference (182 to 200 kohm), the pi cells by their arms, the bridged-T cells by
   their shunt arms, so that the carry steps sit at 0.48 to 0.53 dB at tt.
-- L4 from 550 to 680 pH for S22 (-10.5 to -11.1 dB at ss_hot, schematic).
+- L4 from 550 to 680 pH raised S22 from -10.5 to -11.1 dB at ss_hot, but took step 47->48 to
+  0.143 dB at ff_cold in the sign-off run of a clean clone. L4 is back at 550 pH.
 
-The steps now run from 0.20 dB (47->48, ff_cold) to 0.79 dB (15->16, ss_hot) on the schematic. The
+The steps now run from 0.20 dB (47->48, ff_cold) to 0.79 dB (15->16, ss_hot) on the schematic
+(`signoff sim signoff/giastep.toml steps sparam --schematic`, every row's corners and seeds); over ten
+seeds at ss_hot the largest is 0.90 dB, and at ff_cold the smallest 0.165 dB. The
 design target of 0.3 to 0.7 dB at every corner is not met at ff_cold and ss_hot; the rows' limits
 of 0.15 and 0.85 dB hold with 0.05 and 0.06 dB of room. The remaining spread is the fine bits'
 tracking of rppd, which a switch whose on-resistance sets the step cannot avoid without an
