@@ -36,45 +36,53 @@ gate is driven rail to rail through its own rppd gate resistor.
 |---|---|---|
 | `giastep` | `circuits/giastep.sp` | `rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5..code0 vdd vss` |
 | `chain` | `circuits/chain.sp` | `rfin_p rfin_n rfout_p rfout_n b5..b0 vdd vss` |
+| `lines` (L1..L4, in `chain.sp`) | `circuits/chain.sp` | `rfin_p rfin_n tap1p tap1n .. tap7p tap7n` |
 | `core` | `circuits/core.sp` | `tap1p tap1n .. tap7p tap7n outp outn b5..b0 vdd vgh vss` |
-| `bt8`, `pi4`, `pi2`, `sh1`, `sh05` | `circuits/NAME.sp` | `inp inn outp outn b vdd vgh vss` |
+| `bt8`, `pi4`, `pi2` | `circuits/NAME.sp` | `inp inn outp outn b vdd vgh vss` |
+| `sh1`, `sh05` | `circuits/NAME.sp` | `p n b vdd vgh vss` (a shunt on the output pair) |
 | `drv`, `drvf` | `circuits/drv.sp`, `circuits/drvf.sp` | `b gse gsh vdd vgh vss`, `b gsh vdd vgh vss` |
 | `ronref` | `circuits/ronref.sp` | `vdd vgh vss` |
 | `giastep_seq` | `rtl/giastep_seq.sv`, built to `build/giastep_seq.sp` | `clk rst_n le pd code[5:0] b[5:0]` |
+| `control` (in `giastep.sp`) | `circuits/giastep.sp` | the sequencer with its bits in the cells' order |
+
+The core is drawn by `layout/core.py` (`make layout`, into `build/gds/core.gds`), which reads every
+device size from the cell files. `doc/core_layout.png` is its picture (`make layout-png`).
 
 ## Results
 
-All figures are from the schematic (estimated wire loads, no extracted layout), from the sign-off
-run `signoff run signoff/giastep.toml` made by `make test` in a fresh clone of revision 045a186 (`.ci/run`, empty HOME).
-The worst corner is named beside the worst figure; mismatch rows are ten fixed seeds at tt.
+Figures are from the schematic unless marked extracted. Steps and S-parameters come from
+`signoff sim signoff/giastep.toml steps sparam --schematic` on revision 75f0b0f's circuits (every row's
+corners and seeds); the other rows from `signoff run signoff/giastep.toml` in a fresh clone of
+d07fd00, whose circuits differ only in L4 (680 pH there, 550 pH now), which moves none of those
+rows' benches beyond the RF chain. Extracted figures are from `signoff run signoff/core.toml` in a
+fresh clone of 4719b87 and from `signoff sim` runs of `steps` with the core listed with its layout.
 
-| row | limit | tt | worst over corners | verdict |
-|---|---|---|---|---|
-| reference insertion loss, 0.1-10 GHz | <= 7 dB | 4.26 dB | 4.84 dB (ss_hot) | met |
-| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | 0.35 dB | 0.64 dB (ff_cold) | met |
-| RMS phase error, 0.1-10 GHz | <= 15 deg | 6.0 deg | 7.3 deg (ff_cold) | met |
-| differential S11, every state | <= -9 dB | -13.8 dB | -12.4 dB (ss_hot) | met |
-| differential S22, every state | <= -9 dB | -11.8 dB | -10.7 dB (ss_hot) | met |
-| smallest step at 6 GHz | >= 0.15 dB | 0.46 dB | 0.166 dB (ff_cold) | met |
-| largest step at 6 GHz | <= 0.85 dB | 0.61 dB | 0.83 dB (ss_hot) | met |
-| smallest / largest step, mismatch | 0.15 to 0.85 dB | 0.44 / 0.65 dB (worst seeds) | | met |
-| RMS amplitude error at 6 GHz, mismatch | <= 1.2 dB | 0.18 dB (worst seed) | | met |
-| wake-up after power-down | 0 to 50 ns | 22.8 ns | 23.8 ns (ss_cold) | met |
-| static supply current, any state | <= 10 uA | 3.0 uA | (tt only) | met |
-| input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.9 dBm | 9.4 dBm (ff_cold) | met |
-| switch gates at the wrong level for their bit (project row `gate_map`) | 0 | 0 | (tt only) | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | 0.23 dB | 0.72 dB (ff_cold) | met |
-| ronref phase margin (pull-up loop) | >= 45 deg | 64 deg | 62 deg (ff_cold) | met |
-| ronref start-up | <= 10 us | 4.0 us | 5.1 us (ss_hot) | met |
-| model against transistors | +-0.2 dB | | | open: the model is not built |
-| sequencer bench and flow | | | | open: not built |
+| row | limit | schematic, tt | schematic, worst corner | extracted core | verdict |
+|---|---|---|---|---|---|
+| reference insertion loss, 0.1-10 GHz | <= 7 dB | 3.37 dB | 4.00 dB (ss_hot) | not run | met on the schematic |
+| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | 0.30 dB | 0.80 dB (ss_hot) | not run | met on the schematic |
+| RMS phase error, 0.1-10 GHz | <= 15 deg | 3.48 deg | 3.57 deg (ff_cold) | not run | met on the schematic |
+| differential S11, every state | <= -9 dB | -13.5 dB | -12.1 dB (ff_cold) | not run | met on the schematic |
+| differential S22, every state | <= -9 dB | -10.7 dB | -10.5 dB (ss_hot) | not run | met on the schematic |
+| smallest step at 6 GHz | >= 0.15 dB | 0.43 dB | 0.200 dB (ff_cold) | 0.332 dB (ff_cold); ss_cold not measured | met on the schematic |
+| largest step at 6 GHz | <= 0.85 dB | 0.61 dB | 0.788 dB (ss_hot) | 0.953 dB (ss_hot) | met on the schematic, missed extracted |
+| steps, ten seeds at tt | 0.15 to 0.85 dB | 0.41 / 0.70 dB | | not run | met |
+| steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.165 (ff_cold) / 0.902 dB (ss_hot) | not run | largest missed, pending |
+| RMS amplitude error at 6 GHz, ten seeds | <= 1.2 dB | 0.18 dB | | not run | met |
+| wake-up after power-down | 0 to 50 ns | see pending | no value at ss_cold | not run | pending |
+| static supply current, any state | <= 10 uA | 2.1 uA | (tt only) | not run | met |
+| switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
+| whole circuit through the sequencer, code error | <= 1.5 dB | 0.26 dB | no value at ss_cold | not run | func_tt met; func pending |
+| input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.2 dBm | 8.9 dBm (ff_cold) | not run | met |
+| ronref phase margin, lower of its two loops | >= 45 deg | 62.7 deg | 62.7 deg (tt) | | met |
+| ronref start-up | <= 10 us | 5.6 us | 6.6 us (ss_hot) | | met |
+| ronref current, droop (project rows) | <= 3 uA, <= 1 % | 1.85 uA, 0.42 % | 1.89 uA, 0.49 % | | met |
+| drawn core: DRC, LVS | 0, match | | | 0 errors, match | met |
+| drawn core: smallest step (`core_step_min`) | >= 0.15 dB | | | 0.421 (tt), 0.388 (ss_hot), 0.332 (ff_cold); ss_cold not measured | pending at ss_cold |
 
-The run ends SIGNOFF OPEN: every failure is a row whose bench is not built yet, listed in
-`signoff/pending`. The ronref phase margin is that of its pull-up loop, broken at `vbreak`; the
-margin of its slow amplifier's loop is not yet a committed bench (`ronref-slow-loop` in
-`signoff/pending`). Sign-off notes that `ronref_loop` took its operating point from a transient: the
-bench asks for it (`optran`, a 10 us supply ramp, read at 30 us, after start-up's 5.1 us worst),
-because a plain operating point diverged at ss_cold.
+The drawn core is over its parasitic budgets (1508 fF of wiring against 15 fF a node and 120 fF a
+line), and `signoff/giastep.toml` still lists `core` without its layout key, so its binding rows are
+judged on the schematic; `signoff/pending` lists each open item with its figure.
 
 ## Use
 
@@ -82,23 +90,25 @@ Two commands set up a new machine (Debian, with the kit in `$PDK_ROOT` and the E
 path) and run the project:
 
 ```
-make setup results    # installs the packages, builds the sequencer, runs the sign-off and prints its table
+make setup results    # installs the packages, builds the sequencer and the core's layout, runs the sign-off and prints its table
 make setup test       # installs the packages, builds, runs the pytest suite and the whole sign-off
 ```
 
 `make test` is the project's test command; `.ci/run` calls it. It needs `signoff`, the sign-off
 command installed on the machine (`signoff help`), which judges every locked row of the
-specification from the benches in `benches/`. Only a run whose last line is SIGNOFF PASS is signed
+specification from the benches in `benches/` (`signoff/giastep.toml`), and the drawn core's DRC,
+LVS, extraction and its row on the extracted netlist (`signoff/core.toml`). Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`, which
 the test command prints at its end. `signoff sim signoff/giastep.toml BENCH --corner tt` runs one
 bench at one corner while designing.
 
 The parts not yet built are on that list: the Python model and its agreement row, the sequencer's
-own bench and its flow, the drawn core and its extraction, and the planted faults that go with
-them.
+own bench and its flow, the binding rows on the extracted core, and the planted faults that go
+with the model and the sequencer.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each failing case with its fix and its test.
 - `doc/review.md`: the result of each test or run that answers the review.
 - `doc/design-notes.md`: each design failure met, its cause and its fix.
+- `doc/attempts/`: the recorded attempts at a row missed on the extracted core.
