@@ -51,7 +51,7 @@ device size from the cell files. `doc/core_layout.png` is its picture (`make lay
 ## Results
 
 Figures are from the schematic unless marked extracted. Steps and S-parameters come from
-`signoff sim signoff/giastep.toml steps sparam --schematic` on revision 75f0b0f's circuits (every row's
+`signoff sim signoff/giastep.toml steps sparam --schematic` on revision 60c7bb0's circuits (every row's
 corners and seeds); the other rows from `signoff run signoff/giastep.toml` in a fresh clone of
 d07fd00, whose circuits differ only in L4 (680 pH there, 550 pH now), which moves none of those
 rows' benches beyond the RF chain. Extracted figures are from `signoff run signoff/core.toml` in a

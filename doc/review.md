@@ -1,8 +1,9 @@
 # Review table
 
 Each finding of the plan's review (`doc/design_review.rst`) with the test or run that answers it
-and what that run gave. Figures are from the schematic with estimated wire loads; none is from an
-extracted layout yet. "Sign-off run" is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 045a186, at the
+and what that run gave. The rows D1 to R1 keep the figures of the first landing, from the schematic
+with estimated wire loads; the rows K1 to K5 and R2 are from the runs they name. "Sign-off run" in
+rows D1 to R1 is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 045a186, at the
 four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -40 C wcs; ff_cold
 1.32 V -40 C bcs) and ten fixed mismatch seeds at tt where a row asks for them.
 
@@ -20,7 +21,12 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
 | D11 | per-bench wall time (below) | not met: the benches took 77 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 19 minutes of wall time on 8 cores, within the 30-minute aim |
 | R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt in the sign-off run. The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`: the sign-off run's faults check passed 2 of 2 |
-| R2 | `core` netlist holds the seven cells and drivers with inductor taps as pins | open: the core's layout, DRC, LVS and extraction are pending (`layout-core`) |
+| R2 | `signoff run signoff/core.toml` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep) | DRC clean, LVS match; core_step_min 0.421 (tt), 0.388 (ss_hot), 0.332 dB (ff_cold) on the extracted core, no value at ss_cold (pending) |
+| K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep), schematic core | not met: over ten seeds the smallest step is 0.165 dB at ff_cold and the largest 0.902 dB at ss_hot (`signoff sim ... steps sparam --schematic` on 60c7bb0); the largest is pending |
+| K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every terminal | not met: the estimates are 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm; the run with 0.25 ohm added is not made (`k2-terminal-resistance` in `signoff/pending`) |
+| K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: no wrong gate, 2.1 uA at tt; the planted swap fails `gate_map` (faults check 2 of 2 in the run of d07fd00, schematic core) |
+| K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
+| K5 | `layout/core.py` reads every size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout"`; a layout fault `layout_x8_on_b3` caught by lvs; clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the faults check passed 2 of 2 (giastep, d07fd00) and 1 of 1 (core, lvs catches `layout_x8_on_b3`, 4719b87) |
 
 ## Bench times
 
@@ -41,3 +47,30 @@ machine running nothing else).
 The sign-off's spec check took 899 s and the two planted faults (`steps` at the four corners, `idle`
 at tt) 238 s. The whole of `.ci/run`, set-up and pytest included, took 19 minutes (08:52 to 09:11
 UTC).
+
+## Crossings
+
+Each block's shortest bench once, outside CI, on the schematic, at the crossings of the
+specification's ranges that the four corners leave out. Runs are `signoff sim` on a scratch copy of
+`signoff/giastep.toml` whose limits gained two corners: ss transistors with bcs passives (res, cap
+and hbt) and ff transistors with wcs passives. ss at 1.08 V and -40 C is the corner ss_cold, where
+`wake` runs in every sign-off; it is the slowest case for the sequencer, so `wake` was not run
+again at a crossing.
+
+| bench | crossing | figures | verdict |
+|---|---|---|---|
+| `steps` | ff, bcs, 1.08 V, 85 C | step_min 0.214, step_max 0.611 dB | met |
+| `steps` | ss, bcs, 1.08 V, 85 C | step_min 0.251, step_max 0.591 dB | met |
+| `steps` | ss, bcs, 1.08 V, -40 C | operating point failed; after the mend step_min 0.200, step_max 0.597 dB | mended (`crossing-ss-bcs-cold` in `signoff/pending`) |
+| `steps` | ff, wcs, 1.32 V, -40 C | step_min 0.412, step_max 0.745 dB | met |
+| `steps` | ff, wcs, 1.32 V, 85 C | step_min 0.417, step_max 0.711 dB | met |
+| `cells` | the same five crossings | relative steps bt8 7.54 to 8.13, pi4 3.85 to 4.09, pi2 1.90 to 2.07, sh1 0.86 to 1.02 dB at 6 GHz | runs |
+| `ronref_loop` | ff bcs 1.08 V 85 C; ss bcs 1.08 V 85 C and -40 C; ff wcs 1.32 V -40 C and 85 C | pm_deg 63.8, 64.9, 68.5, 66.1, 61.4 degrees | met (45) |
+| `ronref_start` | the same | settle 3.98, 5.00, 4.42, 4.95, 4.75 us | met (10) |
+| `ronref_droop` | the same | 0.38, 0.38, 0.42, 0.41, 0.38 % | met (1) |
+| `ronref_dc` | the same, and ff bcs 1.32 V 85 C | 2.79, 2.60, 1.63, 1.55, 2.40 and 2.96 uA | met (3), after the mend of the ronref note on hot crossings |
+
+The `cells` runs used the cell sizes before the last trim of the pi cells' arms, and `steps` the
+final ones. The operating point of `steps` at ss with bcs passives, -40 C, failed gmin and source
+stepping; `steps` and `sparam` now take their first state's operating point from a supply ramp
+(`optran`), as the ronref benches do.
