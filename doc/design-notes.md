@@ -185,7 +185,9 @@ voids it, and a test covers it.
 bias is proportional to temperature, and 1.5 uA of it went through five follower sinks. Three sinks
 and a 100 um start-up pull-up bring it to 2.4 to 2.96 uA there and 1.3 to 2.1 uA at the four
 corners. Halving the amplifier's tail current instead slowed start-up to 7.5 us at ss_cold, and
-halving the cascode bias saved only 0.13 uA.
+halving the cascode bias saved only 0.13 uA. The three sinks then stopped the whole circuit's
+operating point at ss_cold (func and wake, "timestep too small"), so ronref is back at five sinks
+and the hot-crossing current is open in the pending list.
 
 ## Sequencer
 
