@@ -72,7 +72,7 @@ fresh clone of 4719b87 and from `signoff sim` runs of `steps` with the core list
 | wake-up after power-down | 0 to 50 ns | see pending | no value at ss_cold | not run | pending |
 | static supply current, any state | <= 10 uA | 2.1 uA | (tt only) | not run | met |
 | switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | 0.26 dB | no value at ss_cold | not run | func_tt met; func pending |
+| whole circuit through the sequencer, code error | <= 1.5 dB | 0.33 dB | 0.57 dB (ss_cold, `signoff sim`, tt and ss_cold only) | not run | met where run |
 | input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.2 dBm | 8.9 dBm (ff_cold) | not run | met |
 | ronref phase margin, lower of its two loops | >= 45 deg | 62.7 deg | 62.7 deg (tt) | | met |
 | ronref start-up | <= 10 us | 5.6 us | 6.6 us (ss_hot) | | met |
