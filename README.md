@@ -69,7 +69,7 @@ fresh clone of 4719b87 and from `signoff sim` runs of `steps` with the core list
 | steps, ten seeds at tt | 0.15 to 0.85 dB | 0.41 / 0.70 dB | | not run | met |
 | steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.165 (ff_cold) / 0.902 dB (ss_hot) | not run | largest missed, pending |
 | RMS amplitude error at 6 GHz, ten seeds | <= 1.2 dB | 0.18 dB | | not run | met |
-| wake-up after power-down | 0 to 50 ns | see pending | no value at ss_cold | not run | pending |
+| wake-up after power-down | 0 to 50 ns | | 23.7 ns (ss_cold, `signoff sim`) | not run | met at ss_cold |
 | static supply current, any state | <= 10 uA | 2.1 uA | (tt only) | not run | met |
 | switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
 | whole circuit through the sequencer, code error | <= 1.5 dB | 0.33 dB | 0.57 dB (ss_cold, `signoff sim`, tt and ss_cold only) | not run | met where run |
