@@ -1,29 +1,25 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
-YOSYS ?= yosys
-STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-STDCELL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 
 .PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png
 .DELETE_ON_ERROR:
 
 all: sequencer layout
 
-# sequencer: RTL to kit cells to SPICE
+# sequencer: RTL through the kit's stock OpenROAD flow (flow/giastep_seq), the routed design
+# written by OpenROAD's write_cdl in the kit's pin order with its supplies as ports
 
 sequencer: build/giastep_seq.sp
 
-build/giastep_seq.v: rtl/giastep_seq.sv scripts/giastep_seq.tcl
-	mkdir -p build
-	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) $(YOSYS) -q -l build/giastep_seq.yosys.log -c scripts/giastep_seq.tcl
+SEQ_FLOW = $(wildcard flow/giastep_seq/*)
 
-build/giastep_seq.sp: build/giastep_seq.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py build/giastep_seq.v --cells $(STDCELL_SPICE) \
-		--top giastep_seq --ports "clk rst_n le pd code b" -o $@
+build/giastep_seq.sp: rtl/giastep_seq.sv $(SEQ_FLOW) scripts/seq_flow.sh scripts/seq_figures.py
+	rm -rf build/seq_flow
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) sh scripts/seq_flow.sh build/seq_flow $@
 
 clean-sequencer:
-	rm -f build/giastep_seq.v build/giastep_seq.sp build/giastep_seq.yosys.log build/giastep_seq.stat.txt
+	rm -rf build/seq_flow build/giastep_seq.sp
 
 
 # layout: the drawn core, every device size read from the cell files
@@ -41,10 +37,11 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/gds/core.gds layout/png.py
 	$(KLAYOUT) -r layout/png.py
 
-# set-up: the packages that the build, the benches and the tests use
+# set-up: the packages that the build, the benches and the tests use (ORFS runs its stages
+# under GNU time and reads its variables with PyYAML)
 
-APT_PACKAGES = make patch rsync
-PIP_PACKAGES = numpy pytest
+APT_PACKAGES = make patch rsync time
+PIP_PACKAGES = numpy pytest pyyaml
 
 setup:
 	apt-get update -qq

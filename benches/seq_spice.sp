@@ -9,7 +9,7 @@ giastep sequencer, synthesised kit cells at transistor level
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/giastep_seq.sp
 
-xdut clk rst_n le pd code5 code4 code3 code2 code1 code0 b5 b4 b3 b2 b1 b0 vdd vss giastep_seq
+xdut b0 b1 b2 b3 b4 b5 clk code0 code1 code2 code3 code4 code5 le pd rst_n vdd vss giastep_seq
 
 * supply
 vsupply vdd 0 {vdd}

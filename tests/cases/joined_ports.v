@@ -1,8 +1,0 @@
-module joined(y, a);
-  output y;
-  wire y;
-  input a;
-  wire a;
-
-  assign y = a;
-endmodule

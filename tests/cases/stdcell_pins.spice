@@ -1,5 +1,0 @@
-* pin lists as in the kit
-.subckt sg13g2_inv_1 Y A VDD VSS
-.ends
-.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
-.ends
