@@ -195,6 +195,20 @@ and the hot-crossing current is open in the pending list.
 driver" because the mapped kit cells had no port directions. The script reads the Liberty with
 `read_liberty -lib` before the RTL.
 
+**The flow's power grid did not fit the core.** At 32% utilisation the core was 43.7 um wide, and
+the platform's grid stopped with PDN-0185: its TopMetal1 straps need more width. The sequencer's
+flow (`flow/giastep_seq/config.mk`) sets 15% utilisation, a core of about 63 um a side.
+
+**A fresh flow stopped before it began.** Asking ORFS for `6_final.sdc` first in an empty work
+folder gave "No rule to make target 5_1_grt.sdc"; its `6_final.cdl` rule names only `6_final.v`,
+though `write_cdl` reads the final SDC too. `scripts/seq_flow.sh` asks for `6_final.v` (the whole
+flow) first, then for the SDC and the CDL.
+
+**write_cdl lists the ports by name, not as the RTL declares them.** The routed netlist's
+`.SUBCKT` line is `b[0]..b[5] clk code[0]..code[5] le pd rst_n VDD VSS`. The `control` block and
+`benches/seq_spice.sp` instantiate `giastep_seq` in that order, and `scripts/seq_flow.sh` refuses
+a netlist whose port line differs.
+
 ## Benches
 
 **ngspice read `p1db_$level.txt` as the variable `level.txt`.** The file name is written
