@@ -1,4 +1,13 @@
 giastep cells: relative step and phase of each cell between 100 ohm differential ports
+* the cells inside the drawn core are no listed blocks: their schematics come in here
+.include ../circuits/bt8.sp
+.include ../circuits/pi4.sp
+.include ../circuits/pi2.sp
+.include ../circuits/sh1.sp
+.include ../circuits/sh05.sp
+.include ../circuits/drv.sp
+.include ../circuits/drvf.sp
+.include ../circuits/ronref.sp
 .param vdd=1.2
 vdd vdd 0 {vdd}
 .param bit=0
