@@ -2,10 +2,10 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted
 .DELETE_ON_ERROR:
 
-all: sequencer layout
+all: sequencer layout extracted
 
 # sequencer: RTL through the kit's stock OpenROAD flow (flow/giastep_seq), the routed design
 # written by OpenROAD's write_cdl in the kit's pin order with its supplies as ports
@@ -31,6 +31,14 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py $(CORE_CELLS)
 	$(KLAYOUT) -r layout/core.py
+
+# the core's extracted view for the whole-circuit benches: Magic's netlist (signoff extract) with
+# each transistor's fingers merged into one device, as in the schematic
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/gds/core.gds scripts/merge_fingers.py $(CORE_CELLS)
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@
 
 layout-png: doc/core_layout.png
 

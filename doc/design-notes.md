@@ -80,6 +80,28 @@ of 0.15 and 0.85 dB hold with 0.05 and 0.06 dB of room. The remaining spread is 
 tracking of rppd, which a switch whose on-resistance sets the step cannot avoid without an
 off-chip reference.
 
+**Step 31->32 reached 1.00 dB at ss_hot once the core was extracted.** `signoff sim
+signoff/core.toml steps` (extracted core, cells as trimmed on the schematic) gave 0.38 to 1.00 dB at
+ss_hot and 0.94 dB at ss_cold. Two causes. First, the extracted core lowers every bit at tt, the
+smaller ones most: fine bits -6, 2 dB bit -4.4, 4 dB bit -3.2, 8 and 16 dB bits -1.2 percent against
+the schematic (the output node carries 45 fF and m4p 37 fF of wiring, `layout-budget`). Second, the
+corner spread was still there: from tt to ss_hot the lower bits lost 0.59 dB in all and the 16 dB
+bit only 0.33 dB. The fix takes each cell where the spread asks:
+
+- bt8's shunt switch from 60 to 20 um (ng 4), so its on-resistance is about half of the shunt arm,
+  with the arm's rppd at the kit's least length (0.5 um, 13.2 um wide) and the bridge at 1.02 um: the
+  8 dB step now moves -5.3 percent at ss_hot and +2.4 percent at ff_cold, as the 4 dB bit does. At
+  30 um it moved -3.5 percent (`benches/cells.sp`), too little.
+- Every cell trimmed on the extracted core at tt, to between 0.5 and 2.2 percent above its nominal step
+  (fine bits by their switches' finger width, 0.30 to 0.34 um; the pi cells by their arms), so that the
+  RMS error splits between ss_hot and ff_cold.
+
+The extracted core then gave steps of 0.453 to 0.591 dB at tt, 0.440 to 0.629 at ss_hot and 0.350 to
+0.597 at ff_cold (`signoff sim signoff/core.toml steps`, one corner a run). On the schematic the same
+cells read 0.28 to 0.64 dB at tt: the schematic is no longer the design point. The cost is RMS
+amplitude error: all bits now move together by about 5 percent at the extremes, 0.72 dB at ss_hot
+and 0.85 dB at ff_cold at 6 GHz (0.64 and 0.36 dB before).
+
 **steps' operating point failed at ss transistors with bcs passives, -40 C** (a crossing, schematic):
 Newton, gmin and source stepping all failed. A supply-ramp operating point (`optran`) for the first
 state mended that crossing, but at the ss_cold corner the states after the first then failed their
