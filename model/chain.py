@@ -1,0 +1,143 @@
+"""The attenuator as a cascade of its cells' and inductors' four-ports.
+
+A four-port here has the ports (in p, in n, out p, out n), each 50 ohm single-ended, the order
+in which skrf cascades two-line networks and pairs them into mixed-mode ports.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from skrf.network import cascade_list
+
+import mixedmode
+from rf import MeasurementError
+
+BITS = 6
+CODES = 2**BITS
+STATES = (0, 1)
+Z0 = 50.0
+T0 = 290.0
+
+
+@dataclass(frozen=True)
+class Inductor:
+    """L in series with R in each line, R = 2 pi f_q L / Q."""
+
+    name: str
+    henry: float
+    q: float = 10.0
+    q_frequency: float = 10e9
+
+    @property
+    def ohm(self):
+        return 2 * math.pi * self.q_frequency * self.henry / self.q
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    subckt: str
+    bit: int
+    shunt: bool = False
+
+
+# input to output; written here, not read from circuits/chain.sp, so that a slip there is not shared
+STAGES = (
+    Inductor("l1", 390e-12),
+    Cell("x16a", "bt8", 5),
+    Inductor("l2", 470e-12),
+    Cell("x16b", "bt8", 5),
+    Inductor("l3", 390e-12),
+    Cell("x8", "bt8", 4),
+    Inductor("l4", 550e-12),
+    Cell("x4", "pi4", 3),
+    Cell("x2", "pi2", 2),
+    Cell("x1", "sh1", 1, shunt=True),
+    Cell("x05", "sh05", 0, shunt=True),
+)
+
+
+def cells(stages=STAGES):
+    """Each cell type once, as (subckt, shunt), in chain order."""
+    seen = {}
+    for stage in stages:
+        if isinstance(stage, Cell):
+            seen.setdefault(stage.subckt, stage.shunt)
+    return list(seen.items())
+
+
+def inductors(stages=STAGES):
+    return [stage for stage in stages if isinstance(stage, Inductor)]
+
+
+def bit(code, position):
+    return (code >> position) & 1
+
+
+def stage_network(stage, blocks, code):
+    """blocks holds each inductor by name and each cell by (subckt, state)."""
+    key = stage.name if isinstance(stage, Inductor) else (stage.subckt, bit(code, stage.bit))
+    try:
+        return blocks[key]
+    except KeyError:
+        raise MeasurementError(f"no network for {key}") from None
+
+
+def single_ended(blocks, code, stages=STAGES):
+    return cascade_list([stage_network(stage, blocks, code) for stage in stages])
+
+
+def differential(network):
+    """Sdd of a four-port, 100 ohm a port."""
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    return mixed.subnetwork([0, 1])
+
+
+def states(blocks, stages=STAGES):
+    return [differential(single_ended(blocks, code, stages)) for code in range(CODES)]
+
+
+def sdd21(networks):
+    """[code, frequency] array of the states' Sdd21."""
+    return np.array([network.s[:, 1, 0] for network in networks])
+
+
+def attenuation_db(networks):
+    return mixedmode.attenuation_db(sdd21(networks))
+
+
+def phase_deg(networks):
+    return np.degrees(np.unwrap(np.angle(sdd21(networks)), axis=1))
+
+
+def available_gain(network):
+    """Available gain from a matched 100 ohm source: |S21|^2 / (1 - |S22|^2)."""
+    s = network.s
+    return np.abs(s[:, 1, 0]) ** 2 / (1 - np.abs(s[:, 1, 1]) ** 2)
+
+
+def noise_figure_db(network, kelvin):
+    """A passive network at one temperature: F = 1 + (1/G - 1) T / 290 K."""
+    gain = available_gain(network)
+    if np.any(gain <= 0) or np.any(gain > 1 + 1e-9):
+        raise MeasurementError("available gain outside (0, 1]: not a passive network")
+    return 10 * np.log10(1 + (1 / gain - 1) * kelvin / T0)
+
+
+def frequency_index(frequency, target, tolerance=1e3):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > tolerance:
+        raise MeasurementError(f"{target:g} Hz is not on the model's grid")
+    return index
+
+
+def steps_at(networks, target):
+    """The steps bench's figures at one frequency: step_min_db, step_max_db, rms_amp_6g_db."""
+    index = frequency_index(networks[0].f, target)
+    return dict(mixedmode.steps(sdd21(networks)[:, [index]]))
+
+
+def rms_amp_db(networks, target):
+    return steps_at(networks, target)["rms_amp_6g_db"]

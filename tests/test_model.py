@@ -1,0 +1,152 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import chain  # noqa: E402
+from rf import MeasurementError  # noqa: E402
+
+FREQUENCY = np.array([1e9, 6e9, 10e9])
+
+
+def pair(s_p, s_n=None):
+    """A two-line four-port (in p, in n, out p, out n) from each line's 2x2 S-matrix."""
+    s_n = s_p if s_n is None else s_n
+    s = np.zeros((len(FREQUENCY), 4, 4), dtype=complex)
+    for line, block in ((0, s_p), (1, s_n)):
+        block = np.broadcast_to(np.asarray(block, dtype=complex), (len(FREQUENCY), 2, 2))
+        for i, port_i in enumerate((line, line + 2)):
+            for j, port_j in enumerate((line, line + 2)):
+                s[:, port_i, port_j] = block[:, i, j]
+    return skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=s, z0=50)
+
+
+def pad(db):
+    """A matched attenuator in each line."""
+    a = 10 ** (-db / 20)
+    return pair([[0, a], [a, 0]])
+
+
+def through():
+    return pad(0.0)
+
+
+def line(degrees):
+    """A matched lossless line in each line, turning the phase by degrees at every frequency."""
+    t = np.exp(-1j * math.radians(degrees))
+    return pair([[0, t], [t, 0]])
+
+
+def test_pads_add_in_db_and_bits_select_cells():
+    stages = (chain.Cell("a", "pad3", 0), chain.Cell("b", "pad5", 1))
+    blocks = {("pad3", 0): through(), ("pad3", 1): pad(3.0), ("pad5", 0): through(), ("pad5", 1): pad(5.0)}
+    loss = [chain.attenuation_db([chain.differential(chain.single_ended(blocks, code, stages))])[0]
+            for code in range(4)]
+    for code, expected in enumerate((0.0, 3.0, 5.0, 8.0)):
+        assert np.allclose(loss[code], expected, atol=1e-9)
+
+
+def test_lossless_line_only_turns_phase():
+    blocks = {"l1": line(30.0), "l2": line(45.0)}
+    stages = (chain.Inductor("l1", 1e-12), chain.Inductor("l2", 1e-12))
+    network = chain.differential(chain.single_ended(blocks, 0, stages))
+    assert np.allclose(chain.attenuation_db([network])[0], 0.0, atol=1e-9)
+    assert np.allclose(chain.phase_deg([network])[0], -75.0, atol=1e-9)
+    assert np.allclose(np.abs(network.s[:, 0, 0]), 0.0, atol=1e-12)
+    assert np.allclose(network.z0, 100.0)
+
+
+def test_differential_keeps_input_and_output_apart():
+    network = chain.differential(pair([[0.5, 0.6], [0.6, -0.2]]))
+    assert np.allclose(network.s[:, 0, 0], 0.5)
+    assert np.allclose(network.s[:, 1, 1], -0.2)
+    assert np.allclose(network.s[:, 1, 0], 0.6)
+
+
+def test_differential_averages_the_two_lines():
+    network = chain.differential(pair([[0, 0.8], [0.8, 0]], [[0, 0.4], [0.4, 0]]))
+    assert np.allclose(network.s[:, 1, 0], 0.6)
+
+
+def test_cascade_order_matters_for_a_mismatch():
+    # a reflecting block then a pad: the pad sits at the output, so S11 keeps the reflection whole
+    mismatch = pair([[0.5, math.sqrt(0.75)], [math.sqrt(0.75), -0.5]])
+    stages = (chain.Inductor("m", 1e-12), chain.Inductor("p", 1e-12))
+    forward = chain.differential(chain.single_ended({"m": mismatch, "p": pad(6.0)}, 0, stages))
+    backward = chain.differential(chain.single_ended({"m": pad(6.0), "p": mismatch}, 0, stages))
+    assert np.allclose(forward.s[:, 0, 0], 0.5)
+    assert np.allclose(np.abs(backward.s[:, 0, 0]), 0.5 * 10 ** (-12 / 20))
+
+
+def binary_blocks(extra_db=0.0, extra_bit=5):
+    blocks, stages = {}, []
+    for position in range(chain.BITS):
+        name = f"bit{position}"
+        blocks[name, 0] = through()
+        blocks[name, 1] = pad(0.5 * 2**position + (extra_db if position == extra_bit else 0.0))
+        stages.append(chain.Cell(name, name, position))
+    return blocks, tuple(reversed(stages))
+
+
+def test_rms_amp_of_an_ideal_chain_is_zero():
+    blocks, stages = binary_blocks()
+    states = chain.states(blocks, stages)
+    assert len(states) == chain.CODES
+    assert chain.rms_amp_db(states, 6e9) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit", [5, 0])
+def test_rms_amp_of_one_bit_in_error(bit):
+    # the bit is set in half the codes: rms = sqrt(0.5) x its error
+    blocks, stages = binary_blocks(0.1, bit)
+    assert chain.rms_amp_db(chain.states(blocks, stages), 6e9) == pytest.approx(0.1 * math.sqrt(0.5), abs=1e-9)
+
+
+def test_frequency_off_the_grid_fails():
+    blocks, stages = binary_blocks()
+    with pytest.raises(MeasurementError):
+        chain.rms_amp_db(chain.states(blocks, stages), 5e9)
+
+
+def test_missing_block_fails():
+    blocks, stages = binary_blocks()
+    del blocks["bit3", 1]
+    with pytest.raises(MeasurementError):
+        chain.states(blocks, stages)
+
+
+def test_noise_figure_of_a_pad_is_its_loss_at_290_k():
+    network = chain.differential(pad(6.0))
+    assert np.allclose(chain.noise_figure_db(network, 290.0), 6.0, atol=1e-9)
+
+
+def test_noise_figure_scales_with_temperature():
+    network = chain.differential(pad(3.0))
+    loss = 10 ** (3.0 / 10)
+    expected = 10 * math.log10(1 + (loss - 1) * 2)
+    assert np.allclose(chain.noise_figure_db(network, 580.0), expected, atol=1e-9)
+
+
+def test_noise_figure_counts_output_mismatch():
+    # available gain: |S21|^2 / (1 - |S22|^2) = 0.25 / 0.75
+    network = chain.differential(pair([[0, 0.5], [0.5, 0.5]]))
+    assert np.allclose(chain.noise_figure_db(network, 290.0), 10 * math.log10(3.0), atol=1e-9)
+
+
+def test_noise_figure_refuses_gain():
+    with pytest.raises(MeasurementError):
+        chain.noise_figure_db(chain.differential(pad(-1.0)), 290.0)
+
+
+def test_model_topology():
+    cells = [stage for stage in chain.STAGES if isinstance(stage, chain.Cell)]
+    assert [cell.bit for cell in cells] == [5, 5, 4, 3, 2, 1, 0]
+    assert [cell.subckt for cell in cells] == ["bt8", "bt8", "bt8", "pi4", "pi2", "sh1", "sh05"]
+    assert [round(inductor.henry * 1e12) for inductor in chain.inductors()] == [390, 470, 390, 550]
+    assert chain.inductors()[0].ohm == pytest.approx(2 * math.pi * 10e9 * 390e-12 / 10)

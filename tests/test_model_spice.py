@@ -1,0 +1,231 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import bench, chain, report, spice  # noqa: E402
+from rf import MeasurementError  # noqa: E402
+import mixedmode  # noqa: E402
+
+
+def write_block(path, s, frequency):
+    """A wrdata file of a four-port: frequency, then each S_ij as real and imaginary columns."""
+    names = spice.VECTORS
+    columns = [frequency]
+    for i in range(4):
+        for j in range(4):
+            columns += [s[:, i, j].real, s[:, i, j].imag]
+    header = "frequency " + " ".join(f"{name} {name}" for name in names)
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns)]
+    Path(path).write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def write_state(path, frequency, gain_db):
+    """A steps-bench state file: each line a matched through of the gain."""
+    a = 10 ** (gain_db / 20)
+    values = {name: 0.0 for name in mixedmode.COLUMNS}
+    values["s_2_1"] = values["s_4_3"] = a
+    header = "frequency " + " ".join(f"{name} {name}" for name in mixedmode.COLUMNS)
+    rows = [f"{f:.6e} " + " ".join(f"{values[name]:.12e} 0" for name in mixedmode.COLUMNS) for f in frequency]
+    Path(path).write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def matched(db, frequency):
+    a = 10 ** (-db / 20)
+    s = np.zeros((len(frequency), 4, 4), dtype=complex)
+    s[:, 0, 2] = s[:, 2, 0] = s[:, 1, 3] = s[:, 3, 1] = a
+    return s
+
+
+def write_run(folder, frequency, extra_db=0.0):
+    """Files of a run of the bench: every block a matched pad, the cells stepping by their bits."""
+    weights = {"bt8": 8.0, "pi4": 4.0, "pi2": 2.0, "sh1": 1.0, "sh05": 0.5}
+    for name in spice.block_names():
+        if name in weights:
+            write_block(folder / f"{name}_0.dat", matched(0.0, frequency), frequency)
+            write_block(folder / f"{name}_1.dat", matched(weights[name] + (extra_db if name == "sh05" else 0.0),
+                                                          frequency), frequency)
+        else:
+            write_block(folder / f"{name}.dat", matched(0.0, frequency), frequency)
+    (folder / bench.CORNER_FILE).write_text(json.dumps({"corner": "tt", "temp": 16.85}))
+
+
+def test_blocks_round_trip(tmp_path):
+    frequency = np.array([1e9, 6e9, 10e9])
+    write_run(tmp_path, frequency)
+    blocks = spice.read_blocks(tmp_path)
+    assert set(blocks) == {("bt8", 0), ("bt8", 1), ("pi4", 0), ("pi4", 1), ("pi2", 0), ("pi2", 1),
+                           ("sh1", 0), ("sh1", 1), ("sh05", 0), ("sh05", 1), "l1", "l2", "l3", "l4"}
+    assert np.allclose(blocks["pi4", 1].s[:, 2, 0], 10 ** (-4 / 20))
+    loss = chain.attenuation_db(chain.states(blocks))
+    # two bt8 cells on the 16 dB bit and one on the 8 dB bit
+    assert np.allclose(loss[32], 16.0) and np.allclose(loss[16], 8.0) and np.allclose(loss[63], 31.5)
+    assert chain.rms_amp_db(chain.states(blocks), 6e9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_block_file_fails(tmp_path):
+    write_run(tmp_path, np.array([1e9, 6e9]))
+    (tmp_path / "pi2_1.dat").unlink()
+    with pytest.raises(MeasurementError):
+        spice.read_blocks(tmp_path)
+
+
+def test_garbled_block_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(CASES / "model_garbled.dat", spice.VECTORS)
+
+
+@pytest.mark.parametrize("damage", ["header", "short", "nan", "empty", "order"])
+def test_damaged_block_file_fails(tmp_path, damage):
+    frequency = np.array([1e9, 2e9, 3e9])
+    path = tmp_path / "b.dat"
+    write_block(path, matched(1.0, frequency), frequency)
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = lines[0].replace("s_2_1", "s_1_2", 1)
+    elif damage == "short":
+        lines[2] = " ".join(lines[2].split()[:-1])
+    elif damage == "nan":
+        lines[2] = lines[2].replace(lines[2].split()[3], "nan", 1)
+    elif damage == "empty":
+        lines = []
+    else:
+        lines[1], lines[2] = lines[2], lines[1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(path, spice.VECTORS)
+
+
+def test_blocks_on_other_grids_fail(tmp_path):
+    write_run(tmp_path, np.array([1e9, 6e9]))
+    write_block(tmp_path / "l3.dat", matched(0.0, np.array([1e9, 7e9])), np.array([1e9, 7e9]))
+    with pytest.raises(MeasurementError):
+        spice.read_blocks(tmp_path)
+
+
+def test_cell_deck_takes_cells_from_circuits_only_where_the_netlist_lacks_them():
+    extracted = spice.block_deck("bt8", "h.spice", "n.spice", {"core", "ronref", "sg13g2_buf_1"})
+    assert str(ROOT / "circuits" / "bt8.sp") in extracted and str(ROOT / "circuits" / "drv.sp") in extracted
+    schematic = spice.block_deck("bt8", "h.spice", "n.spice", {"core", "bt8", "drv", "drvf", "ronref"})
+    assert "circuits" not in schematic
+    assert "portnum 4" in schematic and "portnum 5" not in schematic
+    assert "wrdata bt8_0.dat" in schematic and "wrdata bt8_1.dat" in schematic
+
+
+def test_shunt_cell_ports_share_its_nodes():
+    deck = spice.block_deck("sh05", "h", "n", {"sh05", "drv", "drvf"})
+    ports = [line.split()[1] for line in deck.splitlines() if "portnum" in line]
+    assert ports == ["p", "n", "p", "n"]
+    assert "xdut p n b vdd vgh 0 sh05" in deck
+
+
+def test_inductor_deck_has_the_model_values():
+    deck = spice.block_deck("l2", "h", "n", set())
+    assert "lp inp pr 4.7e-10" in deck and "ln inn nr 4.7e-10" in deck
+    assert f"rp pr outp {2 * np.pi * 10e9 * 470e-12 / 10:.9g}" in deck
+
+
+def test_unknown_block_fails():
+    with pytest.raises(MeasurementError):
+        spice.block_deck("bt4", "h", "n", set())
+
+
+def test_inline_drops_the_netlist_cells():
+    defined = spice.read_subckts(CASES / "model_netlist.spice")
+    assert defined == {"core", "bt8", "pi4", "ronref"}
+    text = "\n".join(spice.inline(CASES / "model_deck.sp", defined))
+    assert ".subckt top" in text and "xcore in out core" in text
+    assert ".subckt core" not in text and "r1 a b 1" not in text and ".include" not in text
+
+
+def test_inline_missing_include_fails(tmp_path):
+    (tmp_path / "a.sp").write_text("title\n.include nowhere.inc\n")
+    with pytest.raises(MeasurementError):
+        spice.inline(tmp_path / "a.sp", set())
+
+
+def test_chain_deck_is_the_steps_deck_on_the_corner_netlist():
+    deck = spice.chain_deck("/h/header.spice", "/h/cells.spice", {"core", "ronref", "sg13g2_buf_1"})
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert not any(line.lower().startswith(".param vdd") for line in lines)
+    assert ".subckt chain rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vss" in deck
+    assert ".subckt core" not in deck and ".subckt ronref" not in deck
+    assert "sp lin 1 6e9 6e9" in deck and "portnum 4" in deck
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_failing_simulation_fails(tmp_path):
+    (tmp_path / "a.sp").write_text("broken\nr1 a 0 1k\nx1 a 0 nothing\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasurementError):
+        spice.run("a.sp", tmp_path, "a.log")
+
+
+def test_transistor_chain_figure(tmp_path):
+    # every state 0.5 dB a code with code 5 at 0.3 dB too much: rms = 0.3 / 8
+    for code in range(64):
+        write_state(tmp_path / f"sparam_{code}.dat", [6e9], -(0.5 * code + (0.3 if code == 5 else 0.0)))
+    assert bench.transistor_rms_amp_db(tmp_path) == pytest.approx(0.3 / 8, abs=1e-6)
+
+
+def test_transistor_chain_at_another_frequency_fails(tmp_path):
+    for code in range(64):
+        write_state(tmp_path / f"sparam_{code}.dat", [5e9], -0.5 * code)
+    with pytest.raises(MeasurementError):
+        bench.transistor_rms_amp_db(tmp_path)
+
+
+def test_bench_without_its_environment_prints_nothing(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bench.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_products(tmp_path):
+    frequency = np.array([1e9, 6e9, 10e9])
+    write_run(tmp_path, frequency)
+    out = tmp_path / "out"
+    assert report.main(["products", str(tmp_path), str(out)]) == 0
+    assert len(list(out.glob("state_*.s2p"))) == 64
+    text = (out / "state_63.s2p").read_text()
+    assert "model figure" in text
+    table = [line.split(",") for line in (out / "attenuation_phase.csv").read_text().splitlines()[2:]]
+    assert len(table) == 64 * 3
+    assert [float(v) for v in table[-1][2:]] == pytest.approx([31.5, 0.0], abs=1e-4)
+    figure = [line.split(",") for line in (out / "noise_figure.csv").read_text().splitlines()[2:]]
+    # matched pads at 290 K: the noise figure is the loss
+    assert float(figure[-1][2]) == pytest.approx(31.5, abs=1e-4)
+
+
+def test_products_without_corner_fail(tmp_path):
+    write_run(tmp_path, np.array([1e9, 6e9]))
+    (tmp_path / bench.CORNER_FILE).unlink()
+    assert report.main(["products", str(tmp_path), str(tmp_path / "out")]) == 1
+
+
+def test_records(tmp_path, capsys):
+    frequency = np.array([1e9, 6e9, 10e9])
+    write_run(tmp_path, frequency, extra_db=0.2)
+    out = tmp_path / "out"
+    assert report.main(["records", str(tmp_path), str(out)]) == 0
+    rows = [line.split(",") for line in (out / "linearity.csv").read_text().splitlines()[2:]]
+    assert float(rows[1][1]) == pytest.approx(0.2 * np.sqrt(0.5), abs=1e-4)
+    steps = [line.split(",") for line in (out / "step_error.csv").read_text().splitlines()[2:]]
+    assert steps[0][0] == "0-1" and float(steps[0][2]) == pytest.approx(0.2, abs=1e-4)
+    assert float(steps[3][2]) == pytest.approx(-0.2, abs=1e-4)
+    assert "step_max_db = 0.7000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.3, 0.2], [0.3, 0.1, 0.2], [0.2, 0.1, 0.3]])
+def test_worst_picks_the_extreme_in_any_order(values):
+    rows = [(f, v) for f, v in zip([1e9, 2e9, 3e9], values)]
+    assert report.worst(rows, 1)[1] == 0.3
+    assert report.worst(rows, 1, largest=False)[1] == 0.1
