@@ -5,7 +5,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png model model-records
 .DELETE_ON_ERROR:
 
 all: sequencer layout
@@ -41,10 +41,32 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/gds/core.gds layout/png.py
 	$(KLAYOUT) -r layout/png.py
 
+# model: the cells simulated at one corner by the model bench and cascaded into every state
+# (make model CORNER=ss_hot); model-records adds the linearity and the step error at every
+# frequency. Each keeps its log in build/model/CORNER, failures too.
+
+CORNER ?= tt
+MODEL_OUT = build/model/$(CORNER)
+MODEL_RUN = $(MODEL_OUT)/signoff/spec/model/$(CORNER)
+MODEL_SIM = signoff sim signoff/giastep.toml model --corner $(CORNER) --out $(MODEL_OUT)/signoff
+MODEL_REPORT = $(PYTHON) -m model.report
+
+model: all
+	@mkdir -p $(MODEL_OUT)
+	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT); } \
+		> $(MODEL_OUT)/model.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> $(MODEL_OUT)/model.log; cat $(MODEL_OUT)/model.log; exit $$status
+
+model-records: all
+	@mkdir -p $(MODEL_OUT)
+	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT) && \
+		$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT); } > $(MODEL_OUT)/records.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> $(MODEL_OUT)/records.log; cat $(MODEL_OUT)/records.log; exit $$status
+
 # set-up: the packages that the build, the benches and the tests use
 
 APT_PACKAGES = make patch rsync
-PIP_PACKAGES = numpy pytest
+PIP_PACKAGES = numpy pytest scikit-rf
 
 setup:
 	apt-get update -qq
