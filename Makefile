@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records
 .DELETE_ON_ERROR:
 
 all: sequencer layout extracted
@@ -45,11 +45,33 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/gds/core.gds layout/png.py
 	$(KLAYOUT) -r layout/png.py
 
+# model: the cells simulated at one corner by the model bench and cascaded into every state
+# (make model CORNER=ss_hot); model-records adds the linearity and the step error at every
+# frequency. Each keeps its log in build/model/CORNER, failures too.
+
+CORNER ?= tt
+MODEL_OUT = build/model/$(CORNER)
+MODEL_RUN = $(MODEL_OUT)/signoff/spec/model/$(CORNER)
+MODEL_SIM = signoff sim signoff/giastep.toml model --corner $(CORNER) --out $(MODEL_OUT)/signoff
+MODEL_REPORT = $(PYTHON) -m model.report
+
+model: all
+	@mkdir -p $(MODEL_OUT)
+	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT); } \
+		> $(MODEL_OUT)/model.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> $(MODEL_OUT)/model.log; cat $(MODEL_OUT)/model.log; exit $$status
+
+model-records: all
+	@mkdir -p $(MODEL_OUT)
+	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT) && \
+		$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT); } > $(MODEL_OUT)/records.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> $(MODEL_OUT)/records.log; cat $(MODEL_OUT)/records.log; exit $$status
+
 # set-up: the packages that the build, the benches and the tests use (ORFS runs its stages
-# under GNU time and reads its variables with PyYAML)
+# under GNU time and reads its variables with PyYAML; the model uses scikit-rf)
 
 APT_PACKAGES = make patch rsync time
-PIP_PACKAGES = numpy pytest pyyaml
+PIP_PACKAGES = numpy pytest pyyaml scikit-rf matplotlib
 
 setup:
 	apt-get update -qq
