@@ -19,8 +19,14 @@ def logged(text, name):
     return rf.to_number(values[0])
 
 
-def node(cell, gate):
-    return f"v(xcore.{cell}.{gate})"
+def gate_column(table, cell, gate):
+    """A gate's waveform: v(xcore.x16a.gsh) on the schematic core, v(xcore.x16a_gsh) on the
+    extracted one, whose nets signoff names flat; exactly one of the two must be there."""
+    names = [f"v(xcore.{cell}.{gate})", f"v(xcore.{cell}_{gate})"]
+    found = [name for name in names if name in table]
+    if len(found) != 1:
+        raise rf.MeasurementError(f"idle.dat holds {len(found)} of the columns {' and '.join(names)}")
+    return rf.column(table, found[0])
 
 
 def expected(state):
@@ -52,7 +58,7 @@ def measure(folder):
             want = (code >> bit) & 1
             gates = [("gsh", want)] + [("gse", 1 - want)] * series
             for gate, level in gates:
-                high = np.interp(end, time, rf.column(table, node(cell, gate))) > vdd / 2
+                high = np.interp(end, time, gate_column(table, cell, gate)) > vdd / 2
                 if high != bool(level):
                     mismatches.append(f"state {state}: {cell}.{gate} is {'high' if high else 'low'}")
     if mismatches:

@@ -11,24 +11,25 @@ VDD = 1.2
 STATES = idle_post.STATES + 1  # the 64 codes, then power-down
 
 
-def gate_levels(code, bit_of=lambda bit: bit):
-    """Each cell's gsh high when its bit is set, gse the opposite; bit_of maps a cell's wire."""
+def gate_levels(code, bit_of=lambda bit: bit, sep="."):
+    """Each cell's gsh high when its bit is set, gse the opposite; bit_of maps a cell's wire;
+    sep "." names the schematic core's nets, "_" the extracted core's flat ones."""
     levels = {}
     for cell, bit, series in idle_post.CELLS:
         on = (code >> bit_of(bit)) & 1
-        levels[f"v(xcore.{cell}.gsh)"] = VDD * on
+        levels[f"v(xcore.{cell}{sep}gsh)"] = VDD * on
         if series:
-            levels[f"v(xcore.{cell}.gse)"] = VDD * (1 - on)
+            levels[f"v(xcore.{cell}{sep}gse)"] = VDD * (1 - on)
     return levels
 
 
-def write_case(folder, currents, bit_of=lambda bit: bit, stop=None, log=True):
+def write_case(folder, currents, bit_of=lambda bit: bit, stop=None, log=True, sep="."):
     """A run of 65 states, each holding its supply current (A) and gate levels for its period."""
     stop = T0 + STATES * TSTATE if stop is None else stop
     time = np.linspace(0.0, stop, 40001)
     state = np.clip(((time - T0) // TSTATE).astype(int), 0, STATES - 1)
     columns = {"time": time, "i(vsup)": -np.asarray(currents)[state]}
-    per_state = [gate_levels(idle_post.expected(s), bit_of) for s in range(STATES)]
+    per_state = [gate_levels(idle_post.expected(s), bit_of, sep) for s in range(STATES)]
     for name in per_state[0]:
         columns[name] = np.array([per_state[s][name] for s in state])
     write_table(folder / "idle.dat", columns)
@@ -110,3 +111,18 @@ def test_short_run_fails(tmp_path):
     write_case(tmp_path, flat(1e-6), stop=T0 + 40 * TSTATE)
     code, figures, _ = run_post("idle_post.py", tmp_path)
     assert code != 0 and figures == {}
+
+
+def test_extracted_net_names(tmp_path):
+    write_case(tmp_path, flat(2e-6, s5=3e-6), sep="_")
+    code, figures, _ = run_post("idle_post.py", tmp_path)
+    assert code == 0
+    assert figures["idd_max_ua"] == pytest.approx(3.0, abs=0.01)
+    assert figures["gate_mismatches"] == 0
+
+
+def test_extracted_swapped_bits_are_counted(tmp_path):
+    write_case(tmp_path, flat(1e-6), bit_of=lambda bit: {4: 2, 2: 4}.get(bit, bit), sep="_")
+    code, figures, _ = run_post("idle_post.py", tmp_path)
+    assert figures["gate_mismatches"] > 0
+    assert "idd_max_ua" not in figures
