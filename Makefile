@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records datasheet
 .DELETE_ON_ERROR:
 
 all: sequencer layout extracted
@@ -66,6 +66,16 @@ model-records: all
 	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT) && \
 		$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT); } > $(MODEL_OUT)/records.log 2>&1 || status=$$?; \
 		echo "exit $$status" >> $(MODEL_OUT)/records.log; cat $(MODEL_OUT)/records.log; exit $$status
+
+# datasheet: the plots in doc/ from the model at three corners and the last sign-off run's values
+# and wake waveform (make test or make results first)
+
+datasheet: all
+	@test -f build/signoff/giastep/spec/values.csv || \
+		{ echo "datasheet: no build/signoff/giastep/spec/values.csv: run make results first"; exit 1; }
+	for corner in tt ss_hot ff_cold; do $(MAKE) model-records CORNER=$$corner || exit 1; done
+	$(PYTHON) scripts/datasheet.py --model build/model --signoff build/signoff/giastep --out doc
+	$(MAKE) layout-png
 
 # set-up: the packages that the build, the benches and the tests use (ORFS runs its stages
 # under GNU time and reads its variables with PyYAML; the model uses scikit-rf)
