@@ -7,8 +7,8 @@ xsep inp gsep outp vss sg13_lv_nmos w=170u l=0.13u ng=34   $ 4.1 ohm at tt, 5.9 
 xsen inn gsen outn vss sg13_lv_nmos w=170u l=0.13u ng=34     $ twin of the p line
 xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.45 pF keeps rg*cg near 1.35 ns
 xrgn gse gsen vss rppd w=0.5u l=5.57u b=0                    $ one per switch, never shared by the lines
-xbrp inp outp vss rppd w=4u l=1.02u b=0                      $ 85 ohm bridge, z0*(k-1); with the shunt arm, trimmed on the extracted core at tt
-xbrn inn outn vss rppd w=4u l=1.02u b=0                      $ twin of the p line
+xbrp inp outp vss rppd w=4u l=1.01u b=0                      $ 85 ohm bridge, z0*(k-1); with the shunt arm, trimmed on the extracted core at tt
+xbrn inn outn vss rppd w=4u l=1.01u b=0                      $ twin of the p line
 
 * t arms
 xa1p inp mp vss rppd w=4u l=0.50u b=0                        $ 50 ohm, z0
@@ -17,14 +17,14 @@ xa1n inn mn vss rppd w=4u l=0.50u b=0                        $ twin of the p lin
 xa2n mn outn vss rppd w=4u l=0.50u b=0                       $ twin of the p line
 
 * shunt arm, switch at the differential midpoint
-xshp mp sp vss rppd w=13.2u l=0.5u b=0                       $ ~12 ohm: z0/(k-1) less half the switch's ron; l at the kit's 0.5 um least, w trimmed on the extracted core
-xshn mn sn vss rppd w=13.2u l=0.5u b=0                       $ twin of the p line
+xshp mp sp vss rppd w=12.9u l=0.5u b=0                       $ ~12 ohm: z0/(k-1) less half the switch's ron; l at the kit's 0.5 um least, w trimmed on the extracted core
+xshn mn sn vss rppd w=12.9u l=0.5u b=0                       $ twin of the p line
 xsh sp gshs sn vss sg13_lv_nmos w=20u l=0.13u ng=4           $ ~36 ohm at tt, half the shunt arm: its ron moves the 8 dB step by -5% at ss_hot, as the lower bits move
 xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~50 fF, 0.2 ns
 
 * phase correction: cmim across each shunt resistor
-xcpp mp sp cap_cmim w=14u l=14u                              $ ~0.3 pF cancels the off series switch's lead at 10 GHz
-xcpn mn sn cap_cmim w=14u l=14u                              $ twin of the p line
+xcpp mp sp cap_cmim w=18u l=18u                              $ ~0.5 pF cancels the off series switch's lead and the drawn core's 21 fF across it at 10 GHz
+xcpn mn sn cap_cmim w=18u l=18u                              $ twin of the p line
 
 * common-mode return, 10 kohm a line in each of the seven cells
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
