@@ -102,13 +102,41 @@ cells read 0.28 to 0.64 dB at tt: the schematic is no longer the design point. T
 amplitude error: all bits now move together by about 5 percent at the extremes, 0.72 dB at ss_hot
 and 0.85 dB at ff_cold at 6 GHz (0.64 and 0.36 dB before).
 
+**RMS phase error reached 16.1 degrees at 10 GHz on the extracted core** (15 allowed; 3.5 on the
+schematic). The drawn core's 21 fF across each series switch leads the attenuation state's phase:
+bt8 read 5.0 degrees a cell at 10 GHz, the 16 dB bit 10.9 (`signoff sim ... sparam --corner tt`,
+extracted). bt8's phase-correction cmim went from 14 to 18 um a side (about 0.5 pF): 2.4 degrees a
+cell, RMS phase error 10.5 to 11.2 degrees over the corners. The pi cells (5 and 2.5 degrees at
+10 GHz) have no correction of their own.
+
+**The extracted core's RMS amplitude error reached 1.25 dB at ff_cold, 0.1 GHz** (1.2 allowed), and
+func's code error 1.45 dB at ff_cold against 1.24 at ss_hot. With every bit now moving by about the
+same fraction over corners, the whole range moves too (code 63 reads 30.3 dB at ss_hot and 33.0 at
+ff_cold), so the two rows trade against each other. A trim of every cell 1.5 percent down overshot
+(func at ss_hot would have read about 1.7 dB); 0.5 percent down gave 1.14 dB at ff_cold and 0.70 dB
+at ss_hot (`sparam`, extracted).
+
+**idle did not finish in 30 minutes on the extracted core** (4 minutes on the schematic). Magic writes
+every finger as its own transistor: 448 of them where the schematic has 67, and every transient of
+the whole circuit slowed by that factor. `scripts/merge_fingers.py` (`make extracted`) joins the
+fingers that share gate, bulk, length and both channel nets into one device with their summed width,
+areas and perimeters and ng set to the count, keeping every capacitor; signoff/giastep.toml names
+that netlist as the core's extracted view, and signoff/core.toml still judges Magic's own. idle then
+took 11 minutes on a loaded machine, and idle_post reads the gate nets by their flat names.
+
+**S22 misses on the extracted core at every corner**: -8.44 to -8.72 dB at 9 to 10 GHz against -9
+(schematic -10.5). The output half carries about 80 fF of wiring on outp and 37 fF on m4p. L4 at 680
+and 800 pH moved the worst case to the codes with the 16 dB bit on (`doc/attempts/s22-1.md`,
+`s22-2.md`). Open: the output node's wiring, or an inductor at the output.
+
 **steps' operating point failed at ss transistors with bcs passives, -40 C** (a crossing, schematic):
 Newton, gmin and source stepping all failed. A supply-ramp operating point (`optran`) for the first
 state mended that crossing, but at the ss_cold corner the states after the first then failed their
 own operating point and fell back to a transient one, which left every state at 14.64 dB in the
 sign-off run. The benches keep the plain operating point; the crossing stays open in the pending
-list. On the extracted core the same corner fails every state's operating point and the run
-outlasts the time-out.
+list. On the extracted core the ss_cold corner failed every state's operating point while ronref
+had three follower sinks; with five again it runs (`signoff sim signoff/core.toml steps --corner
+ss_cold`: 0.379 to 0.938 dB before the cells were trimmed on the extracted core).
 
 ## ronref
 
