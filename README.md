@@ -42,11 +42,14 @@ gate is driven rail to rail through its own rppd gate resistor.
 | `sh1`, `sh05` | `circuits/NAME.sp` | `p n b vdd vgh vss` (a shunt on the output pair) |
 | `drv`, `drvf` | `circuits/drv.sp`, `circuits/drvf.sp` | `b gse gsh vdd vgh vss`, `b gsh vdd vgh vss` |
 | `ronref` | `circuits/ronref.sp` | `vdd vgh vss` |
-| `giastep_seq` | `rtl/giastep_seq.sv`, built to `build/giastep_seq.sp` | `clk rst_n le pd code[5:0] b[5:0]` |
+| `giastep_seq` | `rtl/giastep_seq.sv`, placed and routed by the kit's OpenROAD flow (`flow/giastep_seq`, `make sequencer`) and written as `build/giastep_seq.sp` by OpenROAD's `write_cdl` | `b[5:0] clk code[5:0] le pd rst_n VDD VSS` (the order `write_cdl` gives) |
 | `control` (in `giastep.sp`) | `circuits/giastep.sp` | the sequencer with its bits in the cells' order |
 
 The core is drawn by `layout/core.py` (`make layout`, into `build/gds/core.gds`), which reads every
 device size from the cell files. `doc/core_layout.png` is its picture (`make layout-png`).
+`make extracted` writes the core's extracted view that the whole-circuit benches simulate: Magic's
+netlist (`signoff extract`) with each transistor's fingers merged into one device
+(`scripts/merge_fingers.py`).
 
 ## Results
 
@@ -102,9 +105,17 @@ off. SIGNOFF OPEN means that every failure is on the list of open items, `signof
 the test command prints at its end. `signoff sim signoff/giastep.toml BENCH --corner tt` runs one
 bench at one corner while designing.
 
-The parts not yet built are on that list: the Python model and its agreement row, the sequencer's
-own bench and its flow, the binding rows on the extracted core, and the planted faults that go
-with the model and the sequencer.
+The Python model (`model/`, numpy and scikit-rf) cascades the blocks' own simulations at one
+corner into all 64 states. A user gets its files with:
+
+```
+make model CORNER=tt            # build/model/tt: state_00.s2p .. state_63.s2p (100 ohm Sdd),
+                                # attenuation_phase.csv and noise_figure.csv, all model figures
+make model-records CORNER=tt    # adds linearity.csv, step_error.csv and summary.txt over 0.1-10 GHz
+make datasheet                  # the plots in doc/, after make results (model at tt, ss_hot, ff_cold)
+```
+
+CORNER is tt, ss_hot, ss_cold or ff_cold. Each keeps its log, failures too, in build/model/CORNER.
 
 ## Documents
 
@@ -112,3 +123,4 @@ with the model and the sequencer.
 - `doc/review.md`: the result of each test or run that answers the review.
 - `doc/design-notes.md`: each design failure met, its cause and its fix.
 - `doc/attempts/`: the recorded attempts at a row missed on the extracted core.
+- `doc/datasheet.md`: the reference manual: ports, control timing, results and plots.
