@@ -1,4 +1,4 @@
-"""The model bench: the model's cells and the transistor chain at the corner, and their RMS amplitude errors."""
+"""The model bench: the model's blocks and the transistor chain at the corner, and their RMS amplitude errors."""
 
 import json
 import os
@@ -37,7 +37,7 @@ def measure():
     (folder / CORNER_FILE).write_text(json.dumps({"corner": env["SIGNOFF_CORNER"],
                                                   "temp": float(env["SIGNOFF_TEMP"])}) + "\n")
 
-    blocks = spice.simulate_blocks(folder, header, netlist, defined)
+    blocks = spice.simulate_blocks(folder, header, netlist)
     model = chain.rms_amp_db(chain.states(blocks), FREQUENCY)
 
     spice.simulate_chain(folder / "chain", header, netlist, defined)

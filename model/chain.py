@@ -1,4 +1,4 @@
-"""The attenuator as a cascade of its cells' and inductors' four-ports.
+"""The attenuator as a cascade of its core's sections' and its inductors' four-ports.
 
 A four-port here has the ports (in p, in n, out p, out n), each 50 ohm single-ended, the order
 in which skrf cascades two-line networks and pairs them into mixed-mode ports.
@@ -15,7 +15,6 @@ from rf import MeasurementError
 
 BITS = 6
 CODES = 2**BITS
-STATES = (0, 1)
 Z0 = 50.0
 T0 = 290.0
 
@@ -35,36 +34,52 @@ class Inductor:
 
 
 @dataclass(frozen=True)
-class Cell:
+class Section:
+    """The drawn core between two of its pin pairs, set by its bits (most significant first).
+
+    The core's netlist holds it: the schematic's cells, or the extracted layout with their wiring.
+    """
+
     name: str
-    subckt: str
-    bit: int
-    shunt: bool = False
+    start: str
+    end: str
+    bits: tuple
+
+    @property
+    def states(self):
+        return range(2 ** len(self.bits))
+
+    def state(self, code):
+        """The section's bits of the code as a number, the first bit most significant."""
+        value = 0
+        for position in self.bits:
+            value = 2 * value + bit(code, position)
+        return value
+
+    def levels(self, state):
+        """(bit position, level) of each of the section's bits in one of its states."""
+        count = len(self.bits)
+        return [(position, (state >> (count - 1 - k)) & 1) for k, position in enumerate(self.bits)]
 
 
-# input to output; written here, not read from circuits/chain.sp, so that a slip there is not shared
+# input to output; the inductors are written here, not read from circuits/chain.sp, so that a slip
+# there is not shared. The sections are the core's: x16a, x16b and x8 are one bt8 cell each; the tail
+# holds pi4 and pi2 in series and sh1 and sh05 across the output, one block because the node between
+# pi4 and pi2 is no pin of the core.
 STAGES = (
     Inductor("l1", 390e-12),
-    Cell("x16a", "bt8", 5),
+    Section("x16a", "tap1", "tap2", (5,)),
     Inductor("l2", 470e-12),
-    Cell("x16b", "bt8", 5),
+    Section("x16b", "tap3", "tap4", (5,)),
     Inductor("l3", 390e-12),
-    Cell("x8", "bt8", 4),
+    Section("x8", "tap5", "tap6", (4,)),
     Inductor("l4", 550e-12),
-    Cell("x4", "pi4", 3),
-    Cell("x2", "pi2", 2),
-    Cell("x1", "sh1", 1, shunt=True),
-    Cell("x05", "sh05", 0, shunt=True),
+    Section("tail", "tap7", "out", (3, 2, 1, 0)),
 )
 
 
-def cells(stages=STAGES):
-    """Each cell type once, as (subckt, shunt), in chain order."""
-    seen = {}
-    for stage in stages:
-        if isinstance(stage, Cell):
-            seen.setdefault(stage.subckt, stage.shunt)
-    return list(seen.items())
+def sections(stages=STAGES):
+    return [stage for stage in stages if isinstance(stage, Section)]
 
 
 def inductors(stages=STAGES):
@@ -76,8 +91,8 @@ def bit(code, position):
 
 
 def stage_network(stage, blocks, code):
-    """blocks holds each inductor by name and each cell by (subckt, state)."""
-    key = stage.name if isinstance(stage, Inductor) else (stage.subckt, bit(code, stage.bit))
+    """blocks holds each inductor by name and each section by (name, state)."""
+    key = stage.name if isinstance(stage, Inductor) else (stage.name, stage.state(code))
     try:
         return blocks[key]
     except KeyError:

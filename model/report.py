@@ -14,7 +14,7 @@ from rf import MeasurementError
 from . import chain, spice
 from .bench import CORNER_FILE
 
-LABEL = "model figure: cascade of the schematic cells' simulations"
+LABEL = "model figure: cascade of the core sections' and inductors' simulations"
 
 
 def load(run):

@@ -1,4 +1,4 @@
-"""ngspice decks of the model's cells and of the transistor chain, their runs and their outputs."""
+"""ngspice decks of the model's blocks and of the transistor chain, their runs and their outputs."""
 
 import re
 import subprocess
@@ -8,11 +8,15 @@ import numpy as np
 import skrf
 
 from . import ROOT
-from .chain import STAGES, STATES, Z0, cells, inductors
+from .chain import BITS, STAGES, Z0, inductors, sections
 from rf import MeasurementError
 
 SWEEP = (100, 0.1e9, 10e9)
-DRIVERS = ("drv", "drvf")
+CORE = "core"
+# the core's pin pairs, input to output, and its other ports (circuits/core.sp)
+PAIRS = ("tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "out")
+CORE_PINS = ([pair + line for pair in PAIRS for line in ("p", "n")]
+             + [f"b{k}" for k in reversed(range(BITS))] + ["vdd", "vgh", "vss"])
 CHAIN_DECK = "chain.sp"
 STEPS_DECK = ROOT / "benches" / "steps.sp"
 PORTS = (1, 2, 3, 4)
@@ -30,63 +34,102 @@ def read_subckts(path):
     return subckts(path.read_text(errors="replace"))
 
 
+def core_pins(text):
+    """The pins of the netlist's core subcircuit, in order; continuation lines joined."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CORE:
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            pins = [word.lower() for word in words[2:] if "=" not in word]
+            if sorted(pins) != sorted(CORE_PINS):
+                raise MeasurementError(f"the netlist's core has the pins {' '.join(pins)}")
+            return pins
+    raise MeasurementError(f"the netlist defines no {CORE}")
+
+
+def read_core_pins(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    return core_pins(path.read_text(errors="replace"))
+
+
 def block_names(stages=STAGES):
-    """The model's blocks: each cell type, then each inductor section."""
-    return [subckt for subckt, _ in cells(stages)] + [inductor.name for inductor in inductors(stages)]
+    """The model's blocks: each core section, then each inductor."""
+    return [section.name for section in sections(stages)] + [inductor.name for inductor in inductors(stages)]
 
 
 def data_files(name, stages=STAGES):
-    if name in dict(cells(stages)):
-        return [f"{name}_{state}.dat" for state in STATES]
+    found = {section.name: section for section in sections(stages)}
+    if name in found:
+        return [f"{name}_{state}.dat" for state in found[name].states]
     return [f"{name}.dat"]
 
 
-def block_deck(name, header, netlist, defined, stages=STAGES):
-    """One block between four 50 ohm ports (in p, in n, out p, out n); a cell in both of its states.
-
-    Each block has a deck of its own: ngspice 45 never finished some sp analyses of ten or more ports,
-    a ten-port resistor network among them.
-    The cells are the schematic circuits/*.sp even where the chain's core is extracted: the netlist
-    defines them only when the core is simulated as its schematic, and then from the same files.
-    """
-    kinds = dict(cells(stages))
-    sections = {inductor.name: inductor for inductor in inductors(stages)}
-    if name not in kinds and name not in sections:
-        raise MeasurementError(f"{name} is no block of the model")
-    lines = [f"giastep model: {name} between four 50 ohm ports", f".include {header}", f".include {netlist}"]
-    nodes = ["inp", "inn", "outp", "outn"]
-    if name in kinds:
-        for subckt in (name, *DRIVERS):
-            if subckt not in defined:
-                lines.append(f".include {ROOT / 'circuits' / (subckt + '.sp')}")
-        lines += ["", "vdd vdd 0 {vdd}", "vk k 0 0", "xk b k vdd 0 sg13g2_buf_1", "xref vdd vgh 0 ronref"]
-        if kinds[name]:
-            # a shunt across the pair: each line's in and out ports share its node
-            nodes = ["p", "n", "p", "n"]
-            lines.append(f"xdut p n b vdd vgh 0 {name}")
-        else:
-            lines.append(f"xdut inp inn outp outn b vdd vgh 0 {name}")
-    else:
-        section = sections[name]
-        lines.append("")
-        for line, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
-            lines.append(f"l{line} {start} {line}r {section.henry:.9g}")
-            lines.append(f"r{line} {line}r {end} {section.ohm:.9g}")
-    for port, node in zip(PORTS, nodes):
-        lines.append(f"v{port} {node} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {Z0:g}")
-
+def sweep_lines(outputs):
     points, start, stop = SWEEP
-    sweep = f"sp lin {points} {start:g} {stop:g}"
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-    if name in kinds:
-        lines += ["op", "setplot const", "let high = op1.vdd"]
-        for state, output in zip(STATES, data_files(name, stages)):
-            lines += [f"let level = {state}*high", "alter vk dc = $&level", sweep,
-                      f"wrdata {output} {' '.join(VECTORS)}", "setplot const", "destroy all"]
-    else:
-        lines += [sweep, f"wrdata {data_files(name, stages)[0]} {' '.join(VECTORS)}"]
+    return [f"sp lin {points} {start:g} {stop:g}", f"wrdata {outputs} {' '.join(VECTORS)}"]
+
+
+def section_deck(section, header, netlist, pins, stages=STAGES):
+    """The core between four 50 ohm ports on the section's pin pairs, in each of the section's states.
+
+    The other pin pairs end in 50 ohm a line: the chain is matched to 100 ohm at every tap, so each
+    sees about that in the chain, and a resistor keeps the deck at four ports and apart from the
+    other sections' states. Inside the core the sections share no DC path, only the wiring's
+    coupling capacitance, so the ends matter only through it. The other bits stay at 0.
+    The ports hold the lines at 0 V DC, where each cell's common-mode return holds them in the chain.
+    """
+    lines = [f"giastep model: the core from {section.start} to {section.end} ({section.name}) between four "
+             "50 ohm ports", f".include {header}", f".include {netlist}", "", "vdd vdd 0 {vdd}"]
+    for position in range(BITS - 1, -1, -1):
+        lines += [f"vk{position} k{position} 0 0", f"xk{position} b{position} k{position} vdd 0 sg13g2_buf_1"]
+    nodes = {pin: "0" if pin == "vss" else pin for pin in pins}
+    lines += ["xref vdd vgh 0 ronref", f"xcore {' '.join(nodes[pin] for pin in pins)} {CORE}"]
+    ends = [section.start + "p", section.start + "n", section.end + "p", section.end + "n"]
+    for port, node in zip(PORTS, ends):
+        lines.append(f"v{port} {node} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {Z0:g}")
+    for pair in PAIRS:
+        if pair not in (section.start, section.end):
+            lines += [f"r{pair}{line} {pair}{line} 0 {Z0:g}" for line in ("p", "n")]
+
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op", "setplot const",
+              "let high = op1.vdd", "let low = 0*high"]
+    for state, output in zip(section.states, data_files(section.name, stages)):
+        lines += [f"alter vk{position} dc = $&{'high' if level else 'low'}"
+                  for position, level in section.levels(state)]
+        lines += sweep_lines(output) + ["setplot const", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def inductor_deck(inductor, stages=STAGES):
+    """L in series with R in each line between four 50 ohm ports."""
+    lines = [f"giastep model: {inductor.name} between four 50 ohm ports", ""]
+    for line, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
+        lines.append(f"l{line} {start} {line}r {inductor.henry:.9g}")
+        lines.append(f"r{line} {line}r {end} {inductor.ohm:.9g}")
+    for port, node in zip(PORTS, ("inp", "inn", "outp", "outn")):
+        lines.append(f"v{port} {node} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {Z0:g}")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              *sweep_lines(data_files(inductor.name, stages)[0]), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def block_deck(name, header, netlist, pins, stages=STAGES):
+    """One block's deck. Each block has a deck of its own with four ports: ngspice 45 never finished
+    some sp analyses of ten or more ports, a ten-port resistor network among them."""
+    for section in sections(stages):
+        if section.name == name:
+            return section_deck(section, header, netlist, pins, stages)
+    for inductor in inductors(stages):
+        if inductor.name == name:
+            return inductor_deck(inductor, stages)
+    raise MeasurementError(f"{name} is no block of the model")
 
 
 def inline(path, defined, seen=None):
@@ -164,26 +207,25 @@ def four_port(path, name):
 
 
 def read_blocks(folder, stages=STAGES):
-    """The model's blocks from the simulator's files: each cell by (subckt, state), each inductor by name."""
-    kinds = dict(cells(stages))
+    """The model's blocks from the simulator's files: each section by (name, state), each inductor by name."""
     result = {}
-    for name in block_names(stages):
-        if name in kinds:
-            for state, output in zip(STATES, data_files(name, stages)):
-                result[name, state] = four_port(Path(folder) / output, f"{name} b={state}")
-        else:
-            result[name] = four_port(Path(folder) / data_files(name, stages)[0], name)
+    for section in sections(stages):
+        for state, output in zip(section.states, data_files(section.name, stages)):
+            result[section.name, state] = four_port(Path(folder) / output, f"{section.name} state {state}")
+    for inductor in inductors(stages):
+        result[inductor.name] = four_port(Path(folder) / data_files(inductor.name, stages)[0], inductor.name)
     grids = [network.f for network in result.values()]
     if any(grid.shape != grids[0].shape or np.any(grid != grids[0]) for grid in grids):
         raise MeasurementError("the blocks were simulated at other frequencies")
     return result
 
 
-def simulate_blocks(folder, header, netlist, defined):
+def simulate_blocks(folder, header, netlist):
     folder = Path(folder)
+    pins = read_core_pins(netlist)
     for name in block_names():
         deck = f"{name}.sp"
-        (folder / deck).write_text(block_deck(name, header, netlist, defined))
+        (folder / deck).write_text(block_deck(name, header, netlist, pins))
         run(deck, folder, f"{name}.log")
     return read_blocks(folder)
 

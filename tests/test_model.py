@@ -43,13 +43,27 @@ def line(degrees):
     return pair([[0, t], [t, 0]])
 
 
-def test_pads_add_in_db_and_bits_select_cells():
-    stages = (chain.Cell("a", "pad3", 0), chain.Cell("b", "pad5", 1))
-    blocks = {("pad3", 0): through(), ("pad3", 1): pad(3.0), ("pad5", 0): through(), ("pad5", 1): pad(5.0)}
-    loss = [chain.attenuation_db([chain.differential(chain.single_ended(blocks, code, stages))])[0]
-            for code in range(4)]
+def cascade_loss(blocks, stages, codes):
+    return [chain.attenuation_db([chain.differential(chain.single_ended(blocks, code, stages))])[0] for code in codes]
+
+
+def test_pads_add_in_db_and_bits_select_sections():
+    stages = (chain.Section("a", "t1", "t2", (0,)), chain.Section("b", "t3", "t4", (1,)))
+    blocks = {("a", 0): through(), ("a", 1): pad(3.0), ("b", 0): through(), ("b", 1): pad(5.0)}
     for code, expected in enumerate((0.0, 3.0, 5.0, 8.0)):
-        assert np.allclose(loss[code], expected, atol=1e-9)
+        assert np.allclose(cascade_loss(blocks, stages, [code])[0], expected, atol=1e-9)
+
+
+def test_a_section_of_two_bits_reads_them_most_significant_first():
+    # state = 2 b1 + b0; its pads 0, 1, 2.5 and 4 dB, then a 10 dB section on bit 2
+    section = chain.Section("tail", "t7", "out", (1, 0))
+    assert [section.state(code) for code in range(4)] == [0, 1, 2, 3]
+    assert section.levels(2) == [(1, 1), (0, 0)] and section.levels(1) == [(1, 0), (0, 1)]
+    stages = (chain.Section("big", "t1", "t2", (2,)), section)
+    blocks = {("big", 0): through(), ("big", 1): pad(10.0), ("tail", 0): through(), ("tail", 1): pad(1.0),
+              ("tail", 2): pad(2.5), ("tail", 3): pad(4.0)}
+    expected = np.array([0, 1, 2.5, 4, 10, 11, 12.5, 14])
+    assert np.allclose(cascade_loss(blocks, stages, range(8)), expected[:, None], atol=1e-9)
 
 
 def test_lossless_line_only_turns_phase():
@@ -90,7 +104,7 @@ def binary_blocks(extra_db=0.0, extra_bit=5):
         name = f"bit{position}"
         blocks[name, 0] = through()
         blocks[name, 1] = pad(0.5 * 2**position + (extra_db if position == extra_bit else 0.0))
-        stages.append(chain.Cell(name, name, position))
+        stages.append(chain.Section(name, f"t{position}", f"t{position + 1}", (position,)))
     return blocks, tuple(reversed(stages))
 
 
@@ -145,8 +159,13 @@ def test_noise_figure_refuses_gain():
 
 
 def test_model_topology():
-    cells = [stage for stage in chain.STAGES if isinstance(stage, chain.Cell)]
-    assert [cell.bit for cell in cells] == [5, 5, 4, 3, 2, 1, 0]
-    assert [cell.subckt for cell in cells] == ["bt8", "bt8", "bt8", "pi4", "pi2", "sh1", "sh05"]
+    sections = chain.sections()
+    assert [section.name for section in sections] == ["x16a", "x16b", "x8", "tail"]
+    assert [section.bits for section in sections] == [(5,), (5,), (4,), (3, 2, 1, 0)]
+    assert [(section.start, section.end) for section in sections] == [
+        ("tap1", "tap2"), ("tap3", "tap4"), ("tap5", "tap6"), ("tap7", "out")]
+    assert sorted(position for section in sections for position in section.bits) == [0, 1, 2, 3, 4, 5, 5]
+    # each inductor before a section: l1 at the input, l2..l4 between the sections
+    assert [type(stage).__name__ for stage in chain.STAGES] == ["Inductor", "Section"] * 4
     assert [round(inductor.henry * 1e12) for inductor in chain.inductors()] == [390, 470, 390, 550]
     assert chain.inductors()[0].ohm == pytest.approx(2 * math.pi * 10e9 * 390e-12 / 10)

@@ -45,15 +45,14 @@ def matched(db, frequency):
 
 
 def write_run(folder, frequency, extra_db=0.0):
-    """Files of a run of the bench: every block a matched pad, the cells stepping by their bits."""
-    weights = {"bt8": 8.0, "pi4": 4.0, "pi2": 2.0, "sh1": 1.0, "sh05": 0.5}
-    for name in spice.block_names():
-        if name in weights:
-            write_block(folder / f"{name}_0.dat", matched(0.0, frequency), frequency)
-            write_block(folder / f"{name}_1.dat", matched(weights[name] + (extra_db if name == "sh05" else 0.0),
-                                                          frequency), frequency)
-        else:
-            write_block(folder / f"{name}.dat", matched(0.0, frequency), frequency)
+    """Files of a run of the bench: every block a matched pad; the bt8 sections 8 dB when on, the tail
+    0.5 dB a step of its state, its 0.5 dB bit off by extra_db."""
+    for section in chain.sections():
+        for state, name in zip(section.states, spice.data_files(section.name)):
+            db = 8.0 * state if section.name != "tail" else 0.5 * state + extra_db * (state & 1)
+            write_block(folder / name, matched(db, frequency), frequency)
+    for inductor in chain.inductors():
+        write_block(folder / f"{inductor.name}.dat", matched(0.0, frequency), frequency)
     (folder / bench.CORNER_FILE).write_text(json.dumps({"corner": "tt", "temp": 16.85}))
 
 
@@ -61,18 +60,18 @@ def test_blocks_round_trip(tmp_path):
     frequency = np.array([1e9, 6e9, 10e9])
     write_run(tmp_path, frequency)
     blocks = spice.read_blocks(tmp_path)
-    assert set(blocks) == {("bt8", 0), ("bt8", 1), ("pi4", 0), ("pi4", 1), ("pi2", 0), ("pi2", 1),
-                           ("sh1", 0), ("sh1", 1), ("sh05", 0), ("sh05", 1), "l1", "l2", "l3", "l4"}
-    assert np.allclose(blocks["pi4", 1].s[:, 2, 0], 10 ** (-4 / 20))
+    assert set(blocks) == {("x16a", 0), ("x16a", 1), ("x16b", 0), ("x16b", 1), ("x8", 0), ("x8", 1),
+                           *(("tail", state) for state in range(16)), "l1", "l2", "l3", "l4"}
+    assert np.allclose(blocks["tail", 9].s[:, 2, 0], 10 ** (-4.5 / 20))
     loss = chain.attenuation_db(chain.states(blocks))
-    # two bt8 cells on the 16 dB bit and one on the 8 dB bit
+    # two bt8 sections on the 16 dB bit and one on the 8 dB bit
     assert np.allclose(loss[32], 16.0) and np.allclose(loss[16], 8.0) and np.allclose(loss[63], 31.5)
     assert chain.rms_amp_db(chain.states(blocks), 6e9) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_missing_block_file_fails(tmp_path):
     write_run(tmp_path, np.array([1e9, 6e9]))
-    (tmp_path / "pi2_1.dat").unlink()
+    (tmp_path / "tail_7.dat").unlink()
     with pytest.raises(MeasurementError):
         spice.read_blocks(tmp_path)
 
@@ -110,31 +109,71 @@ def test_blocks_on_other_grids_fail(tmp_path):
         spice.read_blocks(tmp_path)
 
 
-def test_cell_deck_takes_cells_from_circuits_only_where_the_netlist_lacks_them():
-    extracted = spice.block_deck("bt8", "h.spice", "n.spice", {"core", "ronref", "sg13g2_buf_1"})
-    assert str(ROOT / "circuits" / "bt8.sp") in extracted and str(ROOT / "circuits" / "drv.sp") in extracted
-    schematic = spice.block_deck("bt8", "h.spice", "n.spice", {"core", "bt8", "drv", "drvf", "ronref"})
-    assert "circuits" not in schematic
-    assert "portnum 4" in schematic and "portnum 5" not in schematic
-    assert "wrdata bt8_0.dat" in schematic and "wrdata bt8_1.dat" in schematic
+PINS = spice.CORE_PINS
 
 
-def test_shunt_cell_ports_share_its_nodes():
-    deck = spice.block_deck("sh05", "h", "n", {"sh05", "drv", "drvf"})
-    ports = [line.split()[1] for line in deck.splitlines() if "portnum" in line]
-    assert ports == ["p", "n", "p", "n"]
-    assert "xdut p n b vdd vgh 0 sh05" in deck
+def ports_of(deck):
+    return [line.split()[1] for line in deck.splitlines() if "portnum" in line]
+
+
+def test_section_deck_has_the_core_between_its_pins():
+    deck = spice.block_deck("x16b", "h.spice", "n.spice", PINS)
+    assert ports_of(deck) == ["tap3p", "tap3n", "tap4p", "tap4n"]
+    assert "xcore tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn " \
+           "b5 b4 b3 b2 b1 b0 vdd vgh 0 core" in deck
+    ends = [line.split()[1] for line in deck.splitlines() if line.startswith("r") and line.endswith(" 0 50")]
+    assert ends == ["tap1p", "tap1n", "tap2p", "tap2n", "tap5p", "tap5n", "tap6p", "tap6n", "tap7p", "tap7n",
+                    "outp", "outn"]
+    assert "wrdata x16b_0.dat" in deck and "wrdata x16b_1.dat" in deck and "x16b_2.dat" not in deck
+    assert deck.count("alter vk5") == 2 and "alter vk4" not in deck
+    assert "circuits" not in deck
+
+
+def test_tail_deck_steps_its_four_bits():
+    deck = spice.block_deck("tail", "h", "n", PINS)
+    assert ports_of(deck) == ["tap7p", "tap7n", "outp", "outn"]
+    assert deck.count("sp lin") == 16 and "wrdata tail_15.dat" in deck
+    # state 5 is 0101: b3 and b1 low, b2 and b0 high
+    block = deck.split("wrdata tail_4.dat")[1].split("wrdata tail_5.dat")[0]
+    assert [line for line in block.splitlines() if line.startswith("alter")] == [
+        "alter vk3 dc = $&low", "alter vk2 dc = $&high", "alter vk1 dc = $&low", "alter vk0 dc = $&high"]
+
+
+def test_section_deck_follows_the_netlist_port_order():
+    order = PINS[::-1]
+    deck = spice.block_deck("x8", "h", "n", order)
+    assert "xcore 0 vgh vdd b0 b1 b2 b3 b4 b5 outn outp tap7n" in deck
+
+
+def test_core_pins_from_a_netlist():
+    text = "* netlist\n.subckt CORE tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n\n" \
+           "+ tap6p tap6n tap7p tap7n outp outn b5 b4 b3 b2 b1 b0 vdd vgh vss\nr1 a b 1\n.ends core\n"
+    assert spice.core_pins(text) == PINS
+
+
+@pytest.mark.parametrize("text", ["* no core\n.subckt bt8 a b\n.ends\n",
+                                  ".subckt core tap1p tap1n outp outn b5 vdd vss\n.ends\n",
+                                  ".subckt core " + " ".join(PINS[:-1]) + " vbb\n.ends\n"])
+def test_core_pins_missing_or_other_fail(text):
+    with pytest.raises(MeasurementError):
+        spice.core_pins(text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        spice.read_core_pins(tmp_path / "none.spice")
 
 
 def test_inductor_deck_has_the_model_values():
-    deck = spice.block_deck("l2", "h", "n", set())
+    deck = spice.block_deck("l2", "h", "n", PINS)
     assert "lp inp pr 4.7e-10" in deck and "ln inn nr 4.7e-10" in deck
     assert f"rp pr outp {2 * np.pi * 10e9 * 470e-12 / 10:.9g}" in deck
+    assert ports_of(deck) == ["inp", "inn", "outp", "outn"]
 
 
 def test_unknown_block_fails():
     with pytest.raises(MeasurementError):
-        spice.block_deck("bt4", "h", "n", set())
+        spice.block_deck("bt4", "h", "n", PINS)
 
 
 def test_inline_drops_the_netlist_cells():

@@ -337,3 +337,21 @@ number. Fix: the ring clears the longest series switch that the script placed.
 **Substrate ties are one column at one end of each switch**, not rows along both long sides: the long
 sides now carry the two collectors, and a row between the fingers and a collector would short the
 metal1 strip runs.
+
+## Model
+
+**The model missed the transistors by 0.30 dB once the core was extracted.** With the core's layout
+key, `model_agree` gave +0.296 dB at tt: RMS amplitude error 0.661 dB from the model against 0.364 dB
+from the extracted chain at 6 GHz (-0.40 dB before the cells were trimmed on the extracted core). Cause:
+the model simulated each cell as its schematic, so the core's wiring (over 1000 fF, `layout-budget`)
+was in no block, and since the trim the schematic is no longer the design point. Fix: every block but
+the inductors is the core itself, taken from the corner's netlist (extracted or schematic) and
+simulated between four 50 ohm ports on two of its pin pairs, the other pairs in 50 ohm a line, in each
+state of its own bits: x16a, x16b and x8 one section each, and pi4, pi2, sh1 and sh05 one tail section
+of 16 states, because the node between pi4 and pi2 is no pin. The inductors stay the model's own.
+The cascade then reads 0.363 dB against 0.364 dB at tt (-0.001 dB), and the same path on the schematic
+core agrees within 0.001 dB.
+
+**ngspice 45 never finished sp analyses of ten or more ports**, a ten-port resistor network among them,
+so the core cannot be taken as one 16-port of its eight pin pairs. Fix: one deck of four ports a block,
+the core's other pin pairs ended in resistors; the four sections' 22 states take about 30 s a corner.
