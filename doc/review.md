@@ -23,7 +23,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt in the sign-off run. The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`: the sign-off run's faults check passed 2 of 2 |
 | R2 | `signoff run signoff/core.toml` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep) | DRC clean, LVS match; core_step_min 0.421 (tt), 0.388 (ss_hot), 0.332 dB (ff_cold) on the extracted core, no value at ss_cold (pending) |
 | K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep), schematic core | not met: over ten seeds the smallest step is 0.165 dB at ff_cold and the largest 0.902 dB at ss_hot (`signoff sim ... steps sparam --schematic` on 60c7bb0); the largest is pending |
-| K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every terminal | not met: the estimates are 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm; the run with 0.25 ohm added is not made (`k2-terminal-resistance` in `signoff/pending`) |
+| K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every series-switch terminal | partly met: with 0.25 ohm added in series at both terminals of all ten series switches of the extracted core (merged fingers), `signoff sim signoff/giastep.toml steps --corner ss_hot` on a scratch copy gave 0.429 to 0.644 dB against 0.435 to 0.646 dB without; the hand estimates are still 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm (`layout-budget` in `signoff/pending`) |
 | K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: no wrong gate, 2.1 uA at tt; the planted swap fails `gate_map` (faults check 2 of 2 in the run of d07fd00, schematic core) |
 | K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
 | K5 | `layout/core.py` reads every size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout"`; a layout fault `layout_x8_on_b3` caught by lvs; clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the faults check passed 2 of 2 (giastep, d07fd00) and 1 of 1 (core, lvs catches `layout_x8_on_b3`, 4719b87) |
@@ -61,7 +61,7 @@ again at a crossing.
 |---|---|---|---|
 | `steps` | ff, bcs, 1.08 V, 85 C | step_min 0.214, step_max 0.611 dB | met |
 | `steps` | ss, bcs, 1.08 V, 85 C | step_min 0.251, step_max 0.591 dB | met |
-| `steps` | ss, bcs, 1.08 V, -40 C | operating point failed; after the mend step_min 0.200, step_max 0.597 dB | mended (`crossing-ss-bcs-cold` in `signoff/pending`) |
+| `steps` | ss, bcs, 1.08 V, -40 C | operating point failed; with a supply-ramp operating point step_min 0.200, step_max 0.597 dB | open: that mend broke ss_cold and was taken out (`crossing-ss-bcs-cold` in `signoff/pending`) |
 | `steps` | ff, wcs, 1.32 V, -40 C | step_min 0.412, step_max 0.745 dB | met |
 | `steps` | ff, wcs, 1.32 V, 85 C | step_min 0.417, step_max 0.711 dB | met |
 | `cells` | the same five crossings | relative steps bt8 7.54 to 8.13, pi4 3.85 to 4.09, pi2 1.90 to 2.07, sh1 0.86 to 1.02 dB at 6 GHz | runs |
@@ -70,7 +70,8 @@ again at a crossing.
 | `ronref_droop` | the same | 0.38, 0.38, 0.42, 0.41, 0.38 % | met (1) |
 | `ronref_dc` | the same, and ff bcs 1.32 V 85 C | 2.79, 2.60, 1.63, 1.55, 2.40 and 2.96 uA | met (3), after the mend of the ronref note on hot crossings |
 
-The `cells` runs used the cell sizes before the last trim of the pi cells' arms, and `steps` the
-final ones. The operating point of `steps` at ss with bcs passives, -40 C, failed gmin and source
-stepping; `steps` and `sparam` now take their first state's operating point from a supply ramp
-(`optran`), as the ronref benches do.
+These runs used the cells as trimmed on the schematic, before the core was drawn; they were not run
+again on the cells trimmed on the extracted core. The operating point of `steps` at ss with bcs
+passives, -40 C, failed gmin and source stepping; a supply-ramp operating point (`optran`) mended it
+but broke the ss_cold corner, so `steps` and `sparam` keep the plain operating point and that
+crossing stays open (`crossing-ss-bcs-cold` in `signoff/pending`).
