@@ -104,9 +104,10 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - The locked mismatch rows run at tt only. At ss_hot and ff_cold the same ten seeds put
        steps outside 0.15 to 0.85 dB (3 and 2 of 10), which CI would not show.
      - serious
-     - Carry steps re-centred on the schematic; the project's rows
-       ``step_min_mismatch_extremes`` and ``step_max_mismatch_extremes`` hold both step rows
-       at ss_hot and ff_cold with ten seeds.
+     - Carry steps re-centred at their cause (bt8's shunt switch made a larger share of its arm,
+       so the 8 and 16 dB bits move with the lower bits over corners) and every cell trimmed on
+       the extracted core; the project's rows ``step_min_mismatch_extremes`` and
+       ``step_max_mismatch_extremes`` hold both step rows at ss_hot and ff_cold with ten seeds.
      - the two rows in ``signoff/giastep.toml``
    * - K2
      - Extraction gives capacitance only, so the contact and via resistance at the series
@@ -115,7 +116,8 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - serious
      - A hand estimate beside the code that draws each terminal, under 0.1 ohm; one run of
        ``steps`` at ss_hot with 0.25 ohm added at every terminal.
-     - estimates in ``layout/core.py``; the run is pending
+     - estimates in ``layout/core.py`` (0.26 to 0.37 ohm, over budget, pending); the run with
+       0.25 ohm a terminal on the extracted core, recorded in ``doc/review.md``
    * - K3
      - ``idle`` probes gate nets inside ``core``; with the core extracted those probes have no
        vector, so ``gate_map`` and ``idd_static`` are not measured and the bit-swap fault has
@@ -135,5 +137,6 @@ that covers it. Results of those runs are in ``doc/review.md``.
        so ``pi2_shunt_at_pi4`` would pass unnoticed.
      - serious
      - ``layout/core.py`` reads every device size from the cell files, and an in-core fault
-       rebuilds with ``make layout``.
+       rebuilds with ``make layout extracted`` (the whole circuit simulates the extracted core
+       with its fingers merged).
      - the faults check of ``signoff run signoff/giastep.toml``

@@ -78,4 +78,17 @@ frequency. Each file says that it holds model figures.
 
 ## Open items
 
-OPEN_ITEMS
+Each is a row of `signoff/pending`, printed by every sign-off run.
+
+- **S22 is not met on the extracted core**: -8.44 to -8.72 dB at 9 to 10 GHz against -9 dB, at every
+  corner (sign-off run above). The output half (pi4, pi2, the fine bits) carries about 80 fF of
+  wiring on its inner node and 70 fF on the output node; L4 at 680 and 800 pH did not reach it
+  (`doc/attempts/s22-1.md`, `s22-2.md`).
+- **The drawn core is over its parasitic budgets**: 1551 fF of wiring in all against 15 fF a node
+  and 120 fF a line; 40 to 83 fF on each tap and inner node; series-switch terminals estimated at
+  0.26 to 0.37 ohm against 0.1 ohm (a run with 0.25 ohm added at every terminal, ss_hot, still
+  gave 0.43 to 0.64 dB steps); substrate ties one column at each switch's end.
+- **One crossing of the ranges is not mended**: at ss transistors with bcs passives, 1.08 V,
+  -40 C, the steps bench's operating point fails on the schematic.
+- **ronref draws 3.2 to 3.7 uA at the hot crossings** (ff and ss with bcs passives, 85 C), over its
+  3 uA share of the static budget; the whole circuit's static current stays within its 10 uA.
