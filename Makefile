@@ -67,12 +67,12 @@ model-records: all
 		$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT); } > $(MODEL_OUT)/records.log 2>&1 || status=$$?; \
 		echo "exit $$status" >> $(MODEL_OUT)/records.log; cat $(MODEL_OUT)/records.log; exit $$status
 
-# datasheet: the plots in doc/ from the model at three corners and the last sign-off run's values
-# and wake waveform (make test or make results first)
+# datasheet: the plots in doc/ from the model at three corners and the last sign-off run's wake
+# waveform (make test or make results first)
 
 datasheet: all
-	@test -f build/signoff/giastep/spec/values.csv || \
-		{ echo "datasheet: no build/signoff/giastep/spec/values.csv: run make results first"; exit 1; }
+	@test -d build/signoff/giastep/spec/wake/tt || \
+		{ echo "datasheet: no wake run in build/signoff/giastep: run make results first"; exit 1; }
 	for corner in tt ss_hot ff_cold; do $(MAKE) model-records CORNER=$$corner || exit 1; done
 	$(PYTHON) scripts/datasheet.py --model build/model --signoff build/signoff/giastep --out doc
 	$(MAKE) layout-png

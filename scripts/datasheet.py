@@ -5,8 +5,8 @@
 Reads, and fails when any is missing or garbled:
 - build/model/CORNER/attenuation_phase.csv, linearity.csv and state_NN.s2p (make model-records
   CORNER=...), model figures: the cascade of the blocks' simulations at that corner;
-- build/signoff/giastep/spec/values.csv and the wake bench's run folder at tt (signoff run),
-  transistor figures.
+- the wake bench's run folder at tt in build/signoff/giastep (signoff run): its first run's
+  waveform and its wake time as wake_post measures it, transistor figures.
 Writes doc/plot_attenuation.png, plot_error.png, plot_match.png, plot_steps.png, plot_wake.png.
 """
 
@@ -105,7 +105,7 @@ def wake_wave(folder):
     if len(falls) == 0:
         raise DataError("pd never falls in the wake run")
     frequency = rf.log_number(Path(folder) / "run.log", "tone")
-    start = max(time[0], falls[-1] - 60e-9)
+    start = max(time[0] + 1.0 / frequency, falls[-1] - 60e-9)
     centres, level = rf.envelope(time, output, frequency, start, time[-1])
     return (centres - falls[-1]) * 1e9, rf.db20(level)
 
@@ -120,9 +120,10 @@ def plots(model, signoff, out):
                                      ["code", "frequency_hz", "attenuation_db", "phase_deg"])) for c in CORNERS}
     lin = {c: read_csv(Path(model) / c / "linearity.csv", ["frequency_hz", "rms_amp_db", "rms_phase_deg"])
            for c in CORNERS}
-    with open(Path(signoff) / "spec" / "values.csv") as stream:
-        values = list(csv.DictReader(stream))
-    wake_ns = signoff_value(values, "wake", "tt")
+    import wake_post
+
+    wake_folder = Path(signoff) / "spec" / "wake" / "tt"
+    wake_ns = dict(wake_post.measure(wake_folder))["wake_removal_ns"]
     small = dict(figsize=(6.0, 3.4), dpi=90)
     out = Path(out)
 
@@ -177,7 +178,7 @@ def plots(model, signoff, out):
     fig, ax = plt.subplots(**small)
     ax.plot(t, level - level[-1])
     ax.axvline(0, color="k", lw=0.8)
-    ax.axvline(wake_ns, color="r", ls="--", lw=0.8, label=f"wake {wake_ns:.1f} ns")
+    ax.axvline(wake_ns, color="r", ls="--", lw=0.8, label=f"within 0.2 dB after {wake_ns:.1f} ns")
     ax.set(xlabel="time from pd falling (ns)", ylabel="output envelope (dB, re settled)",
            title="Wake from power-down at tt (transistors, extracted core)")
     ax.set_ylim(-40, 3)

@@ -53,39 +53,49 @@ netlist (`signoff extract`) with each transistor's fingers merged into one devic
 
 ## Results
 
-Figures are from the schematic unless marked extracted. Steps and S-parameters come from
-`signoff sim signoff/giastep.toml steps sparam --schematic` on revision 60c7bb0's circuits (every row's
-corners and seeds); the other rows from `signoff run signoff/giastep.toml` in a fresh clone of
-d07fd00, whose circuits differ only in L4 (680 pH there, 550 pH now), which moves none of those
-rows' benches beyond the RF chain. Extracted figures are from `signoff run signoff/core.toml` in a
-fresh clone of 4719b87 and from `signoff sim` runs of `steps` with the core listed with its layout.
+The same table as in `doc/datasheet.md`, which also has the ports, the control timing and the plots.
 
-| row | limit | schematic, tt | schematic, worst corner | extracted core | verdict |
+Extracted: the sign-off run of revision 0550c96 (`.ci/run` in a clean clone, 8 cores): the core as
+Magic's extraction of `layout/core.py` with each transistor's fingers merged (`make extracted`),
+ronref and the routed sequencer's kit cells as schematics. Schematic: `signoff sim
+signoff/giastep.toml steps sparam --schematic --samples 0` at the four corners, same cells (the cells
+are trimmed for the extracted core, so the schematic is off-centre). Model: `make model-records
+CORNER=tt|ss_hot|ff_cold` on the same circuits. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs
+passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs); ten fixed mismatch seeds.
+
+| row | limit | extracted, tt | extracted, worst corner | schematic, tt / worst | verdict (extracted) |
 |---|---|---|---|---|---|
-| reference insertion loss, 0.1-10 GHz | <= 7 dB | 3.37 dB | 4.00 dB (ss_hot) | not run | met on the schematic |
-| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | 0.30 dB | 0.80 dB (ss_hot) | not run | met on the schematic |
-| RMS phase error, 0.1-10 GHz | <= 15 deg | 3.48 deg | 3.57 deg (ff_cold) | not run | met on the schematic |
-| differential S11, every state | <= -9 dB | -13.5 dB | -12.1 dB (ff_cold) | not run | met on the schematic |
-| differential S22, every state | <= -9 dB | -10.7 dB | -10.5 dB (ss_hot) | not run | met on the schematic |
-| smallest step at 6 GHz | >= 0.15 dB | 0.43 dB | 0.200 dB (ff_cold) | 0.332 dB (ff_cold); ss_cold not measured | met on the schematic |
-| largest step at 6 GHz | <= 0.85 dB | 0.61 dB | 0.788 dB (ss_hot) | 0.953 dB (ss_hot) | met on the schematic, missed extracted |
-| steps, ten seeds at tt | 0.15 to 0.85 dB | 0.41 / 0.70 dB | | not run | met |
-| steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.165 (ff_cold) / 0.902 dB (ss_hot) | not run | largest missed, pending |
-| RMS amplitude error at 6 GHz, ten seeds | <= 1.2 dB | 0.18 dB | | not run | met |
-| wake-up after power-down | 0 to 50 ns | | 23.7 ns (ss_cold, `signoff sim`) | not run | met at ss_cold |
-| static supply current, any state | <= 10 uA | 2.1 uA | (tt only) | not run | met |
+| reference insertion loss, 0.1-10 GHz | <= 7 dB | 4.10 dB | 4.63 dB (ss_hot) | 3.49 / 3.86 dB (ss_hot) | met |
+| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | 0.63 dB | 1.14 dB (ff_cold, 0.1 GHz) | 0.72 / 1.24 dB (ff_cold) | met |
+| RMS phase error, 0.1-10 GHz | <= 15 deg | 10.75 deg | 11.23 deg (ss_hot) | 4.07 / 4.56 deg (ss_hot) | met |
+| differential S11, every state | <= -9 dB | -13.68 dB | -12.34 dB (ss_hot) | -10.32 / -9.20 dB (ff_cold) | met |
+| differential S22, every state | <= -9 dB | -8.72 dB | -8.44 dB (ss_hot) | -8.88 / -8.83 dB (ss_cold) | **not met** (pending) |
+| smallest step at 6 GHz | >= 0.15 dB | 0.453 dB | 0.354 dB (ff_cold) | 0.311 / 0.156 dB (ff_cold) | met |
+| largest step at 6 GHz | <= 0.85 dB | 0.602 dB | 0.755 dB (ss_cold) | 0.640 / 0.700 dB (ff_cold) | met |
+| steps, ten seeds at tt | 0.15 to 0.85 dB | 0.382 / 0.699 dB | | not run | met |
+| steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.295 (ff_cold) / 0.709 dB (ss_hot) | not run | met |
+| RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | 0.43 dB worst seed | | not run | met |
+| wake-up after power-down | 0 to 50 ns | 22.4 ns | 23.4 ns (ss_hot); ss_cold gave no value (time-out at 30 minutes) | not run | met at three corners; ss_cold now allowed 90 minutes |
+| static supply current, any state | <= 10 uA | 3.56 uA | (tt only) | not run | met |
 | switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | 0.33 dB | 0.57 dB (ss_cold, `signoff sim`, tt and ss_cold only) | not run | met where run |
-| input P1dB at 6 GHz (stretch) | >= 5 dBm | 9.2 dBm | 8.9 dBm (ff_cold) | not run | met |
-| ronref phase margin, lower of its two loops | >= 45 deg | 62.7 deg | 62.7 deg (tt) | | met |
-| ronref start-up | <= 10 us | 5.6 us | 6.6 us (ss_hot) | | met |
-| ronref current, droop (project rows) | <= 3 uA, <= 1 % | 1.85 uA, 0.42 % | 1.89 uA, 0.49 % | | met |
-| drawn core: DRC, LVS | 0, match | | | 0 errors, match | met |
-| drawn core: smallest step (`core_step_min`) | >= 0.15 dB | | | 0.421 (tt), 0.388 (ss_hot), 0.332 (ff_cold); ss_cold not measured | pending at ss_cold |
+| whole circuit through the sequencer, code error | <= 1.5 dB | 0.58 dB | 1.48 dB (ff_cold) | not run | met, 0.02 dB of room |
+| input P1dB at 6 GHz (stretch) | >= 5 dBm | 11.5 dBm | 11.1 dBm (ff_cold) | not run | met |
+| ronref phase margin, lower of its two loops | >= 45 deg | 65.8 deg | 64.4 deg (ff_cold) | | met |
+| ronref start-up | <= 10 us | 4.2 us | 5.3 us (ss_hot) | | met |
+| ronref current, droop (project rows) | <= 3 uA, <= 1 % | 2.28 uA, 0.42 % | 2.31 uA (ss_hot), 0.46 % (ss_cold) | | met |
+| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | -0.001 dB | +0.003 dB (ss_hot) | | met |
+| sequencer bench: failures, checked cycles, reset unknowns | 0, >= 1000, 0 | 0, 2575, 0 | (RTL, Icarus) | | met |
+| sequencer after routing: setup, hold slack, violations | >= 0, >= 0, 0 | 5.25 ns, 0.26 ns, 0 | (slow and fast Liberty, 5 % derate) | | met |
+| drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | 0 errors, match | every corner met (`signoff/core.toml`) | | met |
+| drawn core: wiring capacitance | 15 fF a node, 120 fF a line | 1551 fF in all; worst nodes m4p/m4n 83 fF, outp 72 fF, taps 40 fF | | | **over budget** (pending) |
 
-The drawn core is over its parasitic budgets (1508 fF of wiring against 15 fF a node and 120 fF a
-line), and `signoff/giastep.toml` still lists `core` without its layout key, so its binding rows are
-judged on the schematic; `signoff/pending` lists each open item with its figure.
+Model figures (`make model-records`): RMS amplitude error 0.64 dB (tt, 0.1 GHz), 0.71 dB (ss_hot,
+7.8 GHz), 1.15 dB (ff_cold, 0.1 GHz); RMS phase error 10.5 to 11.3 deg at 10 GHz; noise figure of
+the reference state 2.3 to 3.6 dB at tt over 0.1 to 10 GHz (1.8 to 4.6 dB over the three corners).
+The steps are held at 6 GHz; at 10 GHz the model gives a largest step of 1.09 dB at tt and at 0.1 GHz
+a smallest of 0.09 dB at ss_hot (`step_error.csv`).
+
+Every open item is in `signoff/pending`, which each sign-off run prints, and in the datasheet.
 
 ## Use
 

@@ -2,7 +2,8 @@
 
 Each finding of the plan's review (`doc/design_review.rst`) with the test or run that answers it
 and what that run gave. The rows D1 to R1 keep the figures of the first landing, from the schematic
-with estimated wire loads; the rows K1 to K5 and R2 are from the runs they name. "Sign-off run" in
+with estimated wire loads; the rows K1 to K5 and R2 are from the runs they name, K1 and R2 on the
+cells as trimmed on the extracted core. "Sign-off run" in
 rows D1 to R1 is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 045a186, at the
 four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -40 C wcs; ff_cold
 1.32 V -40 C bcs) and ten fixed mismatch seeds at tt where a row asks for them.
@@ -21,8 +22,8 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | D10 | `wake` at ss_cold in the sign-off run | met: 23.8 ns, of which 20 ns is the synchroniser's two clock cycles |
 | D11 | per-bench wall time (below) | not met: the benches took 77 CPU-minutes in all against the plan's 45, `wake` alone 43; the whole of `.ci/run` (set-up, pytest and sign-off) took 19 minutes of wall time on 8 cores, within the 30-minute aim |
 | R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt in the sign-off run. The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`: the sign-off run's faults check passed 2 of 2 |
-| R2 | `signoff run signoff/core.toml` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep) | DRC clean, LVS match; core_step_min 0.421 (tt), 0.388 (ss_hot), 0.332 dB (ff_cold) on the extracted core, no value at ss_cold (pending) |
-| K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes` in the clean-clone run of 4719b87 (core) or d07fd00 (giastep), schematic core | not met: over ten seeds the smallest step is 0.165 dB at ff_cold and the largest 0.902 dB at ss_hot (`signoff sim ... steps sparam --schematic` on 60c7bb0); the largest is pending |
+| R2 | `signoff run signoff/core.toml` in the sign-off run of 0550c96 | met: DRC clean, LVS match, core_step_min met at the four corners on Magic's own extracted netlist (SIGNOFF PASS for core) |
+| K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes`, ten seeds at ss_hot and ff_cold, extracted core, in the sign-off run of 0550c96 | met: the smallest step over the twenty runs is 0.295 dB (ff_cold) and the largest 0.709 dB (ss_hot); without mismatch 0.354 to 0.755 dB over the four corners. The carry steps were re-centred at their cause (bt8's shunt switch at 20 um) and every cell trimmed on the extracted core (design notes; `doc/attempts/step_max-2.md`) |
 | K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every series-switch terminal | partly met: with 0.25 ohm added in series at both terminals of all ten series switches of the extracted core (merged fingers), `signoff sim signoff/giastep.toml steps --corner ss_hot` on a scratch copy gave 0.429 to 0.644 dB against 0.435 to 0.646 dB without; the hand estimates are still 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm (`layout-budget` in `signoff/pending`) |
 | K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: no wrong gate, 2.1 uA at tt; the planted swap fails `gate_map` (faults check 2 of 2 in the run of d07fd00, schematic core) |
 | K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
@@ -30,23 +31,25 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 
 ## Bench times
 
-Wall time of each run on one thread, from the file times of the sign-off run above (8 cores, the
-machine running nothing else).
+Wall time of each run, from the file times of the sign-off run of 0550c96 (`.ci/run` in a clean
+clone, 8 cores, eight runs at a time, one thread each), with the core extracted (fingers merged).
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sparam (64 states, 100 frequencies) | 33 s | 30 s | 44 s | 39 s |
-| steps (64 states at 6 GHz; ten seeds at tt, 27 to 37 s each) | 31 s | 28 s | 42 s | 38 s |
-| func | 187 s | 192 s | 289 s | 184 s |
-| wake (two runs) | 573 s | 561 s | 867 s | 559 s |
-| idle | 224 s | | | |
-| p1db | 75 s | 81 s | 78 s | 84 s |
-| ronref_loop | 5 s | 6 s | 7 s | 5 s |
-| ronref_start | 13 s | 11 s | 13 s | 12 s |
+| sparam (64 states, 100 frequencies) | 120 s | 120 s | 233 s | 126 s |
+| steps (64 states at 6 GHz; each of the thirty seeds 78 to 89 s) | 103 s | 107 s | 209 s | 116 s |
+| func | 206 s | 222 s | 1007 s | 256 s |
+| wake (two runs) | 690 s | 683 s | over 1800 s: the first run ended at 1569 s, the second was stopped at signoff's 30 minutes | 780 s |
+| idle | 634 s | | | |
+| p1db | 119 s | 147 s | 208 s | 131 s |
+| model (blocks and the 64-state chain) | 131 s | 129 s | 257 s | 140 s |
+| ronref_loop, ronref_start, ronref_dc, ronref_droop | 12, 14, 6, 19 s | 9, 16, 6, 19 s | 10, 18, 8, 31 s | 10, 12, 7, 18 s |
+| seq_tb, seq_flow (no corner) | 1 s, 44 s | | | |
 
-The sign-off's spec check took 899 s and the two planted faults (`steps` at the four corners, `idle`
-at tt) 238 s. The whole of `.ci/run`, set-up and pytest included, took 19 minutes (08:52 to 09:11
-UTC).
+Not met: the aim of 30 minutes for the whole of `.ci/run`. wake at ss_cold alone needs more than
+30 minutes (it now may run 90), so the whole run takes over an hour; transients at ss_cold run four
+to five times slower than at the other corners, for a cause not yet found (`ci-time` in
+`signoff/pending`).
 
 ## Crossings
 
