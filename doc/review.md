@@ -25,9 +25,9 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | R2 | `signoff run signoff/core.toml` in the sign-off run of 0550c96 | met: DRC clean, LVS match, core_step_min met at the four corners on Magic's own extracted netlist (SIGNOFF PASS for core) |
 | K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes`, ten seeds at ss_hot and ff_cold, extracted core, in the sign-off run of 0550c96 | met: the smallest step over the twenty runs is 0.295 dB (ff_cold) and the largest 0.709 dB (ss_hot); without mismatch 0.354 to 0.755 dB over the four corners. The carry steps were re-centred at their cause (bt8's shunt switch at 20 um) and every cell trimmed on the extracted core (design notes; `doc/attempts/step_max-2.md`) |
 | K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every series-switch terminal | partly met: with 0.25 ohm added in series at both terminals of all ten series switches of the extracted core (merged fingers), `signoff sim signoff/giastep.toml steps --corner ss_hot` on a scratch copy gave 0.429 to 0.644 dB against 0.435 to 0.646 dB without; the hand estimates are still 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm (`layout-budget` in `signoff/pending`) |
-| K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: no wrong gate, 2.1 uA at tt; the planted swap fails `gate_map` (faults check 2 of 2 in the run of d07fd00, schematic core) |
+| K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`; sign-off run of 0550c96, extracted core | met: no wrong gate, 3.56 uA at tt; `idle_post` reads the gate nets by the extracted core's flat names (`v(xcore.x16a_gsh)`); the planted swap gives 128 wrong gates and fails `gate_map` |
 | K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
-| K5 | `layout/core.py` reads every size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout"`; a layout fault `layout_x8_on_b3` caught by lvs; clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the faults check passed 2 of 2 (giastep, d07fd00) and 1 of 1 (core, lvs catches `layout_x8_on_b3`, 4719b87) |
+| K5 | `layout/core.py` reads every device size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout extracted"`; a layout fault `layout_x8_on_b3` caught by lvs; sign-off run of 0550c96 | met: the giastep faults check passed 4 of 4 (`pi2_shunt_at_pi4` gives step_max 1.22 to 1.39 dB on the rebuilt extracted core, `model_l3_at_tap6` a model delta of -2.39 to -3.73 dB, `seq_pd_on_clock` 480 failures in `seq_tb`, `seq_b4_b2_swapped` 128 wrong gates) and the core's 1 of 1 (`layout_x8_on_b3` fails lvs) |
 
 ## Bench times
 
