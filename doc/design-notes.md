@@ -100,7 +100,14 @@ The extracted core then gave steps of 0.453 to 0.591 dB at tt, 0.440 to 0.629 at
 0.597 at ff_cold (`signoff sim signoff/core.toml steps`, one corner a run). On the schematic the same
 cells read 0.28 to 0.64 dB at tt: the schematic is no longer the design point. The cost is RMS
 amplitude error: all bits now move together by about 5 percent at the extremes, 0.72 dB at ss_hot
-and 0.85 dB at ff_cold at 6 GHz (0.64 and 0.36 dB before).
+and 0.85 dB at ff_cold at 6 GHz (0.64 and 0.36 dB before). With the later changes below (bt8's
+cmim at 18 um, every cell 0.5 percent down, rppd lengths on the 10 nm grid) the sign-off run of
+0550c96 gave 0.354 to 0.755 dB over the four corners and 0.295 to 0.709 dB over the ten seeds at
+ss_hot and ff_cold.
+
+**The layout failed DRC once trimmed to the half-10-nm** (polyres_drw off the 5 nm grid): an rppd
+of l = 0.845, 0.776 or 1.135 um puts its body's ends on a 2.5 nm grid. Every rppd length is now a
+multiple of 10 nm (pi2's series arm 0.84, pi4's 0.78 and 1.14 um).
 
 **RMS phase error reached 16.1 degrees at 10 GHz on the extracted core** (15 allowed; 3.5 on the
 schematic). The drawn core's 21 fF across each series switch leads the attenuation state's phase:
