@@ -105,7 +105,7 @@ cmim at 18 um, every cell 0.5 percent down, rppd lengths on the 10 nm grid) the 
 0550c96 gave 0.354 to 0.755 dB over the four corners and 0.295 to 0.709 dB over the ten seeds at
 ss_hot and ff_cold.
 
-**The layout failed DRC once trimmed to the half-10-nm** (polyres_drw off the 5 nm grid): an rppd
+**The layout failed DRC after a trim to lengths off the 10 nm grid** (polyres_drw off the 5 nm grid): an rppd
 of l = 0.845, 0.776 or 1.135 um puts its body's ends on a 2.5 nm grid. Every rppd length is now a
 multiple of 10 nm (pi2's series arm 0.84, pi4's 0.78 and 1.14 um).
 
