@@ -68,7 +68,7 @@ passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs); ten fixed
 | steps, ten seeds at tt | 0.15 to 0.85 dB | 0.382 / 0.699 dB | | not run | met |
 | steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.295 (ff_cold) / 0.709 dB (ss_hot) | not run | met |
 | RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | 0.43 dB worst seed | | not run | met |
-| wake-up after power-down | 0 to 50 ns | 22.4 ns | 23.4 ns (ss_hot); ss_cold gave no value (time-out at 30 minutes) | not run | met at three corners; ss_cold now allowed 90 minutes |
+| wake-up after power-down | 0 to 50 ns | 22.4 ns | 23.4 ns (ss_cold and ss_hot; ss_cold from the clean-clone run of 2eec7b2, where wake may run 90 minutes and took 51) | not run | met |
 | static supply current, any state | <= 10 uA | 3.56 uA | (tt only) | not run | met |
 | switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
 | whole circuit through the sequencer, code error | <= 1.5 dB | 0.58 dB | 1.48 dB (ff_cold) | not run | met, 0.02 dB of room |

@@ -39,7 +39,7 @@ clone, 8 cores, eight runs at a time, one thread each), with the core extracted 
 | sparam (64 states, 100 frequencies) | 120 s | 120 s | 233 s | 126 s |
 | steps (64 states at 6 GHz; each of the thirty seeds 78 to 89 s) | 103 s | 107 s | 209 s | 116 s |
 | func | 206 s | 222 s | 1007 s | 256 s |
-| wake (two runs) | 690 s | 683 s | over 1800 s: the first run ended at 1569 s, the second was stopped at signoff's 30 minutes | 780 s |
+| wake (two runs) | 690 s | 683 s | over 1800 s, stopped at signoff's 30 minutes; 3033 s in the run of 2eec7b2, which allows 90 | 780 s |
 | idle | 634 s | | | |
 | p1db | 119 s | 147 s | 208 s | 131 s |
 | model (blocks and the 64-state chain) | 131 s | 129 s | 257 s | 140 s |
