@@ -305,12 +305,14 @@ def place_driver(p, kind, bit):
     return info
 
 
-def axis_switch(p, d, x0, name):
-    """a shunt switch centred on the axis: top bus on the p side, bottom bus on the n side, vss to the bundle."""
+def axis_switch(p, d, x0, name, flip=False):
+    """a shunt switch centred on the axis: top bus on the p side, bottom bus on the n side, vss to the bundle.
+    flip: drawn mirrored, its activ left of x0 and its gate at the right end."""
     wf = g(um(d["w"]) / int(d["ng"]))
     c, i = switch(d, 2.0, max(2.6, AXIS - wf / 2), name)
-    p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * pya.DCplxTrans(1, 0, False, x0, -wf / 2)))
-    s = {k: (i[k][0] + x0, i[k][1] - wf / 2, i[k][2] + x0, i[k][3] - wf / 2) for k in ("top", "bot", "gate", "vss")}
+    t = pya.DCplxTrans(1, 180, True, x0, -wf / 2) if flip else pya.DCplxTrans(1, 0, False, x0, -wf / 2)
+    p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * t))
+    s = {k: tuple(getattr(t * pya.DBox(*i[k]), a) for a in ("left", "bottom", "right", "top")) for k in ("top", "bot", "gate", "vss")}
     v = s["vss"]
     p.stack("m1", "m4", v[0], -0.3, v[2], 0.3)
     return s | {"xa": i["xa"]}
@@ -509,45 +511,114 @@ def pi(cell, cx, name, bit, ty):
         yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw, right=x0o + sho["xa"] + 3.0)
 
 
-def shunt(cell, cx, name, bit, ty, line_top):
-    S = CELLS[cell]
+def act_len(d):
+    """the activ's length along the fingers of one switch, read from the kit's PCell."""
+    return shapes(ly.create_cell("nmos", "SG13_dev", {"w": d["w"], "l": d["l"], "ng": str(int(d["ng"]))}), "act")[0].right
+
+
+def output(cx, ty):
+    """pi2 at the core's output edge, its output bus the output pin, the fine bits' switches under that bus.
+    axis, left to right: pi2's input shunt switch, sh1 and sh05 (mirrored, one tie column between them),
+    pi2's output shunt switch, then the drivers of pi2, sh1 and sh05, whose gate runs cross over on metal3."""
+    S, F1, F2 = CELLS["pi2"], CELLS["sh1"], CELLS["sh05"]
     pp, pn = pens(cx)
-    info = place_driver(pp, "drvf", bit)
-    dw = info["width"]
-    x0 = dw + 3.2
-    sh = axis_switch(pp, S["xsh"], x0, name + "_xsh")
-    rl = um(S["xrg"]["l"])
-    r = res(pp, dw + 0.6, -rl / 2, S["xrg"])
-    pp.vias(0, *r["top"])
-    gx = info["gsh"]
-    pp.box("m2", gx - 0.13, 0, gx + 0.13, r["top"][3])
-    pp.box("m2", gx - 0.13, r["top"][1], r["top"][2], r["top"][3])
-    gp = sh["gate"]
-    xm = r["bot"][2] + 0.3
-    pp.box("m1", r["bot"][0], r["bot"][1], xm + 0.5, r["bot"][3])
-    pp.box("m1", xm, r["bot"][1], xm + 0.5, gp[3])
-    pp.box("m1", xm, gp[1], gp[2], gp[3])
-    out = []
+    x0i = 3.2
+    shi = axis_switch(pp, S["xshi"], x0i, "x2_xshi")
+    ax1 = x0i + shi["xa"] + 3.0
+    wf = um(S["xsep"]["w"]) / int(S["xsep"]["ng"])
+    bx2 = ax1 + 2 * HB + 2 * GS + wf
+    col = (bx2 - 4.5, bx2 - 1.5)     # the fine bits' column, 3 um of topmetal1 up into the output bus
+    xa1, xa2 = act_len(F1["xsh"]), act_len(F2["xsh"])
+    x0 = (col[0] + col[1] - xa1 - xa2 - 2.02) / 2
+    x5 = x0 + xa1 + xa2 + 2.02       # sh05's tie column falls on sh1's
+    f1 = axis_switch(pp, F1["xsh"], x0, "x1_xsh")
+    f2 = axis_switch(pp, F2["xsh"], x5, "x05_xsh", flip=True)
+    x0o = max(bx2 + 2.6, x5 + 4.8)
+    sho = axis_switch(pp, S["xsho"], x0o, "x2_xsho")
+    # drivers at the right end: pi2's, then the fine bits'
+    xd = [x0o + sho["xa"] + 4.0]
+    xd += [xd[0] + DRV[1]["width"] + 0.6, xd[0] + DRV[1]["width"] + DRVF[1]["width"] + 1.2]
+    drv = [place_driver(Pen(top, pp.t * pya.DCplxTrans(1, 0, False, x, 0)), k, b)
+           for x, k, b in zip(xd, ("drv", "drvf", "drvf"), ("b2", "b1", "b0"))]
+    # gate resistors of pi2's shunt switches, upright across the axis; their heads on a metal3 bar at yh
+    rl = um(S["xrgi"]["l"])
+    heads = []
+    for x, sh in ((0.6, shi), (x0o + sho["xa"] + 2.0, sho)):
+        r = res(pp, x, -rl / 2, S["xrgi"])
+        pp.vias(0, *r["top"])
+        heads.append((r["top"][0] + r["top"][2]) / 2)
+        gp = sh["gate"]
+        pp.box("m1", min(r["bot"][0], gp[0]), r["bot"][1], max(r["bot"][2], gp[0] + 0.5), r["bot"][3])
+        pp.box("m1", gp[0], r["bot"][1], gp[0] + 0.5, gp[3])
+    yh = rl / 2 + 0.28
+    gx = xd[0] + drv[0]["gsh"]
+    pp.box("m2", gx - 0.13, 0, gx + 0.13, yh + 0.2)
+    pp.vias(1, gx - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
+    pp.box("m3", heads[0] - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
+    for x in heads:
+        pp.vias(1, x - 0.145, yh - 0.2, x + 0.145, yh + 0.2)
+        pp.box("m2", x - 0.145, yh - 0.3, x + 0.145, yh + 0.2)
+    # fine bits' gate resistors beside their switches, fed from their drivers on metal3 at 21 and 22.4 um
+    for sw, d, xr, flip, x, info, y_run in ((f1, F1, x0 - 2.6, False, xd[1], drv[1], 21.0),
+                                            (f2, F2, x5 + 2.1, True, xd[2], drv[2], 22.4)):
+        r = res(pp, xr, -um(d["xrg"]["l"]) / 2, d["xrg"])
+        pp.vias(0, *r["top"])
+        gate_route(pp, x + info["gsh"], y_run, (r["top"][0] + r["top"][2]) / 2, r["top"][1])
+        gp = sw["gate"]
+        xm = r["bot"][0] - 0.8 if flip else r["bot"][2] + 0.3
+        pp.box("m1", min(r["bot"][0], xm), r["bot"][1], max(r["bot"][2], xm + 0.5), r["bot"][3])
+        pp.box("m1", xm, r["bot"][1], xm + 0.5, gp[3])
+        pp.box("m1", min(xm, gp[0]), gp[1], max(xm + 0.5, gp[2]), gp[3])
+    halves = []
     for p in (pp, pn):
-        bus = sh["top"]
-        p.stack("m2", "tm1", bus[0], bus[1], max(bus[2], bus[0] + 1.7), bus[3])
-        p.box("tm1", bus[0], bus[1], max(bus[2], bus[0] + 1.7), line_top)
-        xc = x0 + max(sh["xa"], 1.7) + 2.6
-        c = res(p, xc, ty - 0.6 - um(S["xcmp"]["l"]), S["xcmp"])
-        pad(p, c["top"], True)
-        p.box("m2", xc - 0.6, c["top"][3] + 0.3, xc + 1.1, ty + 2.0)
-        p.stack("m2", "tm1", xc - 0.6, ty, xc + 1.1, ty + 2.0)
-        p.vias(0, *c["bot"])
-        p.box("m2", xc + 0.05, -0.3, xc + 0.45, c["bot"][3])
-        p.stack("m2", "m4", xc - 0.05, -0.3, xc + 0.55, 0.3)
-        out.append(dict(p=p, right=xc + 2.5))
-    return out
+        sw = series_switch(p, S["xsep"], ax1, ty, "x2_xse")
+        gpd = sw["gate"]
+        lg = um(S["xrgp"]["l"])
+        r = res(p, gpd[0] + 0.05, ty - 1.5 - 0.6 - lg, S["xrgp"])
+        p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
+        p.vias(0, *r["bot"])
+        xg = (r["bot"][0] + r["bot"][2]) / 2
+        y_g = r["bot"][1] - 1.0
+        gate_route(p, xd[0] + drv[0]["gse"], y_g, xg, r["bot"][3])
+        # series resistor below: its input head up-left to the input bus (topmetal1 kept 1.7 um off the
+        # column), its output head on the column. column estimate: 16 um of topmetal1, 3 um wide, 0.1 ohm
+        # from the output head to the bus, on a 13 ohm arm.
+        x1 = ax1 + 1.0
+        ls = um(S["xrsp"]["l"])
+        yb = y_g - 1.0 - 2.2 - 0.43 - ls - 0.43
+        rs = res(p, x1, yb, S["xrsp"])
+        up = pad(p, rs["top"], True)
+        p.stack("m2", "tm1", up[0], up[1], min(up[2], col[0] - 1.7), up[3])
+        p.box("tm1", up[0], up[1], up[0] + 2.0, ty + 1)
+        pad(p, rs["bot"], False, "tm1")
+        # the fine bits' top buses joined on metal2 and one column up to the output bus
+        b1, b2 = f1["top"], f2["top"]
+        p.box("m2", min(b1[0], b2[0]), b1[1], max(b1[2], b2[2]), b1[3])
+        p.stack("m2", "tm1", col[0], b1[1], col[1], b1[3])
+        p.box("tm1", col[0], b1[1], col[1], ty + 1.0)
+        # shunt arms: resistor beside each bus, metal2 down to its axis switch
+        for xa_, sh, side in ((x0i + shi["xa"] / 2 - 1.0, shi, -1), (x0o + sho["xa"] / 2 - 1.0, sho, 1)):
+            d = S["xpip"]
+            a = res(p, xa_, ty - 0.6 - um(d["l"]), d)
+            p.vias(0, *a["top"])
+            bus_x = ax1 + 0.5 if side < 0 else bx2 - 0.5
+            p.box("m2", min(a["top"][0], bus_x), a["top"][1], max(a["top"][2], bus_x), ty + 0.5)
+            p.vias(0, *a["bot"])
+            xm = xa_ + um(d["w"]) / 2
+            p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
+        # common-mode returns above the line: pi2's beside the input bus, the fine bits' beside the output bus
+        heads = [cm_return(p, ax1 - 1.2, ty, S["xcmp"], ax1),
+                 cm_return(p, bx2 + 0.8, ty, F1["xcmp"], bx2 - 1.0), cm_return(p, bx2 + 2.8, ty, F2["xcmp"], bx2 - 1.0)]
+        # the output pin on the output bus itself, topmetal2 over it
+        p.vias(5, *sw["bot"])
+        halves.append(dict(p=p, inp=sw["top"], outp=sw["bot"], vss=heads + [sw["vss"]], sw=sw))
+    nets = [(n, cx + x, i) for n, x, i in zip(("x2", "x1", "x05"), xd, (DRV[1], DRVF[1], DRVF[1]))]
+    return halves, nets, xd[2] + DRVF[1]["width"]
 
 
 # ---- the row of cells, msb first, the line pins at the core's edge
 L = bt8_levels()
 TY = L["ty"]
-LINE = TY + HB            # the output line's top edge
 ports, nets, vss_heads, cx, XA = [], [], [], 0.0, 0.0
 taps = iter(range(1, 8))
 for name, bit in (("x16a", "b5"), ("x16b", "b5"), ("x8", "b4")):
@@ -560,20 +631,21 @@ for name, bit in (("x16a", "b5"), ("x16b", "b5"), ("x8", "b4")):
     next(taps)
     nets += [(name, cx, DRV[1])]
     cx += DRV[1]["width"] + 2.0 + 0.6 + um(CELLS["bt8"]["xcpp"]["w"]) + 1.6 + um(CELLS["bt8"]["xshp"]["w"]) + 3.0
-lines = []
-for cell, name, bit in (("pi4", "x4", "b3"), ("pi2", "x2", "b2")):
-    halves = list(pi(cell, cx, name, bit, TY))
-    for h in halves:
-        vss_heads += [(h["p"], b) for b in h["vss"]]
-        XA = max(XA, h["sw"]["xa"])
-    lines.append(halves)
-    nets += [(name, cx, DRV[1])]
-    cx = cx + halves[0]["right"] + 3.0
-ports.append(("tap7", lines[0], "inp"))
-for cell, name, bit in (("sh1", "x1", "b1"), ("sh05", "x05", "b0")):
-    halves = shunt(cell, cx, name, bit, TY, LINE)
-    nets += [(name, cx, DRVF[1])]
-    cx = cx + halves[0]["right"] + 3.0
+halves = list(pi("pi4", cx, "x4", "b3", TY))
+for h in halves:
+    vss_heads += [(h["p"], b) for b in h["vss"]]
+    XA = max(XA, h["sw"]["xa"])
+nets += [("x4", cx, DRV[1])]
+ports.append(("tap7", halves, "inp"))
+cx = cx + halves[0]["right"] + 3.0
+lines = [halves]
+halves, fine_nets, width = output(cx, TY)
+for h in halves:
+    vss_heads += [(h["p"], b) for b in h["vss"]]
+    XA = max(XA, h["sw"]["xa"])
+lines.append(halves)
+nets += fine_nets
+cx += width
 
 # ring of vss: substrate tie and metal1 round the core, metal1 up from every tie bar and return head
 XL, XR = -4.0, cx + 2.0
@@ -599,7 +671,7 @@ for net, y in TRACK.items():
 # line pins: each tap a top-metal stub through the ring to the core's edge.
 # line estimate (topmetal1 0.018, topmetal2 0.011 ohm/sq, 0.0068 together): each bt8 tap stub 6 x 12.8 um
 # on both, 0.015 (six), tap7's 6 x 5.7 um 0.006; each bus fed along its length, 0.02 (ten); the 4 dB to 2 dB
-# join on both, 41 x 6 um, 0.047; the output run on both, 72 x 6 um to the pin, 0.082: about 0.42 ohm a line.
+# join on both, 32 x 6 um, 0.036; the output pin on the 2 dB cell's output bus, no run: about 0.33 ohm a line.
 EDGE = YR + 3.0
 for net, halves, key in ports:
     for h, side in zip(halves, "pn"):
@@ -607,12 +679,12 @@ for net, halves, key in ports:
         p.box("tm1", bus[0], bus[1], bus[2], EDGE)
         p.vias(5, bus[0], bus[3], bus[2], EDGE)
         p.label("tm1", net + side, (bus[0] + bus[2]) / 2, EDGE - 1.0)
-# the 4 dB cell's output joins the 2 dB cell's input; the output line runs to the right edge
+# the 4 dB cell's output joins the 2 dB cell's input; the output pin is the 2 dB cell's output bus
 for a, b, side in zip(lines[0], lines[1], "pn"):
     xa, xb = a["p"].t.disp.x, b["p"].t.disp.x
     a["p"].vias(5, a["outp"][0], TY, xb - xa + b["inp"][2], TY + HB)
-    b["p"].vias(5, b["outp"][0], TY, XR - xb + 1.0, LINE)
-    b["p"].label("tm1", "out" + side, XR - xb, TY + HB / 2)
+    bus = b["outp"]
+    b["p"].label("tm1", "out" + side, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
 # gate nets probed by the benches, labelled on their driver columns
 for name, x, info in nets:
     pp.label("m2", f"{name}_gsh", x + info["gsh"], 0)
