@@ -117,7 +117,7 @@ def shapes(cell, layer):
 # local frame: fingers vertical, activ from (0, 0) to (xa, wf).
 
 
-def switch(d, hb, ga, name):
+def switch(d, hb, ga, name, top_bar=True):
     w, l, ng = d["w"], d["l"], d["ng"]
     cell = ly.create_cell(name)
     p = Pen(cell)
@@ -144,13 +144,15 @@ def switch(d, hb, ga, name):
     p.box("m1", *pad)
     # substrate ties: a column at the right end of the device
     p.place("ptap1", xa + 0.62, -0.75, w="0.78u", l=f"{g(wf + 0.9)}u")
-    p.box("m1", xa + 0.76, -1.8, xa + 1.26, wf + 1.18)
+    yt = wf + 1.18 if top_bar else wf + ga - 0.4      # kept off a longer shared bus
+    p.box("m1", xa + 0.76, -1.8, xa + 1.26, yt)
     # collectors: metal1 bars with a via1 array up to metal2
     top = (-0.1, wf + ga, xa + 0.1, wf + ga + hb)
     bot = (-0.1, -ga - hb, xa + 0.1, -ga)
-    p.vias(0, *top)
+    if top_bar:     # a switch that shares its input bus with another draws none of its own
+        p.vias(0, *top)
     p.vias(0, *bot)
-    return cell, dict(wf=wf, xa=xa, top=top, bot=bot, gate=pad, vss=(xa + 0.76, -1.8, xa + 1.26, wf + 1.18),
+    return cell, dict(wf=wf, xa=xa, top=top, bot=bot, gate=pad, vss=(xa + 0.76, -1.8, xa + 1.26, yt),
                       strips=len(strips))
 
 
@@ -318,20 +320,23 @@ def axis_switch(p, d, x0, name, flip=False):
     return s | {"xa": i["xa"]}
 
 
-def series_switch(p, d, xl, ty, name):
+def series_switch(p, d, xl, ty, name, shared_in=False):
     """a quarter turn: even strips to the input bus on the left, odd to the output bus on the right."""
     # terminal estimate, kit values (magic tech: cont 17, via1-4 9, topvia1 2.2 ohm; m1 0.11 ohm/sq),
     # bt8 34 x 5 um, per terminal of 17 strips: contacts 14 a strip 0.071; the kit's 0.16 um strips fed from
     # one end (r/3) 0.067; their runs to the collector, 3.3 sq, 0.021; collector 17.8 x 6 with via1-4 at 444
-    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm; near 1/ng: pi4 30 fingers 0.29, pi2 24 fingers 0.37.
-    # contacts and strips alone hold 0.14 ohm (bt8), so 0.1 ohm would need metal2 over the fingers, which is
-    # the 35-40 fF across the switch that was removed.
+    # a level 0.081 and topvia1 at 120 0.018: about 0.26 ohm; pi4 (15 strips, 396 and 108 vias) 0.29 at tap7,
+    # pi2 (12 strips, 312 and 84 vias) 0.37 at the output. on the shared bus m4 no via is in the path: pi4's
+    # strips meet pi2's across 6 um of metal1 (0.11 x 6 / 12.7, 0.05 ohm, half to each), so pi4's output
+    # terminal is 0.20 ohm and pi2's input 0.25 ohm, where the two via stacks and the join were 0.3 more.
+    # contacts and strips alone hold 0.14 ohm (bt8), 0.2 ohm (pi2), so 0.1 ohm would need metal2 over the
+    # fingers, which is the 35-40 fF across the switch that was removed.
     wf = g(um(d["w"]) / int(d["ng"]))
-    c, i = switch(d, HB, GS, name)
+    c, i = switch(d, HB, GS, name, not shared_in)
     tx = xl + HB + GS + wf
     p.cell.insert(pya.DCellInstArray(c.cell_index(), p.t * pya.DCplxTrans(1, 90, False, tx, ty)))
     s = {k: (tx - i[k][3], ty + i[k][0], tx - i[k][1], ty + i[k][2]) for k in ("top", "bot", "gate", "vss")}
-    for k in ("top", "bot"):
+    for k in ("bot",) if shared_in else ("top", "bot"):
         counts = p.stack("m2", "tm1", *s[k])
     return s | {"xa": i["xa"], "tx": tx, "wf": wf, "info": i, "counts": counts}
 
@@ -441,93 +446,36 @@ def bt8(cx, name, bit, L):
         yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw)
 
 
-def pi(cell, cx, name, bit, ty):
-    S = CELLS[cell]
-    pp, pn = pens(cx)
-    info = place_driver(pp, "drv", bit)
-    dw = info["width"]
-    wfs = um(S["xshi"]["w"]) / int(S["xshi"]["ng"])
-    # axis: input shunt switch left of the line's buses, output shunt switch right of them
-    x0i = dw + 3.2
-    shi = axis_switch(pp, S["xshi"], x0i, name + "_xshi")
-    ax1 = x0i + shi["xa"] + 3.0
-    wf = um(S["xsep"]["w"]) / int(S["xsep"]["ng"])
-    bx2 = ax1 + 2 * HB + 2 * GS + wf
-    ws = um(S["xrsp"]["w"])
-    x1 = ax1 + 1.0
-    xo = max(x1 + ws + 1.7, bx2 - HB)          # output strip beside the series resistor
-    x0o = max(bx2, xo + 2.0) + 2.6
-    sho = axis_switch(pp, S["xsho"], x0o, name + "_xsho")
-    # gate resistors of the shunt switches, upright across the axis
-    rl = um(S["xrgi"]["l"])
-    heads = []
-    for x, sh in ((dw + 0.6, shi), (x0o + sho["xa"] + 2.0, sho)):
-        r = res(pp, x, -rl / 2, S["xrgi"])
-        pp.vias(0, *r["top"])
-        heads.append((r["top"][0] + r["top"][2]) / 2)
-        gp = sh["gate"]
-        pp.box("m1", min(r["bot"][0], gp[0]), r["bot"][1], max(r["bot"][2], gp[0] + 0.5), r["bot"][3])
-        pp.box("m1", gp[0], r["bot"][1], gp[0] + 0.5, gp[3])
-    yh = rl / 2 + 0.28
-    gx = info["gsh"]
-    pp.box("m2", gx - 0.13, 0, gx + 0.13, yh + 0.2)
-    pp.vias(1, gx - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
-    pp.box("m3", gx - 0.145, yh - 0.2, heads[1] + 0.145, yh + 0.2)
-    for x in heads:
-        pp.vias(1, x - 0.145, yh - 0.2, x + 0.145, yh + 0.2)
-        pp.box("m2", x - 0.145, yh - 0.3, x + 0.145, yh + 0.2)
-    for p in (pp, pn):
-        sw = series_switch(p, S["xsep"], ax1, ty, name + "_xse")
-        s_bot = ty - 1.5
-        gpd = sw["gate"]
-        lg = um(S["xrgp"]["l"])
-        r = res(p, gpd[0] + 0.05, s_bot - 0.6 - lg, S["xrgp"])
-        p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
-        p.vias(0, *r["bot"])
-        xg = (r["bot"][0] + r["bot"][2]) / 2
-        y_g = r["bot"][1] - 1.0
-        gate_route(p, info["gse"], y_g, xg, r["bot"][3])
-        # series resistor below, its head pads on the top metal: input up-left, output round the right
-        ls = um(S["xrsp"]["l"])
-        yb = y_g - 1.0 - 2.2 - 0.43 - ls - 0.43
-        rs = res(p, x1, yb, S["xrsp"])
-        up = pad(p, rs["top"], True, "tm1")
-        p.box("tm1", up[0], up[1], up[0] + 2.0, ty + 1)
-        dn = pad(p, rs["bot"], False, "tm1")
-        p.box("tm1", dn[0], dn[1], xo + 2.0, dn[3])
-        p.box("tm1", xo, dn[1], xo + 2.0, ty + 2.0)
-        p.box("tm1", min(xo, bx2 - 2.0), ty, max(xo + 2.0, bx2), ty + 2.0)
-        # shunt arms: resistor beside each bus, metal2 down to its axis switch
-        for xa_, sh, side in ((x0i + shi["xa"] / 2 - 1.0, shi, -1), (x0o + sho["xa"] / 2 - 1.0, sho, 1)):
-            d = S["xpip"]
-            a = res(p, xa_, ty - 0.6 - um(d["l"]), d)
-            p.vias(0, *a["top"])
-            bus_x = ax1 + 0.5 if side < 0 else bx2 - 0.5
-            p.box("m2", min(a["top"][0], bus_x), a["top"][1], max(a["top"][2], bus_x), ty + 0.5)
-            p.vias(0, *a["bot"])
-            xm = xa_ + um(d["w"]) / 2
-            p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
-        head = cm_return(p, ax1 - 1.2, ty, S["xcmp"], ax1)
-        yield dict(p=p, inp=sw["top"], outp=sw["bot"], vss=[head, sw["vss"]], sw=sw, right=x0o + sho["xa"] + 3.0)
-
-
 def act_len(d):
     """the activ's length along the fingers of one switch, read from the kit's PCell."""
     return shapes(ly.create_cell("nmos", "SG13_dev", {"w": d["w"], "l": d["l"], "ng": str(int(d["ng"]))}), "act")[0].right
 
 
 def output(cx, ty):
-    """pi2 at the core's output edge, its output bus the output pin, the fine bits' switches under that bus.
-    axis, left to right: pi2's input shunt switch, sh1 and sh05 (mirrored, one tie column between them),
-    pi2's output shunt switch, then the drivers of pi2, sh1 and sh05, whose gate runs cross over on metal3."""
-    S, F1, F2 = CELLS["pi2"], CELLS["sh1"], CELLS["sh05"]
+    """the output half: pi4, then pi2 on pi4's output bus (one bus, m4), the fine bits' switches under pi2's
+    output bus, which is the output pin. axis, left to right: pi4's driver and input shunt switch; under pi4's
+    series switch its output shunt switch and pi2's input shunt switch, each below its arm, and the 2 dB cell's
+    common-mode return; under pi2's output bus sh1 and sh05 (mirrored, one tie column between them); pi2's
+    output shunt switch; then the drivers of pi2, sh1 and sh05, whose gate runs cross over on metal3."""
+    S4, S, F1, F2 = CELLS["pi4"], CELLS["pi2"], CELLS["sh1"], CELLS["sh05"]
     pp, pn = pens(cx)
-    x0i = 3.2
-    shi = axis_switch(pp, S["xshi"], x0i, "x2_xshi")
-    ax1 = x0i + shi["xa"] + 3.0
+    info4 = place_driver(pp, "drv", "b3")
+    x0i4 = info4["width"] + 3.2
+    shi4 = axis_switch(pp, S4["xshi"], x0i4, "x4_xshi")
+    ax4 = x0i4 + shi4["xa"] + 3.0                                    # tap7's bus
+    A = ax4 + HB + 2 * GS + um(S4["xsep"]["w"]) / int(S4["xsep"]["ng"])   # m4's bus: pi4's output, pi2's input
+    x14, ws4 = ax4 + 1.0, um(S4["xrsp"]["w"])                       # pi4's series resistor, its right end R4
+    R4 = x14 + ws4
     wf = um(S["xsep"]["w"]) / int(S["xsep"]["ng"])
-    bx2 = ax1 + 2 * HB + 2 * GS + wf
+    bx2 = A + 2 * HB + 2 * GS + wf
     col = (bx2 - 4.5, bx2 - 1.5)     # the fine bits' column, 3 um of topmetal1 up into the output bus
+    # the two shunt switches on m4 below pi4's series resistor: their arms hang from its output head's pad
+    arm4 = x14 + 0.2
+    sho4 = axis_switch(pp, S4["xsho"], arm4 + um(S4["xpop"]["w"]) / 2 - act_len(S4["xsho"]) / 2, "x4_xsho")
+    arm2 = R4 - 0.1 - um(S["xpip"]["w"])
+    shi2 = axis_switch(pp, S["xshi"], arm2 + um(S["xpip"]["w"]) / 2 - act_len(S["xshi"]) / 2, "x2_xshi")
+    xcm = shi2["vss"][2] + 0.14 + 2.0 + 1.0                          # pi2's common-mode return, past shi2's gate resistor
+    # fine bits under the output bus
     xa1, xa2 = act_len(F1["xsh"]), act_len(F2["xsh"])
     x0 = (col[0] + col[1] - xa1 - xa2 - 2.02) / 2
     x5 = x0 + xa1 + xa2 + 2.02       # sh05's tie column falls on sh1's
@@ -540,24 +488,27 @@ def output(cx, ty):
     xd += [xd[0] + DRV[1]["width"] + 0.6, xd[0] + DRV[1]["width"] + DRVF[1]["width"] + 1.2]
     drv = [place_driver(Pen(top, pp.t * pya.DCplxTrans(1, 0, False, x, 0)), k, b)
            for x, k, b in zip(xd, ("drv", "drvf", "drvf"), ("b2", "b1", "b0"))]
-    # gate resistors of pi2's shunt switches, upright across the axis; their heads on a metal3 bar at yh
+    # gate resistors of the pi cells' shunt switches, upright across the axis, right of each switch but
+    # pi4's input one; each cell's heads on a metal3 bar at yh from its driver
     rl = um(S["xrgi"]["l"])
-    heads = []
-    for x, sh in ((0.6, shi), (x0o + sho["xa"] + 2.0, sho)):
-        r = res(pp, x, -rl / 2, S["xrgi"])
-        pp.vias(0, *r["top"])
-        heads.append((r["top"][0] + r["top"][2]) / 2)
-        gp = sh["gate"]
-        pp.box("m1", min(r["bot"][0], gp[0]), r["bot"][1], max(r["bot"][2], gp[0] + 0.5), r["bot"][3])
-        pp.box("m1", gp[0], r["bot"][1], gp[0] + 0.5, gp[3])
     yh = rl / 2 + 0.28
-    gx = xd[0] + drv[0]["gsh"]
-    pp.box("m2", gx - 0.13, 0, gx + 0.13, yh + 0.2)
-    pp.vias(1, gx - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
-    pp.box("m3", heads[0] - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
-    for x in heads:
-        pp.vias(1, x - 0.145, yh - 0.2, x + 0.145, yh + 0.2)
-        pp.box("m2", x - 0.145, yh - 0.3, x + 0.145, yh + 0.2)
+    for sws, xdrv, i in (((shi4, sho4), 0.0, info4), ((shi2, sho), xd[0], drv[0])):
+        heads = []
+        for k, sh in enumerate(sws):
+            x = info4["width"] + 0.6 if sh is shi4 else sh["vss"][2] + 0.74
+            r = res(pp, x, -rl / 2, S["xrgi"])
+            pp.vias(0, *r["top"])
+            heads.append((r["top"][0] + r["top"][2]) / 2)
+            gp = sh["gate"]
+            pp.box("m1", min(r["bot"][0], gp[0]), r["bot"][1], max(r["bot"][2], gp[0] + 0.5), r["bot"][3])
+            pp.box("m1", gp[0], r["bot"][1], gp[0] + 0.5, gp[3])
+        gx = xdrv + i["gsh"]
+        pp.box("m2", gx - 0.13, 0, gx + 0.13, yh + 0.2)
+        pp.vias(1, gx - 0.145, yh - 0.2, gx + 0.145, yh + 0.2)
+        pp.box("m3", min(heads + [gx]) - 0.145, yh - 0.2, max(heads + [gx]) + 0.145, yh + 0.2)
+        for x in heads:
+            pp.vias(1, x - 0.145, yh - 0.2, x + 0.145, yh + 0.2)
+            pp.box("m2", x - 0.145, yh - 0.3, x + 0.145, yh + 0.2)
     # fine bits' gate resistors beside their switches, fed from their drivers on metal3 at 21 and 22.4 um
     for sw, d, xr, flip, x, info, y_run in ((f1, F1, x0 - 2.6, False, xd[1], drv[1], 21.0),
                                             (f2, F2, x5 + 2.1, True, xd[2], drv[2], 22.4)):
@@ -569,51 +520,77 @@ def output(cx, ty):
         pp.box("m1", min(r["bot"][0], xm), r["bot"][1], max(r["bot"][2], xm + 0.5), r["bot"][3])
         pp.box("m1", xm, r["bot"][1], xm + 0.5, gp[3])
         pp.box("m1", min(xm, gp[0]), gp[1], max(xm + 0.5, gp[2]), gp[3])
-    halves = []
+    h4, h2 = [], []
     for p in (pp, pn):
-        sw = series_switch(p, S["xsep"], ax1, ty, "x2_xse")
-        gpd = sw["gate"]
-        lg = um(S["xrgp"]["l"])
-        r = res(p, gpd[0] + 0.05, ty - 1.5 - 0.6 - lg, S["xrgp"])
-        p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
-        p.vias(0, *r["bot"])
-        xg = (r["bot"][0] + r["bot"][2]) / 2
-        y_g = r["bot"][1] - 1.0
-        gate_route(p, xd[0] + drv[0]["gse"], y_g, xg, r["bot"][3])
-        # series resistor below: its input head up-left to the input bus (topmetal1 kept 1.7 um off the
-        # column), its output head on the column. column estimate: 16 um of topmetal1, 3 um wide, 0.1 ohm
-        # from the output head to the bus, on a 13 ohm arm.
-        x1 = ax1 + 1.0
-        ls = um(S["xrsp"]["l"])
-        yb = y_g - 1.0 - 2.2 - 0.43 - ls - 0.43
+        # series switches: pi4's output bus is pi2's input bus
+        sw4 = series_switch(p, S4["xsep"], ax4, ty, "x4_xse")
+        sw = series_switch(p, S["xsep"], A, ty, "x2_xse", shared_in=True)
+        yg = []
+        for s_, SS, xdrv, info in ((sw4, S4, 0.0, info4), (sw, S, xd[0], drv[0])):
+            gpd = s_["gate"]
+            r = res(p, gpd[0] + 0.05, ty - 1.5 - 0.6 - um(SS["xrgp"]["l"]), SS["xrgp"])
+            p.box("m1", r["top"][0], r["top"][1], r["top"][2], gpd[3])
+            p.vias(0, *r["bot"])
+            yg.append(r["bot"][1] - 1.0)
+            gate_route(p, xdrv + info["gse"], yg[-1], (r["bot"][0] + r["bot"][2]) / 2, r["bot"][3])
+        # pi4's series resistor: input head up-left to tap7's bus, output head down, its topmetal1 along to
+        # a column up m4's bus (0.08 ohm, 18 um x 2.1 um); the column also takes pi2's common-mode return
+        yb4 = yg[0] - 1.0 - 2.2 - 0.43 - um(S4["xrsp"]["l"]) - 0.43
+        rs = res(p, x14, yb4, S4["xrsp"])
+        up = pad(p, rs["top"], True, "tm1")
+        p.box("tm1", up[0], up[1], up[0] + 2.0, ty + 1)
+        dn = pad(p, rs["bot"], False, "tm1")
+        p.box("tm1", dn[0], dn[1], A + 2.1, dn[3])
+        c = res(p, xcm, dn[1] - 1.0 - 0.43 - um(S["xcmp"]["l"]), S["xcmp"])
+        p.vias(0, *c["top"])
+        p.box("m2", A, c["top"][1], max(A + 2.1, c["top"][2]), c["top"][3] + 0.2)
+        p.stack("m2", "tm1", A, c["top"][3] - 1.5, A + 2.1, c["top"][3] + 0.2)
+        p.box("tm1", A, c["top"][3] - 1.5, A + 2.1, ty + 2.0)
+        p.vias(0, *c["bot"])
+        p.box("m2", xcm + 0.05, -0.3, xcm + 0.45, c["bot"][3])
+        p.stack("m2", "m4", xcm - 0.05, -0.3, xcm + 0.55, 0.3)
+        # shunt arms on m4 below that pad, metal2 down to their axis switches
+        for xa_, sh, d in ((arm4, sho4, S4["xpop"]), (arm2, shi2, S["xpip"])):
+            a = res(p, xa_, dn[1] - 0.7 - 0.43 - um(d["l"]), d)
+            p.vias(0, *a["top"])
+            p.box("m2", a["top"][0], a["top"][1], a["top"][2], dn[1] + 0.3)
+            p.vias(0, *a["bot"])
+            xm = xa_ + um(d["w"]) / 2
+            p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
+        # pi2's series resistor below: its input head up to m4's column (topmetal1 kept 1.7 um off the fine
+        # bits' column), its output head on that column. column estimate: 16 um of topmetal1, 3 um wide,
+        # 0.1 ohm from the output head to the bus, on a 13 ohm arm.
+        x1 = A + 1.0
+        yb = yg[1] - 1.0 - 2.2 - 0.43 - um(S["xrsp"]["l"]) - 0.43
         rs = res(p, x1, yb, S["xrsp"])
         up = pad(p, rs["top"], True)
         p.stack("m2", "tm1", up[0], up[1], min(up[2], col[0] - 1.7), up[3])
         p.box("tm1", up[0], up[1], up[0] + 2.0, ty + 1)
-        pad(p, rs["bot"], False, "tm1")
+        dn2 = pad(p, rs["bot"], False)
+        p.stack("m2", "tm1", A + 2.1 + 1.7, dn2[1], dn2[2], dn2[3])
         # the fine bits' top buses joined on metal2 and one column up to the output bus
         b1, b2 = f1["top"], f2["top"]
         p.box("m2", min(b1[0], b2[0]), b1[1], max(b1[2], b2[2]), b1[3])
         p.stack("m2", "tm1", col[0], b1[1], col[1], b1[3])
         p.box("tm1", col[0], b1[1], col[1], ty + 1.0)
-        # shunt arms: resistor beside each bus, metal2 down to its axis switch
-        for xa_, sh, side in ((x0i + shi["xa"] / 2 - 1.0, shi, -1), (x0o + sho["xa"] / 2 - 1.0, sho, 1)):
-            d = S["xpip"]
+        # the input shunt arm of pi4 beside tap7's bus, the output one of pi2 beside the output bus
+        for xa_, sh, d, bus_x in ((x0i4 + shi4["xa"] / 2 - 1.0, shi4, S4["xpip"], ax4 + 0.5),
+                                  (x0o + sho["xa"] / 2 - 1.0, sho, S["xpop"], bx2 - 0.5)):
             a = res(p, xa_, ty - 0.6 - um(d["l"]), d)
             p.vias(0, *a["top"])
-            bus_x = ax1 + 0.5 if side < 0 else bx2 - 0.5
             p.box("m2", min(a["top"][0], bus_x), a["top"][1], max(a["top"][2], bus_x), ty + 0.5)
             p.vias(0, *a["bot"])
             xm = xa_ + um(d["w"]) / 2
             p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
-        # common-mode returns above the line: pi2's beside the input bus, the fine bits' beside the output bus
-        heads = [cm_return(p, ax1 - 1.2, ty, S["xcmp"], ax1),
-                 cm_return(p, bx2 + 0.8, ty, F1["xcmp"], bx2 - 1.0), cm_return(p, bx2 + 2.8, ty, F2["xcmp"], bx2 - 1.0)]
+        # common-mode returns above the line: pi4's beside tap7's bus, the fine bits' beside the output bus
+        head4 = cm_return(p, ax4 - 1.2, ty, S4["xcmp"], ax4)
+        heads = [cm_return(p, bx2 + 0.8, ty, F1["xcmp"], bx2 - 1.0), cm_return(p, bx2 + 2.8, ty, F2["xcmp"], bx2 - 1.0)]
         # the output pin on the output bus itself, topmetal2 over it
         p.vias(5, *sw["bot"])
-        halves.append(dict(p=p, inp=sw["top"], outp=sw["bot"], vss=heads + [sw["vss"]], sw=sw))
-    nets = [(n, cx + x, i) for n, x, i in zip(("x2", "x1", "x05"), xd, (DRV[1], DRVF[1], DRVF[1]))]
-    return halves, nets, xd[2] + DRVF[1]["width"]
+        h4.append(dict(p=p, inp=sw4["top"], outp=sw4["bot"], vss=[head4, sw4["vss"]], sw=sw4))
+        h2.append(dict(p=p, inp=sw["top"], outp=sw["bot"], vss=heads + [sw["vss"]], sw=sw))
+    nets = [(n, cx + x, i) for n, x, i in zip(("x4", "x2", "x1", "x05"), [0.0] + xd, (DRV[1], DRV[1], DRVF[1], DRVF[1]))]
+    return h4, h2, nets, xd[2] + DRVF[1]["width"]
 
 
 # ---- the row of cells, msb first, the line pins at the core's edge
@@ -631,20 +608,12 @@ for name, bit in (("x16a", "b5"), ("x16b", "b5"), ("x8", "b4")):
     next(taps)
     nets += [(name, cx, DRV[1])]
     cx += DRV[1]["width"] + 2.0 + 0.6 + um(CELLS["bt8"]["xcpp"]["w"]) + 1.6 + um(CELLS["bt8"]["xshp"]["w"]) + 3.0
-halves = list(pi("pi4", cx, "x4", "b3", TY))
-for h in halves:
+h4, h2, out_nets, width = output(cx, TY)
+for h in h4 + h2:
     vss_heads += [(h["p"], b) for b in h["vss"]]
     XA = max(XA, h["sw"]["xa"])
-nets += [("x4", cx, DRV[1])]
-ports.append(("tap7", halves, "inp"))
-cx = cx + halves[0]["right"] + 3.0
-lines = [halves]
-halves, fine_nets, width = output(cx, TY)
-for h in halves:
-    vss_heads += [(h["p"], b) for b in h["vss"]]
-    XA = max(XA, h["sw"]["xa"])
-lines.append(halves)
-nets += fine_nets
+ports.append(("tap7", h4, "inp"))
+nets += out_nets
 cx += width
 
 # ring of vss: substrate tie and metal1 round the core, metal1 up from every tie bar and return head
@@ -670,8 +639,8 @@ for net, y in TRACK.items():
 
 # line pins: each tap a top-metal stub through the ring to the core's edge.
 # line estimate (topmetal1 0.018, topmetal2 0.011 ohm/sq, 0.0068 together): each bt8 tap stub 6 x 12.8 um
-# on both, 0.015 (six), tap7's 6 x 5.7 um 0.006; each bus fed along its length, 0.02 (ten); the 4 dB to 2 dB
-# join on both, 32 x 6 um, 0.036; the output pin on the 2 dB cell's output bus, no run: about 0.33 ohm a line.
+# on both, 0.015 (six), tap7's 6 x 5.7 um 0.006; each bus fed along its length, 0.02 (nine; m4's bus is
+# pi4's and pi2's); the output pin on the 2 dB cell's output bus, no run: about 0.28 ohm a line.
 EDGE = YR + 3.0
 for net, halves, key in ports:
     for h, side in zip(halves, "pn"):
@@ -679,12 +648,10 @@ for net, halves, key in ports:
         p.box("tm1", bus[0], bus[1], bus[2], EDGE)
         p.vias(5, bus[0], bus[3], bus[2], EDGE)
         p.label("tm1", net + side, (bus[0] + bus[2]) / 2, EDGE - 1.0)
-# the 4 dB cell's output joins the 2 dB cell's input; the output pin is the 2 dB cell's output bus
-for a, b, side in zip(lines[0], lines[1], "pn"):
-    xa, xb = a["p"].t.disp.x, b["p"].t.disp.x
-    a["p"].vias(5, a["outp"][0], TY, xb - xa + b["inp"][2], TY + HB)
-    bus = b["outp"]
-    b["p"].label("tm1", "out" + side, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
+# the output pin is the 2 dB cell's output bus
+for h, side in zip(h2, "pn"):
+    bus = h["outp"]
+    h["p"].label("tm1", "out" + side, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
 # gate nets probed by the benches, labelled on their driver columns
 for name, x, info in nets:
     pp.label("m2", f"{name}_gsh", x + info["gsh"], 0)
