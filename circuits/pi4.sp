@@ -7,8 +7,8 @@ xsep inp gsep outp vss sg13_lv_nmos w=150u l=0.13u ng=30     $ 4.7 ohm at tt: wi
 xsen inn gsen outn vss sg13_lv_nmos w=150u l=0.13u ng=30     $ twin of the p line
 xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.4 pF, 1.2 ns
 xrgn gse gsen vss rppd w=0.5u l=5.57u b=0                    $ twin of the p line
-xrsp inp outp vss rppd w=10u l=0.78u b=0                     $ 24 ohm: z0*(k^2-1)/(2k), trimmed on the extracted core at tt
-xrsn inn outn vss rppd w=10u l=0.78u b=0                     $ twin of the p line
+xrsp inp outp vss rppd w=10u l=0.76u b=0                     $ 24 ohm: z0*(k^2-1)/(2k), trimmed on the extracted core at tt
+xrsn inn outn vss rppd w=10u l=0.76u b=0                     $ twin of the p line
 
 * input shunt arm
 xpip inp aip vss rppd w=2u l=1.14u b=0                       $ ~163 ohm: the pi's shunt arm less half the switch's ron, lowered with the series arm's trim
