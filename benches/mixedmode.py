@@ -15,23 +15,30 @@ LSB_DB = 0.5
 COLUMNS = ["s_1_1", "s_1_3", "s_3_1", "s_3_3", "s_2_1", "s_2_3", "s_4_1", "s_4_3", "s_2_2", "s_2_4", "s_4_2", "s_4_4"]
 
 
-def read_state(path):
-    """One state's wrdata file: (frequency, {name: complex array})."""
-    path = Path(path)
+def read_wrdata(path, names):
+    """An ngspice wrdata file of complex vectors (wr_singlescale, wr_vecnames): frequency, then each name
+    twice, its real and imaginary columns; (frequency, {name: complex array}), the frequency rising."""
+    path, names = Path(path), list(names)
     if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = path.read_text().split("\n")
+        raise MeasurementError(f"{path}: missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
     header = lines[0].split()
-    if header[:1] != ["frequency"] or header[1::2] != COLUMNS or header[2::2] != COLUMNS:
-        raise MeasurementError(f"{path}: unexpected columns {header[:5]}")
+    if header[:1] != ["frequency"] or header[1::2] != names or header[2::2] != names:
+        raise MeasurementError(f"{path}: unexpected columns {' '.join(header[:5])}")
+    rows = [line.split() for line in lines[1:]]
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path}: no rows, or a row not {len(header)} columns wide")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        table = np.array(rows, dtype=float)
     except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != 1 + 2 * len(COLUMNS) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: the table is short or garbled")
-    values = {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(COLUMNS)}
-    return table[:, 0], values
+        raise MeasurementError(f"{path}: garbled ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite value")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: frequencies not rising")
+    return table[:, 0], {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(names)}
 
 
 def differential(s):
@@ -46,7 +53,7 @@ def read_states(folder, count=CODES):
     """Frequency and arrays [code, frequency] of Sdd11, Sdd21 and Sdd22."""
     frequency, rows = None, []
     for code in range(count):
-        f, s = read_state(Path(folder) / f"sparam_{code}.dat")
+        f, s = read_wrdata(Path(folder) / f"sparam_{code}.dat", COLUMNS)
         if frequency is not None and (f.shape != frequency.shape or np.any(f != frequency)):
             raise MeasurementError(f"state {code} has other frequencies")
         frequency = f

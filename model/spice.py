@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+import mixedmode
+from rf import MeasurementError
+
 from . import ROOT
 from .chain import BITS, STAGES, Z0, inductors, sections
-from rf import MeasurementError
 
 SWEEP = (100, 0.1e9, 10e9)
 CORE = "core"
@@ -175,30 +177,8 @@ def run(deck, folder, log):
         raise MeasurementError(f"{folder / log}: {first}")
 
 
-def read_wrdata(path, names):
-    """Frequency and complex columns of a wrdata file (wr_singlescale, wr_vecnames)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path}: empty")
-    header = lines[0].split()
-    if header[:1] != ["frequency"] or header[1::2] != list(names) or header[2::2] != list(names):
-        raise MeasurementError(f"{path}: unexpected columns {' '.join(header[:5])}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or len(table) < 1 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: short or garbled table")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: frequencies not rising")
-    return table[:, 0], {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(names)}
-
-
 def four_port(path, name):
-    frequency, columns = read_wrdata(path, VECTORS)
+    frequency, columns = mixedmode.read_wrdata(path, VECTORS)
     s = np.empty((len(frequency), 4, 4), dtype=complex)
     for row, i in enumerate(PORTS):
         for col, j in enumerate(PORTS):

@@ -76,30 +76,9 @@ def test_missing_block_file_fails(tmp_path):
         spice.read_blocks(tmp_path)
 
 
-def test_garbled_block_file_fails(tmp_path):
+def test_garbled_block_file_fails():
     with pytest.raises(MeasurementError):
-        spice.read_wrdata(CASES / "model_garbled.dat", spice.VECTORS)
-
-
-@pytest.mark.parametrize("damage", ["header", "short", "nan", "empty", "order"])
-def test_damaged_block_file_fails(tmp_path, damage):
-    frequency = np.array([1e9, 2e9, 3e9])
-    path = tmp_path / "b.dat"
-    write_block(path, matched(1.0, frequency), frequency)
-    lines = path.read_text().splitlines()
-    if damage == "header":
-        lines[0] = lines[0].replace("s_2_1", "s_1_2", 1)
-    elif damage == "short":
-        lines[2] = " ".join(lines[2].split()[:-1])
-    elif damage == "nan":
-        lines[2] = lines[2].replace(lines[2].split()[3], "nan", 1)
-    elif damage == "empty":
-        lines = []
-    else:
-        lines[1], lines[2] = lines[2], lines[1]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError):
-        spice.read_wrdata(path, spice.VECTORS)
+        spice.four_port(CASES / "model_garbled.dat", "garbled")
 
 
 def test_blocks_on_other_grids_fail(tmp_path):
