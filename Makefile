@@ -46,8 +46,9 @@ doc/core_layout.png: build/gds/core.gds layout/png.py
 	$(KLAYOUT) -r layout/png.py
 
 # model: the cells simulated at one corner by the model bench and cascaded into every state
-# (make model CORNER=ss_hot); model-records adds the linearity and the step error at every
-# frequency. Each keeps its log in build/model/CORNER, failures too.
+# (make model CORNER=ss_hot); model-records is model, then the linearity and the step error at
+# every frequency. Each step keeps its log in build/model/CORNER (model.log, records.log), failures
+# too, and fails the make when it fails.
 
 CORNER ?= tt
 MODEL_OUT = build/model/$(CORNER)
@@ -55,17 +56,15 @@ MODEL_RUN = $(MODEL_OUT)/signoff/spec/model/$(CORNER)
 MODEL_SIM = signoff sim signoff/giastep.toml model --corner $(CORNER) --out $(MODEL_OUT)/signoff
 MODEL_REPORT = $(PYTHON) -m model.report
 
-model: all
-	@mkdir -p $(MODEL_OUT)
-	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT); } \
-		> $(MODEL_OUT)/model.log 2>&1 || status=$$?; \
-		echo "exit $$status" >> $(MODEL_OUT)/model.log; cat $(MODEL_OUT)/model.log; exit $$status
+# $(call model_logged,LOG,COMMANDS): the commands' output and exit status in $(MODEL_OUT)/LOG.log
+model_logged = @mkdir -p $(MODEL_OUT); status=0; { $(2); } > $(MODEL_OUT)/$(1).log 2>&1 || status=$$?; \
+	echo "exit $$status" >> $(MODEL_OUT)/$(1).log; cat $(MODEL_OUT)/$(1).log; exit $$status
 
-model-records: all
-	@mkdir -p $(MODEL_OUT)
-	@status=0; { $(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT) && \
-		$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT); } > $(MODEL_OUT)/records.log 2>&1 || status=$$?; \
-		echo "exit $$status" >> $(MODEL_OUT)/records.log; cat $(MODEL_OUT)/records.log; exit $$status
+model: all
+	$(call model_logged,model,$(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT))
+
+model-records: model
+	$(call model_logged,records,$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT))
 
 # datasheet: the plots in doc/ from the model at three corners and the last sign-off run's wake
 # waveform (make test or make results first)

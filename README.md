@@ -125,7 +125,8 @@ make model-records CORNER=tt    # adds linearity.csv, step_error.csv and summary
 make datasheet                  # the plots in doc/, after make results (model at tt, ss_hot, ff_cold)
 ```
 
-CORNER is tt, ss_hot, ss_cold or ff_cold. Each keeps its log, failures too, in build/model/CORNER.
+CORNER is tt, ss_hot, ss_cold or ff_cold. model-records runs model first; each step keeps its log,
+failures too, in build/model/CORNER: model.log, and records.log for the records step.
 
 ## Documents
 
