@@ -11,7 +11,7 @@ import mixedmode
 from rf import MeasurementError
 
 from . import ROOT
-from .chain import BITS, STAGES, Z0, inductors, sections
+from .chain import BITS, STAGES, Z0, Section, inductors, sections
 
 SWEEP = (100, 0.1e9, 10e9)
 CORE = "core"
@@ -65,11 +65,11 @@ def block_names(stages=STAGES):
     return [section.name for section in sections(stages)] + [inductor.name for inductor in inductors(stages)]
 
 
-def data_files(name, stages=STAGES):
-    found = {section.name: section for section in sections(stages)}
-    if name in found:
-        return [f"{name}_{state}.dat" for state in found[name].states]
-    return [f"{name}.dat"]
+def data_files(stage):
+    """The simulator's files of a block: a section's, one a state; an inductor's, one."""
+    if isinstance(stage, Section):
+        return [f"{stage.name}_{state}.dat" for state in stage.states]
+    return [f"{stage.name}.dat"]
 
 
 def sweep_lines(outputs):
@@ -77,7 +77,7 @@ def sweep_lines(outputs):
     return [f"sp lin {points} {start:g} {stop:g}", f"wrdata {outputs} {' '.join(VECTORS)}"]
 
 
-def section_deck(section, header, netlist, pins, stages=STAGES):
+def section_deck(section, header, netlist, pins):
     """The core between four 50 ohm ports on the section's pin pairs, in each of the section's states.
 
     The other pin pairs end in 50 ohm a line: the chain is matched to 100 ohm at every tap, so each
@@ -101,7 +101,7 @@ def section_deck(section, header, netlist, pins, stages=STAGES):
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op", "setplot const",
               "let high = op1.vdd", "let low = 0*high"]
-    for state, output in zip(section.states, data_files(section.name, stages)):
+    for state, output in zip(section.states, data_files(section)):
         lines += [f"alter vk{position} dc = $&{'high' if level else 'low'}"
                   for position, level in section.levels(state)]
         lines += sweep_lines(output) + ["setplot const", "destroy all"]
@@ -109,7 +109,7 @@ def section_deck(section, header, netlist, pins, stages=STAGES):
     return "\n".join(lines)
 
 
-def inductor_deck(inductor, stages=STAGES):
+def inductor_deck(inductor):
     """L in series with R in each line between four 50 ohm ports."""
     lines = [f"giastep model: {inductor.name} between four 50 ohm ports", ""]
     for line, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
@@ -118,7 +118,7 @@ def inductor_deck(inductor, stages=STAGES):
     for port, node in zip(PORTS, ("inp", "inn", "outp", "outn")):
         lines.append(f"v{port} {node} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {Z0:g}")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              *sweep_lines(data_files(inductor.name, stages)[0]), ".endc", ".end", ""]
+              *sweep_lines(data_files(inductor)[0]), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -127,10 +127,10 @@ def block_deck(name, header, netlist, pins, stages=STAGES):
     some sp analyses of ten or more ports, a ten-port resistor network among them."""
     for section in sections(stages):
         if section.name == name:
-            return section_deck(section, header, netlist, pins, stages)
+            return section_deck(section, header, netlist, pins)
     for inductor in inductors(stages):
         if inductor.name == name:
-            return inductor_deck(inductor, stages)
+            return inductor_deck(inductor)
     raise MeasurementError(f"{name} is no block of the model")
 
 
@@ -190,10 +190,10 @@ def read_blocks(folder, stages=STAGES):
     """The model's blocks from the simulator's files: each section by (name, state), each inductor by name."""
     result = {}
     for section in sections(stages):
-        for state, output in zip(section.states, data_files(section.name, stages)):
+        for state, output in zip(section.states, data_files(section)):
             result[section.name, state] = four_port(Path(folder) / output, f"{section.name} state {state}")
     for inductor in inductors(stages):
-        result[inductor.name] = four_port(Path(folder) / data_files(inductor.name, stages)[0], inductor.name)
+        result[inductor.name] = four_port(Path(folder) / data_files(inductor)[0], inductor.name)
     grids = [network.f for network in result.values()]
     if any(grid.shape != grids[0].shape or np.any(grid != grids[0]) for grid in grids):
         raise MeasurementError("the blocks were simulated at other frequencies")

@@ -48,7 +48,7 @@ def write_run(folder, frequency, extra_db=0.0):
     """Files of a run of the bench: every block a matched pad; the bt8 sections 8 dB when on, the tail
     0.5 dB a step of its state, its 0.5 dB bit off by extra_db."""
     for section in chain.sections():
-        for state, name in zip(section.states, spice.data_files(section.name)):
+        for state, name in zip(section.states, spice.data_files(section)):
             db = 8.0 * state if section.name != "tail" else 0.5 * state + extra_db * (state & 1)
             write_block(folder / name, matched(db, frequency), frequency)
     for inductor in chain.inductors():
