@@ -2,7 +2,8 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
-.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records datasheet
+.PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records datasheet \
+	em-venv em-segment wiring-inductance
 .DELETE_ON_ERROR:
 
 all: sequencer layout extracted
@@ -105,3 +106,43 @@ signoff: all
 results: all
 	signoff run signoff/giastep.toml
 	cat build/signoff/giastep/spec/table.md
+
+# em-segment: L and R an um of the core's RF line pair from one Palace run of a straight segment
+# (layout/segment.py, modelled by gds2palace with its SG13G2_FEM_200um.xml stack), outside CI.
+# Palace and gds2palace live in a venv in build/; the log is build/em/em-segment.log, failures too.
+# Ports at x 1 and 199 um: 198 um port to port.
+
+EM_VENV = build/em-venv
+EM_NP ?= 3
+EM_CELL ?= 2
+
+em-venv: $(EM_VENV)/bin/palace
+
+$(EM_VENV)/bin/palace:
+	$(PYTHON) -m venv $(EM_VENV)
+	$(EM_VENV)/bin/pip install -q --disable-pip-version-check palace-solver gds2palace
+
+em-segment: $(EM_VENV)/bin/palace
+	@mkdir -p build/em
+	@status=0; { $(KLAYOUT) -r layout/segment.py && \
+		(cd build/em && rm -rf segment && ../em-venv/bin/python ../../scripts/em_segment.py segment.gds segment --cell $(EM_CELL)) && \
+		(cd build/em/segment && /usr/bin/time -f "palace: %e s wall, %U s user, %M kB peak" ../../em-venv/bin/palace -np $(EM_NP) config.json) && \
+		$(PYTHON) scripts/line_lr.py build/em/segment/output/segment/port-S.csv --length 198; } \
+		> build/em/em-segment.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> build/em/em-segment.log; grep -E "^ *[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[-0-9.]+$$|_per_um|palace:|exit" build/em/em-segment.log; exit $$status
+
+# wiring-inductance: the extracted core with a series L at every top-metal RF segment
+# (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam and steps at ss_hot and
+# ff_cold with and without it from a scratch configuration in build/wiring (scripts/wiring_trial.py).
+# Outside CI; the log is build/wiring/wiring-inductance.log.
+
+WIRING_L ?=
+WIRING_CORNERS ?= ss_hot,ff_cold
+
+wiring-inductance: all
+	@mkdir -p build/wiring
+	@status=0; { $(PYTHON) scripts/wiring_inductance.py build/extracted/core_merged.spice -o build/wiring/core_l.spice \
+		$(if $(WIRING_L),--l-per-um $(WIRING_L)) && \
+		$(PYTHON) scripts/wiring_trial.py build/wiring/core_l.spice build/wiring --corners $(WIRING_CORNERS); } \
+		> build/wiring/wiring-inductance.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> build/wiring/wiring-inductance.log; cat build/wiring/wiring-inductance.log; exit $$status
