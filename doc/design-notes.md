@@ -390,3 +390,24 @@ core agrees within 0.001 dB.
 **ngspice 45 never finished sp analyses of ten or more ports**, a ten-port resistor network among them,
 so the core cannot be taken as one 16-port of its eight pin pairs. Fix: one deck of four ports a block,
 the core's other pin pairs ended in resistors; the four sections' 22 states take about 30 s a corner.
+
+## Wiring inductance (E6)
+
+**The first per-um L of the RF line is port to port, not a long pair's.** One Palace run
+(`make em-segment`) of 198 um of the pair as the core draws it (6 um TopMetal1 + TopMetal2, 87.28 um
+centre to centre, no drawn ground: the return of each line is its twin) gave 0.94 pH/um a line
+(0.96 at 1 GHz, 0.94 at 10 GHz) and 1.67 mohm/um (1.12 at 0.1 GHz against 1.13 from the kit's sheet
+resistances). Cause: the two ports span the 81 um gap at the ends, so the loop's end closures are
+inside the figure; the rectangle-loop formula puts them at about a fifth, a long pair near 0.77 pH/um.
+Fix: the trial uses the 0.94 pH/um as a bound from above; two lengths in one run, their difference
+taken, would remove the ends. Stubs and buses run across the axis, where p and n are collinear and a
+short strip's partial inductance is lower still.
+
+**The trial with 1010 pH of wiring L in the core moved no row the wrong way past its limit** (`make
+wiring-inductance`, 86 inductors, 0.94 pH/um, nominal at ss_hot and ff_cold). The L in series with the
+lines' shunt capacitance compensates it as L5 does (E1): S22 -8.44 -> -9.71 dB at ss_hot and -8.72 ->
+-9.88 dB at ff_cold, the reference loss 0.23-0.26 dB lower, RMS phase 11.2 -> 8.1 deg. The cost is at
+ff_cold: the smallest step 0.354 -> 0.312 dB and RMS amplitude error 1.14 -> 1.17 dB (limit 1.2),
+RMS amplitude at 6 GHz 0.87 -> 0.99 dB. The same netlist with 1e-18 H an um gave the baseline's
+figures to the last digit, so the split of nets and capacitors changes nothing by itself. The
+ten-seed rows and the other benches were not run with the L.
