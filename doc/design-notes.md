@@ -403,7 +403,7 @@ Fix: the trial uses the 0.94 pH/um as a bound from above; two lengths in one run
 taken, would remove the ends. Stubs and buses run across the axis, where p and n are collinear and a
 short strip's partial inductance is lower still.
 
-**The trial with 1010 pH of wiring L in the core moved no row the wrong way past its limit** (`make
+**With 1010 pH of wiring L in the core every sparam and steps row held, and S22 met its limit** (`make
 wiring-inductance`, 86 inductors, 0.94 pH/um, nominal at ss_hot and ff_cold). The L in series with the
 lines' shunt capacitance compensates it as L5 does (E1): S22 -8.44 -> -9.71 dB at ss_hot and -8.72 ->
 -9.88 dB at ff_cold, the reference loss 0.23-0.26 dB lower, RMS phase 11.2 -> 8.1 deg. The cost is at
