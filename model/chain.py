@@ -75,6 +75,7 @@ STAGES = (
     Section("x8", "tap5", "tap6", (4,)),
     Inductor("l4", 550e-12),
     Section("tail", "tap7", "out", (3, 2, 1, 0)),
+    Inductor("l5", 300e-12),
 )
 
 

@@ -165,7 +165,17 @@ def test_model_topology():
     assert [(section.start, section.end) for section in sections] == [
         ("tap1", "tap2"), ("tap3", "tap4"), ("tap5", "tap6"), ("tap7", "out")]
     assert sorted(position for section in sections for position in section.bits) == [0, 1, 2, 3, 4, 5, 5]
-    # each inductor before a section: l1 at the input, l2..l4 between the sections
-    assert [type(stage).__name__ for stage in chain.STAGES] == ["Inductor", "Section"] * 4
-    assert [round(inductor.henry * 1e12) for inductor in chain.inductors()] == [390, 470, 390, 550]
-    assert chain.inductors()[0].ohm == pytest.approx(2 * math.pi * 10e9 * 390e-12 / 10)
+    # each inductor before a section: l1 at the input, l2..l4 between the sections, l5 at the output
+    assert [type(stage).__name__ for stage in chain.STAGES] == ["Inductor", "Section"] * 4 + ["Inductor"]
+    assert [inductor.name for inductor in chain.inductors()] == ["l1", "l2", "l3", "l4", "l5"]
+    first = chain.inductors()[0]
+    assert first.ohm == pytest.approx(2 * math.pi * 10e9 * first.henry / 10)
+
+
+def test_model_inductors_follow_the_chain():
+    """The model writes its own inductor values; they must equal the lines subcircuit's."""
+    text = (Path(__file__).parent.parent / "circuits" / "chain.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".param q=10"))
+    values = dict(word.split("=") for word in line.split()[1:])
+    for inductor in chain.inductors():
+        assert float(values[inductor.name].rstrip("p")) == pytest.approx(inductor.henry * 1e12)

@@ -61,7 +61,7 @@ def test_blocks_round_trip(tmp_path):
     write_run(tmp_path, frequency)
     blocks = spice.read_blocks(tmp_path)
     assert set(blocks) == {("x16a", 0), ("x16a", 1), ("x16b", 0), ("x16b", 1), ("x8", 0), ("x8", 1),
-                           *(("tail", state) for state in range(16)), "l1", "l2", "l3", "l4"}
+                           *(("tail", state) for state in range(16)), "l1", "l2", "l3", "l4", "l5"}
     assert np.allclose(blocks["tail", 9].s[:, 2, 0], 10 ** (-4.5 / 20))
     loss = chain.attenuation_db(chain.states(blocks))
     # two bt8 sections on the 16 dB bit and one on the 8 dB bit
