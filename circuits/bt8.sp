@@ -17,9 +17,9 @@ xa1n inn mn vss rppd w=4u l=0.50u b=0                        $ twin of the p lin
 xa2n mn outn vss rppd w=4u l=0.50u b=0                       $ twin of the p line
 
 * shunt arm, switch at the differential midpoint
-xshp mp sp vss rppd w=10.8u l=0.5u b=0                       $ ~12 ohm: z0/(k-1) less half the switch's ron; l at the kit's 0.5 um least, w trimmed on the extracted core
+xshp mp sp vss rppd w=10.8u l=0.5u b=0                       $ ~14 ohm: z0/(k-1) less half the switch's ron; l at the kit's 0.5 um least, w trimmed on the extracted core
 xshn mn sn vss rppd w=10.8u l=0.5u b=0                       $ twin of the p line
-xsh sp gshs sn vss sg13_lv_nmos w=22u l=0.13u ng=5           $ ~36 ohm at tt, half the shunt arm: its ron moves the 8 dB step by -5% at ss_hot, as the lower bits move
+xsh sp gshs sn vss sg13_lv_nmos w=22u l=0.13u ng=5           $ ~33 ohm at tt, half the shunt arm: the 8 dB step moves -4.7% at ss_hot and +2.0% at ff_cold, between the lower bits' spread and the range's
 xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~50 fF, 0.2 ns
 
 * phase correction: cmim across each shunt resistor

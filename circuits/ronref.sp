@@ -7,7 +7,7 @@
 * reads rref. the follower's own sense current is vgh's only standing load.
 
 * reference resistor
-xreference reference vss vss rppd w=0.5u l=39.1u b=9  ; ~770 squares, 200k: fine steps 0.52 and 1.01 dB in the chain at tt
+xreference reference vss vss rppd w=0.5u l=39.1u b=9  ; ~780 squares, 203k: fine steps 0.49 and 0.96 dB in the chain at tt, with l5
 
 * replica stack
 xreplica1 stack1 vgh vss vss sg13_lv_nmos w=0.3u l=0.13u  ; fine-bit unit, 1/32 of rref

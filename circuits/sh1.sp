@@ -1,7 +1,7 @@
 * shunt switch, 1 dB step from its on-resistance
 .subckt sh1 p n b vdd vgh vss
 xdrv b gsh vdd vgh vss drvf
-xsh p gs n vss sg13_lv_nmos w=3.6u l=0.13u ng=12    $ twelve 0.34 um fingers, 1.13 ronref replica fingers each, ~370 ohm p-n: the extracted output node takes 6% of the step at tt
+xsh p gs n vss sg13_lv_nmos w=3.6u l=0.13u ng=12    $ twelve 0.30 um fingers, the ronref replica's own unit, ~420 ohm p-n; the step is trimmed by ronref's reference
 xrg gsh gs vss rppd w=0.5u l=38.65u b=0              $ 20 kohm on ~10 fF
 
 * common-mode return
