@@ -33,7 +33,7 @@ v10 i5p i5n dc 0 ac 0 portnum 10 z0 100
 xsh05 i5p i5n bk vdd vgh 0 sh05
 
 .control
-sp lin 5 6e9 10e9
+sp lin 3 6e9 10e9
 let r1 = s_2_1
 let r2 = s_4_3
 let r3 = s_6_5
@@ -41,7 +41,7 @@ let r4 = s_8_7
 let r5 = s_10_9
 alterparam bit=1
 reset
-sp lin 5 6e9 10e9
+sp lin 3 6e9 10e9
 let a1 = s_2_1
 let a2 = s_4_3
 let a3 = s_6_5
@@ -59,42 +59,42 @@ let ph4 = 180/pi*cph(a4/sp1.r4)
 let ph5 = 180/pi*cph(a5/sp1.r5)
 let bt8_step_6g_db = st1[0]
 print bt8_step_6g_db
-let bt8_step_10g_db = st1[4]
+let bt8_step_10g_db = st1[2]
 print bt8_step_10g_db
 let bt8_phase_6g_deg = ph1[0]
 print bt8_phase_6g_deg
-let bt8_phase_10g_deg = ph1[4]
+let bt8_phase_10g_deg = ph1[2]
 print bt8_phase_10g_deg
 let pi4_step_6g_db = st2[0]
 print pi4_step_6g_db
-let pi4_step_10g_db = st2[4]
+let pi4_step_10g_db = st2[2]
 print pi4_step_10g_db
 let pi4_phase_6g_deg = ph2[0]
 print pi4_phase_6g_deg
-let pi4_phase_10g_deg = ph2[4]
+let pi4_phase_10g_deg = ph2[2]
 print pi4_phase_10g_deg
 let pi2_step_6g_db = st3[0]
 print pi2_step_6g_db
-let pi2_step_10g_db = st3[4]
+let pi2_step_10g_db = st3[2]
 print pi2_step_10g_db
 let pi2_phase_6g_deg = ph3[0]
 print pi2_phase_6g_deg
-let pi2_phase_10g_deg = ph3[4]
+let pi2_phase_10g_deg = ph3[2]
 print pi2_phase_10g_deg
 let sh1_step_6g_db = st4[0]
 print sh1_step_6g_db
-let sh1_step_10g_db = st4[4]
+let sh1_step_10g_db = st4[2]
 print sh1_step_10g_db
 let sh1_phase_6g_deg = ph4[0]
 print sh1_phase_6g_deg
-let sh1_phase_10g_deg = ph4[4]
+let sh1_phase_10g_deg = ph4[2]
 print sh1_phase_10g_deg
 let sh05_step_6g_db = st5[0]
 print sh05_step_6g_db
-let sh05_step_10g_db = st5[4]
+let sh05_step_10g_db = st5[2]
 print sh05_step_10g_db
 let sh05_phase_6g_deg = ph5[0]
 print sh05_phase_6g_deg
-let sh05_phase_10g_deg = ph5[4]
+let sh05_phase_10g_deg = ph5[2]
 print sh05_phase_10g_deg
 .endc

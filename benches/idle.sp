@@ -49,7 +49,9 @@ rc5 c5s code5 100
 .save i(vsup) v(xcore.x16a.gsh) v(xcore.x16a.gse) v(xcore.x16b.gsh) v(xcore.x16b.gse)
 + v(xcore.x8.gsh) v(xcore.x8.gse) v(xcore.x4.gsh) v(xcore.x4.gse)
 + v(xcore.x2.gsh) v(xcore.x2.gse) v(xcore.x1.gsh) v(xcore.x05.gsh)
-.tran 0.1n {t0+65*tstate}
+* 1 ns steps at most: the states are static and every edge is a breakpoint; against 0.1 ns the
+* worst current moved by 0.002 uA and no gate level changed, in less than half the time
+.tran 1n {t0+65*tstate} 0 1n
 * the schedule, for the post script
 .meas tran idle_t0 param='t0'
 .meas tran idle_tstate param='tstate'
