@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice by reading, before any simulation. The first round produced the
 findings D1 to D11, each of which changed the plan before the first circuit was written. The
-second round added R1 and R2, and a review of the plan for the drawn core added K1 to K5. The
+second round added R1 and R2, a review of the plan for the drawn core added K1 to K5, and a review
+of the fourth revision (output inductor, CI time, drawn inductors, the 13 GHz band and the macro)
+added E1 to E7. The
 table keeps each failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Results of those runs are in ``doc/review.md``.
 
@@ -140,3 +142,52 @@ that covers it. Results of those runs are in ``doc/review.md``.
        rebuilds with ``make layout extracted`` (the whole circuit simulates the extracted core
        with its fingers merged).
      - the faults check of ``signoff run signoff/giastep.toml``
+   * - E1
+     - An output inductor of 300 pH alone fixes S22 but loads the output half: at ff_cold code 63
+       reads +1.77 dB (``func`` fails its 1.5 dB) and step 47->48 falls to 0.20 dB; code 63 spans
+       -0.85 to +1.77 dB over the corners.
+     - serious
+     - L5 comes with a re-trim of the cells on the extracted core with L5 in place; the range is
+       centred between ss_hot and ff_cold and its spread narrowed at its cause.
+     - ``func``, ``sparam`` and ``steps`` with their seeds at the four corners
+   * - E2
+     - The CI budget is not reachable as planned: about 250 CPU-minutes, and ss_cold runs four to
+       five times slower than the other corners.
+     - serious
+     - KLU in place of SPARSE; faults aimed at short rows at tt; the operating-point share of
+       ``steps`` measured; a per-bench CPU table from a clean clone; no corner or seed dropped.
+     - the bench-time table in ``doc/review.md``
+   * - E3
+     - signoff refuses an L or K in a cell's extracted view, a Q-10 schematic fails LVS, and Palace
+       solves at one temperature.
+     - serious
+     - L1 to L5 become the kit's ``inductor2`` with a model fitted to EM runs of the drawn sizes;
+       the lines' extracted view is the project's own netlist.
+     - open: belongs to the drawn inductors
+   * - E4
+     - The 13 GHz rows fail on today's cells: RMS phase 16.3 degrees at 13 GHz and step 15->16
+       0.93 dB at 12 GHz, ss_hot, with L5.
+     - serious
+     - bt8's phase correction and step flatness re-centred for 0.1-13 GHz before the inductors are
+       drawn.
+     - open: belongs to the 13 GHz band
+   * - E5
+     - Drawn ronref: ``ronref_dc`` reads a device probe that extraction renames; the macro holding an
+       inductor is beyond Magic.
+     - serious
+     - ``ronref_idd`` from the supply current alone; the macro's extracted view is the project's
+       netlist.
+     - open: belongs to the drawn ronref and the macro
+   * - E6
+     - Magic extracts no inductance, so the core's own RF path (about 150-250 pH) is in no
+       simulated netlist.
+     - moderate
+     - One recorded run outside CI with a series L at every RF segment of the extracted core, from
+       a per-um value of one Palace run of a straight segment, at ss_hot and ff_cold.
+     - ``make em-segment``, ``make wiring-inductance``
+   * - E7
+     - The largest step with mismatch sits at ss_cold (0.690 to 0.837 dB over ten seeds), a corner
+       that no mismatch row covers.
+     - moderate
+     - ss_cold joins the corners of both extreme mismatch rows.
+     - ``step_min_mismatch_extremes``, ``step_max_mismatch_extremes``

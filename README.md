@@ -10,9 +10,9 @@ The attenuator is a hybrid chain, most significant bit first. The 16 dB bit is t
 bridged-T cells and the 8 dB bit a third. The 4 dB and 2 dB bits are switched pi cells. The 1 dB and
 0.5 dB bits are single sg13_lv_nmos shunt switches whose on-resistance sets the step; their gates
 are driven from `vgh`, a rail that holds a replica switch at a fixed ratio to an rppd resistor so
-that their on-resistance follows the resistors instead of the transistors' corner. Four
+that their on-resistance follows the resistors instead of the transistors' corner. Five
 compensation inductors (modelled as L in series with R at Q = 10, outside the drawn core) absorb
-the switches' capacitance. Every resistor is rppd, every signal node sits at 0 V, and each switch
+the switches' capacitance, the last of them at the output. Every resistor is rppd, every signal node sits at 0 V, and each switch
 gate is driven rail to rail through its own rppd gate resistor.
 
 ## Block diagram
@@ -24,10 +24,10 @@ gate is driven rail to rail through its own rppd gate resistor.
  | giastep_seq (kit cells)      |------------------------------>| drivers|<-- vgh -- ronref
  +------------------------------+                               +---+----+
                                                                     | gates
- rfin ==L1==[bt8]==L2==[bt8]==L3==[bt8]==L4==[pi4]==[pi2]==[sh1]==[sh05]== rfout
+ rfin ==L1==[bt8]==L2==[bt8]==L3==[bt8]==L4==[pi4]==[pi2]==[sh1]==[sh05]==L5== rfout
              16 dB (b5)           8 dB (b4)   4 dB   2 dB   1 dB   0.5 dB
                                               (b3)   (b2)   (b1)   (b0)
- core: the seven cells and their drivers, inductor taps as pins
+ core: the seven cells and their drivers, inductor taps and its output as pins
 ```
 
 ## Blocks
@@ -36,7 +36,7 @@ gate is driven rail to rail through its own rppd gate resistor.
 |---|---|---|
 | `giastep` | `circuits/giastep.sp` | `rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5..code0 vdd vss` |
 | `chain` | `circuits/chain.sp` | `rfin_p rfin_n rfout_p rfout_n b5..b0 vdd vss` |
-| `lines` (L1..L4, in `chain.sp`) | `circuits/chain.sp` | `rfin_p rfin_n tap1p tap1n .. tap7p tap7n` |
+| `lines` (L1..L5, in `chain.sp`) | `circuits/chain.sp` | `rfin_p rfin_n tap1p tap1n .. tap7p tap7n outp outn rfout_p rfout_n` |
 | `core` | `circuits/core.sp` | `tap1p tap1n .. tap7p tap7n outp outn b5..b0 vdd vgh vss` |
 | `bt8`, `pi4`, `pi2` | `circuits/NAME.sp` | `inp inn outp outn b vdd vgh vss` |
 | `sh1`, `sh05` | `circuits/NAME.sp` | `p n b vdd vgh vss` (a shunt on the output pair) |

@@ -14,9 +14,9 @@ power-down falls.
 The RF path is a chain of seven cells, most significant bit first: two switched bridged-T cells
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
-ratio to an rppd so that their on-resistance follows the resistors. Four inductors outside the
-drawn core (L in series with R, Q = 10 at 10 GHz; 390, 470, 390 and 550 pH) absorb the switches'
-capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
+ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
+drawn core (L in series with R, Q = 10 at 10 GHz; 390, 470, 390 and 550 pH between the cells and
+300 pH at the output) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
 ## Ports
 

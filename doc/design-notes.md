@@ -145,6 +145,36 @@ list. On the extracted core the ss_cold corner failed every state's operating po
 had three follower sinks; with five again it runs (`signoff sim signoff/core.toml steps --corner
 ss_cold`: 0.379 to 0.938 dB before the cells were trimmed on the extracted core).
 
+**S22 met only with an inductor at the output (L5).** The output half (pi4, pi2 and the fine bits)
+sat behind no inductor, so its switch and wiring capacitance set S22 at 9 to 10 GHz. Fix: L5, 300 pH
+at Q 10 on each line between the core's output pins and `rfout`, outside the core like L1 to L4,
+and the output half redrawn (pi2's output bus is the output pin, with no output run: outp 72 to
+49 fF, m4p 83 to 64 fF). With L5 alone S22 read -11.4 dB at ss_hot; 200 and 400 pH moved the fine
+bits by -3 and +3 percent and S22 at 6 GHz by +1.4 and -1.6 dB (`steps`, extracted, hand runs at
+ss_hot and ff_cold). L1 to L4 were not changed: with L5, S11 and S22 are under -12 dB at every
+corner (`doc/attempts/s22-3.md`).
+
+**With L5 the range spread over the corners grew** to code 63 at -0.85 dB (ss_hot) and +1.77 dB
+(ff_cold) against its ideal 31.5 dB (`steps` at 6 GHz, extracted, cells unchanged). A least-squares
+fit of each bit's weight to the 64 states gave the bits' moves at ss_hot and ff_cold: bt8 -3.1 and
++4.9 percent, pi4 -2.6 and +6.2, pi2 -3.6 and +9.8, the fine bits 0 and +17. The range's spread is
+three times the 8 dB bit's spread plus that of the bits below it (3 x 0.64 + 0.85 = 2.7 dB), while
+the carry steps (7->8, 15->16, 31->32, 47->48) spread by the difference (0.64 - 0.85 dB). So the
+8 dB bit's spread trades the range against the carry steps. bt8's shunt switch sets it through its
+share of the shunt arm: at 30 um the 8 dB bit spread 0.34 dB (range 1.8 dB) but step 47->48 fell to
+0.02 dB at ff_cold; pi series switches 1.5 times wider narrowed pi2's spread only from 13.4 to 11.9
+percent and cost 2 dB of S22 at 6 GHz. Fix: bt8's shunt switch at 22 um with its arm rppd 10.8 um
+wide (8 dB bit -4.7 and +2.0 percent), then every cell trimmed at tt, from the fitted weights at
+the four corners, so that code 63 and the carry steps sit midway between ss_hot and ff_cold: the
+fine bits by 0.30 um fingers (the replica's own unit) and ronref's reference (39.1 um), pi4 and pi2
+by their series arms (0.76 and 0.79 um). `func` then read 1.17 dB at ss_hot and 1.17 at ff_cold,
+and the steps 0.30 to 0.70 dB over the four corners (`signoff sim ... steps sparam func
+--samples 0`, extracted, before the last 0.5 percent on the fine bits).
+
+**The largest step with mismatch moved to ss_cold.** There the fine bits read 9 to 11 percent low
+(rppd at wcs) while the bridged-T cells read their tt value, so step 15->16 is widest. ss_cold joins
+the corners of both extreme mismatch rows.
+
 ## ronref
 
 **An amplifier offset of 9 mV.** Output mirrors ratioed by width (3 um against 1 um at 8 um length)
@@ -314,6 +344,26 @@ full range from code 63 through pd, and a pd that waited for a clock edge would 
 pd now rises 0.5 ns after the edge that latches 21, with the window before the next edge, and falls
 0.8 ns before that edge, so that 21 is out again one clock cycle earlier than before.
 
+**Transients at ss_cold ran four to five times slower than at the other corners.** The cause was the
+linear solver: SPARSE 1.3 picks its pivot order at the first operating point, and at ss_cold's that
+order filled the matrix four times as much as at tt. Fix: `klu` in the spice options of both
+configurations. Every figure of every bench at tt and ss_cold came out the same with KLU as with
+SPARSE to the printed digits, except `idle`'s worst current (3.5627 against 3.5636 uA) and a few
+figures in their sixth digit (`signoff sim` of every bench at tt and ss_cold, extracted core, each
+solver, `--samples 0`). No bench runs `.noise`, which KLU breaks.
+
+**A `steps` run is all operating points.** The 64 `sp` analyses took 38.7 s at tt and the same deck
+with `op` in place of `sp` 38.5 s. In every state Newton fails from its start and dynamic gmin
+stepping converges; the rppd model's junction branches print about 11000 vmax warnings a run on the
+way. More iterations (itl1 300 and 1000), `noopiter`, other gmin and source stepping, a 1 Tohm
+shunt on every node and nodesets on ronref's nodes all left the 65 gmin runs in place and the time
+within 10 percent. Not cut.
+
+**`idle` took 11 minutes at tt**, with the time step held at 0.1 ns over 2.7 us. Its states are
+static and every edge is a breakpoint, so 1 ns at most gives the same gate levels and a worst current
+0.002 uA apart in less than half the time. `cells` sweeps three frequencies instead of five for the
+same 6 and 10 GHz figures (`sp lin 2` gave scalars that its indexing refused).
+
 ## Layout
 
 **The first switch cell measured 0.3 um wide.** Its activ came back as one finger's box, because a
@@ -372,6 +422,17 @@ number. Fix: the ring clears the longest series switch that the script placed.
 **Substrate ties are one column at one end of each switch**, not rows along both long sides: the long
 sides now carry the two collectors, and a row between the fingers and a collector would short the
 metal1 strip runs.
+
+**m4p and m4n were shorted to vss in LVS once pi4 and pi2 shared one bus.** The tie column of pi2's
+series switch ran to its bus side, and pi4's 30-finger bus is 3 um longer than pi2's own would be, so
+it reached the tie's metal1. Fix: a switch that shares its input bus draws no collector of its own
+there, and its tie's metal1 stops 0.4 um short of the bus.
+
+**The redrawn output half is still over its budget.** m4p carries 64 fF (20 fF to vss, 20 fF to tap7p,
+18 fF to outp) and outp 49 fF against 15 fF a node. About 38 fF of m4p is the kit PCell's own metal1
+finger strips across pi4's and pi2's switches, fixed by w and ng. The terminal estimates stay over
+0.1 ohm: the contacts and the kit's 0.16 um strips alone hold 0.14 ohm in bt8 and 0.2 ohm in pi2, and
+going lower needs metal2 over the fingers, 35 to 40 fF across each switch.
 
 ## Model
 
