@@ -16,8 +16,15 @@ xdrivern gate control 0 0 sg13_lv_nmos w=1u l=0.13u
 xgateresistor gate gateend 0 rppd w=0.5u l=5.4u b=0
 xgates gateend 0 cparasitic c=50f
 
+* a dc operating point (Newton, then gmin stepping where it needs it), never the transient
+* fallback: the nodes start from the powered state settled at tt, away from the zero-current one
+.nodeset v(vgh)=0.842 v(xdut.reference)=0.0745 v(xdut.replica)=0.0742 v(xdut.core)=0.22
++ v(xdut.bias)=0.683 v(xdut.tail)=0.47 v(xdut.kick)=0.0117 v(xdut.down)=0.217 v(xdut.downsplit)=0.105
++ v(xdut.up)=0.217 v(xdut.upsplit)=0.105 v(xdut.foldsplit)=0.121 v(xdut.lift)=0.789
++ v(xdut.liftsplit)=1.07 v(xdut.setsplithigh)=1.07 v(xdut.setsplit)=0.111 v(xdut.set)=0.397
++ v(xdut.fold)=0.208 v(xdut.cascode)=0.426 v(xdut.gate)=0.851 v(xdut.gatefoot)=1.18
+
 .control
-optran 0 0 0 10n 30u 10u
 op
 let idd = -i(vsupply)*1e6
 let supply = v(vdd)
@@ -51,7 +58,24 @@ let recover = (vecmax(time*outside) - 1u)*1e6
 if recover < 0
   let recover = 0
 end
+* the point is settled: before the driver switches (0 to 0.99 us of the transient from it) vgh,
+* set and bias move by op_drift_mv; a rail that is not up (vgh under 0.5 V) reads 1000
+let early = time lt 0.99u
+let drift = vecmax(early*abs(v(vgh) - v(vgh)[0]))
+let driftset = vecmax(early*abs(v(xdut.set) - v(xdut.set)[0]))
+let driftbias = vecmax(early*abs(v(xdut.bias) - v(xdut.bias)[0]))
+if driftset > drift
+  let drift = driftset
+end
+if driftbias > drift
+  let drift = driftbias
+end
+let opdrift = drift*1000
+if op1.rail < 0.5
+  let opdrift = 1000
+end
 echo "droop_mv = $&droop"
 echo "droop_recover_us = $&recover"
+echo "op_drift_mv = $&opdrift"
 .endc
 .end

@@ -9,9 +9,31 @@ xdut vdd vgh 0 ronref
 iinject 0 vgh dc 0 ac 0
 iinjectset 0 xdut.setgate dc 0 ac 0
 
+* a dc operating point (Newton, then gmin stepping where it needs it), never the transient
+* fallback: the nodes start from the powered state settled at tt, away from the zero-current one
+.nodeset v(vgh)=0.842 v(xdut.reference)=0.0745 v(xdut.replica)=0.0742 v(xdut.core)=0.22
++ v(xdut.bias)=0.683 v(xdut.tail)=0.47 v(xdut.kick)=0.0117 v(xdut.down)=0.217 v(xdut.downsplit)=0.105
++ v(xdut.up)=0.217 v(xdut.upsplit)=0.105 v(xdut.foldsplit)=0.121 v(xdut.lift)=0.789
++ v(xdut.liftsplit)=1.07 v(xdut.setsplithigh)=1.07 v(xdut.setsplit)=0.111 v(xdut.set)=0.397
++ v(xdut.fold)=0.208 v(xdut.cascode)=0.426 v(xdut.gate)=0.851 v(xdut.gatefoot)=1.18
+
 .control
-* operating point by a 10 us supply ramp, as the part powers up
-optran 0 0 0 10n 30u 10u
+* the point is settled: 5 us of transient from it moves vgh, set and bias by op_drift_mv;
+* a rail that is not up (vgh under 0.5 V) reads 1000
+tran 10n 5u
+let drift = vecmax(abs(v(vgh) - v(vgh)[0]))
+let driftset = vecmax(abs(v(xdut.set) - v(xdut.set)[0]))
+let driftbias = vecmax(abs(v(xdut.bias) - v(xdut.bias)[0]))
+if driftset > drift
+  let drift = driftset
+end
+if driftbias > drift
+  let drift = driftbias
+end
+let op_drift = drift*1000
+if v(vgh)[0] < 0.5
+  let op_drift = 1000
+end
 
 * pull-up loop
 alter @v.xdut.vbreak[acmag] = 1
@@ -66,6 +88,8 @@ let dc_fast = ac2.dc_fast
 * the lower margin; no value unless both loops gave one
 let pm = (pm_fast le pm_slow)*pm_fast + (pm_slow lt pm_fast)*pm_slow
 echo "pm_deg = $&pm"
+let op_drift = tran1.op_drift
+echo "op_drift_mv = $&op_drift"
 echo "pm_fast_deg = $&pm_fast"
 echo "ugf_fast_hz = $&ugf_fast"
 echo "dc_gain_fast_db = $&dc_fast"

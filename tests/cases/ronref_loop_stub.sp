@@ -13,6 +13,7 @@ csense sense vss 159.155p
 gslow set vss slowsense vss {slowgm}
 rslowoutput set vss 10k
 vbreakset set setgate dc 0
+rbias bias vss 1k  ; a bias node for the drift check of the loop bench
 rslowload setgate vss 10k
 cslowload setgate vss 10n
 eslowbuffer slowbuffered vss setgate vss 1
