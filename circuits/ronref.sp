@@ -67,7 +67,7 @@ xcore15 bias core reference vss sg13_lv_nmos w=2u l=4u
 xcore16 bias core reference vss sg13_lv_nmos w=2u l=4u
 
 * start-up
-xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=50u  ; 60-210 nA: kick high while core is off
+xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=75u  ; 40-140 nA: kick high while core is off; it flows always
 xsense kick core vss vss sg13_lv_nmos w=4u l=4u  ; two m1 units: 2i against the pull-up, leaks < 6 nA
 xkick vdd kick core vss sg13_lv_nmos w=0.3u l=1u  ; injects into core while kick is high
 xkickbias bias kick vss vss sg13_lv_nmos w=0.3u l=4u  ; pulls the mirrors on; long: < 3 nA off
@@ -90,19 +90,18 @@ xpulllowcascode set down setsplit vss sg13_lv_nmos w=8u l=1u  ; same split as do
 xhold set vss cap_cmim w=12.7u l=12.7u  ; 0.24 pF: slow loop crosses at 0.2-0.3 MHz
 
 * fast loop: vgh = set + vsg(xfollow)
-xfollow fold setgate vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 15-21 uS
-xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; five core units: 0.5-0.9 uA through xfollow
+xfollow fold setgate vgh vdd sg13_lv_pmos w=2u l=0.3u  ; common gate on vgh: weak inversion, 11-15 uS
+xsink1 fold core vss vss sg13_lv_nmos w=2u l=4u  ; four core units: 0.34-0.63 uA through xfollow (0.93 at ff, bcs, 85 C); five drew 3.28 uA there
 xsink2 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink3 fold core vss vss sg13_lv_nmos w=2u l=4u
 xsink4 fold core vss vss sg13_lv_nmos w=2u l=4u
-xsink5 fold core vss vss sg13_lv_nmos w=2u l=4u
 xcascode cascode cascode vss vss sg13_lv_nmos w=0.3u l=32u  ; w/l 1/107 against xturn's 4: fold 0.13-0.26 V
 xcascodebias cascode bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current
 xturn gate cascode fold vss sg13_lv_nmos w=2u l=0.5u  ; folds the sense current into gate
 xgatebias gate bias vdd vdd sg13_lv_pmos w=1u l=16u  ; quarter current through xturn: fold pole > 30 MHz
 xgatediode gate gate gatefoot vdd sg13_lv_pmos w=0.6u l=0.3u  ; one pull-up unit, 0.18 um2: 5 mV sigma
 xdegenerate vdd gatefoot vdd rppd w=0.5u l=32u b=19  ; 340k on an n-well: rppd, not the diode, sets gate's resistance
-xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: 0.5-0.9 uA idle, 26-29 uA on a step
+xsource drive gate vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=8  ; eight units: 0.34-0.63 uA idle, 26-29 uA on a step
 
 * loop breaks, 0 V: ac injection for the loop bench, pull-up loop and slow loop
 vbreak drive vgh dc 0

@@ -246,6 +246,41 @@ halving the cascode bias saved only 0.13 uA. The three sinks then stopped the wh
 operating point at ss_cold (func and wake, "timestep too small"), so ronref is back at five sinks
 and the hot-crossing current is open in the pending list.
 
+**On the extracted core ronref still drew 3.07 and 3.28 uA at ff with bcs passives, 85 C** (1.08
+and 1.32 V; `ronref_dc`, `signoff sim` on the crossings). At 1.32 V the five sinks' follower took
+1.19 uA and the always-on start-up pull-up 0.14 uA. Four sinks with a 100 um pull-up gave 2.93 uA,
+but the whole circuit's operating point at ss_cold failed again (func and wake: gmin and source
+stepping, then "timestep too small"), and so did `ronref_start` at ss with bcs passives, -40 C.
+Four sinks with a 75 um pull-up pass both: idd 1.30 to 2.95 uA over the four corners and six
+crossings, vgh within 0.01 % of five sinks, pm 61.7 to 70.0 degrees, start-up 3.5 to 5.7 us, droop
+0.55 to 0.64 % (0.48 to 0.54 % with five sinks at the crossings), func 0.09 dB and wake 23.3 ns at
+ss_cold. The whole circuit's operating point is that fragile: in `steps` at ss with bcs passives,
+-40 C, 19 of the 65 states now reach their point only by the transient fallback (none with five
+sinks), at the same figures within 0.0002 dB.
+
+**`ronref_loop` and `ronref_dc` took their operating point from a 10 us supply ramp** (`optran`),
+so the loop gain and the current were read at a point that might not be settled. Both benches now
+solve a dc point from a `.nodeset` of the powered state settled at tt: Newton alone at ff with 85 C,
+gmin stepping elsewhere, never the transient fallback, at the four corners and six crossings. The
+point equals the ramp's within 40 nV on vgh and 0.5 nA on idd, and a transient from it moves vgh,
+set and bias by under 0.8 uV (`op_drift_mv`, printed by both). Newton alone from the same nodeset,
+or from another corner's settled values, still failed at several corners (a singular matrix at the
+PSP noise nodes); gmin stepping from it converges.
+
+**The steps went out of range at the crossings on the extracted core** (`signoff sim steps` on the
+crossings): step 47->48 read -0.027 dB at ss with bcs passives, 1.08 V, 85 C, 0.073 dB at -40 C and
+0.015 dB at ff with bcs passives, 1.08 V, 85 C; step 15->16 read 0.921 dB at ff with wcs passives,
+1.32 V, -40 C. The cells are trimmed on the extracted core at the four corners, where transistors
+and passives move together; where they move apart the series switches' resistance no longer tracks
+the rppd arms, and the 8 dB bit reads 7.39 dB (ss, bcs, 85 C) to 8.55 dB (ff, wcs, -40 C) in
+`cells`, while the fine bits follow rppd through ronref. Open: the trimmed sizes are fixed.
+
+**rppd printed `V(i1,c) voltage is greater than specified by vmax`** for about 140 core resistors
+at tt, ss_hot and the crossings. r3_cmc's vmax defaults to 9.9e9 V and the kit's card sets none. At
+the converged operating point of the whole chain the largest node voltage, rppd internal nodes
+included, is the supply (1.08 V at ss_cold, ss_hot and two crossings, 1.2 V at tt), so the warning
+comes from Newton's first trial steps before gmin stepping, not from the solution.
+
 ## Sequencer
 
 **Yosys reported the outputs undriven.** `check -assert` failed with "b[5:0] used but has no
