@@ -53,28 +53,40 @@ to five times slower than at the other corners, for a cause not yet found (`ci-t
 
 ## Crossings
 
-Each block's shortest bench once, outside CI, on the schematic, at the crossings of the
-specification's ranges that the four corners leave out. Runs are `signoff sim` on a scratch copy of
-`signoff/giastep.toml` whose limits gained two corners: ss transistors with bcs passives (res, cap
-and hbt) and ff transistors with wcs passives. ss at 1.08 V and -40 C is the corner ss_cold, where
-`wake` runs in every sign-off; it is the slowest case for the sequencer, so `wake` was not run
-again at a crossing.
+Each block's shortest bench once, outside CI, on the extracted core with the cells as trimmed with
+L5, at the crossings of the specification's ranges that the four corners leave out. Runs are
+`signoff sim` on a scratch copy of `signoff/giastep.toml` whose limits gained six corners, with
+`--samples 0`; ronref is the four-sink version except where two figures are given (first the
+five-sink one). The `cells` figures are the schematic cells alone.
 
 | bench | crossing | figures | verdict |
 |---|---|---|---|
-| `steps` | ff, bcs, 1.08 V, 85 C | step_min 0.214, step_max 0.611 dB | met |
-| `steps` | ss, bcs, 1.08 V, 85 C | step_min 0.251, step_max 0.591 dB | met |
-| `steps` | ss, bcs, 1.08 V, -40 C | operating point failed; with a supply-ramp operating point step_min 0.200, step_max 0.597 dB | open: that mend broke ss_cold and was taken out (`crossing-ss-bcs-cold` in `signoff/pending`) |
-| `steps` | ff, wcs, 1.32 V, -40 C | step_min 0.412, step_max 0.745 dB | met |
-| `steps` | ff, wcs, 1.32 V, 85 C | step_min 0.417, step_max 0.711 dB | met |
-| `cells` | the same five crossings | relative steps bt8 7.54 to 8.13, pi4 3.85 to 4.09, pi2 1.90 to 2.07, sh1 0.86 to 1.02 dB at 6 GHz | runs |
-| `ronref_loop` | ff bcs 1.08 V 85 C; ss bcs 1.08 V 85 C and -40 C; ff wcs 1.32 V -40 C and 85 C | pm_deg 63.8, 64.9, 68.5, 66.1, 61.4 degrees | met (45) |
-| `ronref_start` | the same | settle 3.98, 5.00, 4.42, 4.95, 4.75 us | met (10) |
-| `ronref_droop` | the same | 0.38, 0.38, 0.42, 0.41, 0.38 % | met (1) |
-| `ronref_dc` | the same, and ff bcs 1.32 V 85 C | 2.79, 2.60, 1.63, 1.55, 2.40 and 2.96 uA | met (3), after the mend of the ronref note on hot crossings |
+| `steps` (smallest / largest step) | ss, bcs, 1.08 V, 85 C | -0.026 / 0.575 dB | missed (`crossing-ss-bcs-hot`) |
+| `steps` | ss, bcs, 1.08 V, -40 C | 0.073 / 0.573 dB | missed (`crossing-ss-bcs-cold`) |
+| `steps` | ff, bcs, 1.08 V, 85 C | 0.016 / 0.587 dB | missed (`crossing-ff-bcs-hot`) |
+| `steps` | ff, bcs, 1.32 V, 85 C | 0.184 / 0.587 dB | met |
+| `steps` | ff, wcs, 1.32 V, -40 C | 0.418 / 0.921 dB | missed (`crossing-ff-wcs-cold`) |
+| `steps` | ff, wcs, 1.32 V, 85 C | 0.424 / 0.801 dB | met |
+| `cells`, 8 dB bit at 6 GHz | the six, in the order above | 7.39, 7.70, 7.55, 7.90, 8.55, 8.23 dB | runs |
+| `cells`, 1 dB bit at 6 GHz | the same | 1.00, 1.00, 1.01, 1.02, 0.85, 0.87 dB | runs |
+| `ronref_loop` | the same | 64.7, 69.1, 63.7, 61.7, 66.8, 61.8 deg | met (45) |
+| `ronref_start` | the same | 4.97, 4.35, 4.03, 3.57, 4.07, 4.07 us | met (10) |
+| `ronref_droop` | the same | 0.57, 0.62, 0.57, 0.55, 0.59, 0.55 % | met (1) |
+| `ronref_dc` | the same | 2.83, 1.77, 3.07, 3.28, 1.76, 2.67 uA (five sinks); 2.57, 1.60, 2.77, 2.95, 1.56, 2.40 uA (four) | met with four sinks (3) |
 
-These runs used the cells as trimmed on the schematic, before the core was drawn; they were not run
-again on the cells trimmed on the extracted core. The operating point of `steps` at ss with bcs
-passives, -40 C, failed gmin and source stepping; a supply-ramp operating point (`optran`) mended it
-but broke the ss_cold corner, so `steps` and `sparam` keep the plain operating point and that
-crossing stays open (`crossing-ss-bcs-cold` in `signoff/pending`).
+The steps miss where the transistors and the resistors take opposite corners. The bridged-T bits follow
+the transistors (their series and shunt switches' on-resistance), and the fine bits follow rppd
+through ronref, so the carry steps open or close there; at the four locked corners the two move
+together and the cells are centred on them. The mend would put the bridged-T shunt switches' gates on
+`vgh`, so that their share of the 8 dB step follows rppd too; it changes the drivers' wells, every
+trim and vgh's load, and is not made here. The four crossings stay in `signoff/pending`.
+
+`steps`' operating point at ss, bcs, -40 C now converges with KLU (gmin stepping; with the four-sink
+ronref 19 of 65 states take the transient fallback, with figures within 0.0002 dB). `ronref_loop` and
+`ronref_dc` take a DC operating point from a nodeset of the powered state, not the supply-ramp
+transient, and print `op_drift_mv`, the largest move of vgh and the loop's nodes over a transient from
+that point: at most 0.0008 mV at the four corners and the six crossings. The DC point equals the former
+supply-ramp point within 40 nV on vgh and 0.5 nA on the current. The rppd model's vmax warning fires
+at 9.9e9 V (r3_cmc's default; the kit's card sets none); a converged operating point of the whole chain
+with the extracted core has no node beyond the supply (1.08 V at ss_cold), so the warnings come from
+Newton's trial steps.
