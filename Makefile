@@ -131,7 +131,7 @@ em-segment: $(EM_VENV)/bin/palace
 		echo "exit $$status" >> build/em/em-segment.log; grep -E "^ *[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[-0-9.]+$$|_per_um|palace:|exit" build/em/em-segment.log; exit $$status
 
 # wiring-inductance: the extracted core with a series L at every top-metal RF segment
-# (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam and steps at ss_hot and
+# (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam, steps and func at ss_hot and
 # ff_cold with and without it from a scratch configuration in build/wiring (scripts/wiring_trial.py).
 # Outside CI; the log is build/wiring/wiring-inductance.log.
 

@@ -3,7 +3,9 @@
 Magic extracts no inductance, so the core's top-metal RF path is in no simulated netlist. This reads
 Magic's flat netlist with fingers merged (build/extracted/core_merged.spice) and writes a copy in
 which each RF net is split into a tree of nodes joined by series inductors: each tap pin's stub,
-each switch bus, the resistors' top-metal leads, the 4 dB to 2 dB join and the output run. Each
+each switch bus, the resistors' top-metal leads and pad rows, the column under the bus that pi4 and
+pi2 share (m4), the output bus (the output pin) with the fine bits' column under it, and each bt8's
+lead to its shunt capacitor's top plate. Each
 inductor is its length (the hand table below, read off layout/core.py) times one L an um from the
 Palace run of a straight segment of the line pair (make em-segment, scripts/line_lr.py).
 
@@ -33,58 +35,74 @@ RF_TERMINALS = {"sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2), "rppd": (0, 1), 
 # Lengths in um, centre line of the current, read off layout/core.py as drawn (build/gds/core.gds).
 # A switch's collector bus is fed along its length by the switch's fingers: for the switch the bus
 # counts a third of its length (the current falls linearly along it), for anything beyond the bus
-# the whole length. A resistor head pad fed from one end counts a third of its width likewise.
-BT8_STUB = 6.98       # TopMetal1+2 stub from the bus top (y 58.38) through the vss ring to the pin (65.36)
-BT8_BUS = 17.84       # the series switch's collector bus, y 40.54 to 58.38, 6 um TopMetal1
-PI4_STUB = 9.02       # tap7's stub, y 56.34 to 65.36
-PI4_BUS = 15.80       # pi4's series-switch buses, y 40.54 to 56.34
-PI2_BUS = 12.74       # pi2's series-switch buses, y 40.54 to 53.28
+# the whole length. A resistor head pad fed from one end counts a third of its width likewise, and a
+# pad of width W tapped a and b from its ends (a^3 + b^3) / (3 W^2); a bus fed along its length and
+# tapped at its centre counts a twelfth. Narrow pad rows and the wide capacitor plate take the same L
+# an um as the 6 um line: high for the plate, low for a 1.9 um row.
+BT8_STUB = 6.98       # TopMetal1+2 stub from the bus top (y 58.18) through the vss ring to the pin (65.16)
+BT8_BUS = 17.84       # the series switch's collector bus, y 40.34 to 58.18, 6 um TopMetal1
+PI4_STUB = 9.02       # tap7's stub, y 56.14 to 65.16
+PI4_BUS = 15.80       # pi4's series-switch buses, y 40.34 to 56.14; m4's bus is pi4's output bus
+PI2_BUS = 12.74       # pi2's series-switch output bus, y 40.34 to 53.08: the output pin
+CAP_PLATE = 17.64     # bt8's cmim top plate on TopMetal1, y 8.48 to 26.12
 
 
 def tree(*segments):
     return list(segments)
 
 
-# net: (node, node, length um, what) in a tree from the net's pin (its own name) or root outward
+# net: (node, node, length um, what) in a tree from the net's pin (its own name) or root outward.
+# Coordinates are the p half's, y from the axis, x from the left edge of pi4's driver (layout/core.py's
+# output(), the core's x less 153.6); the n half is its mirror image.
 SEGMENTS = {
     # bt8 input (tap1, tap3, tap5) and output (tap2, tap4, tap6) pins
     **{f"tap{k}{{s}}": tree(
         ("", "sw", BT8_STUB + BT8_BUS / 3, "stub 6.98 + a third of the bus 5.95"),
-        ("sw", "bot", BT8_BUS * 2 / 3, "rest of the bus to its foot at y 40.54"),
+        ("sw", "bot", BT8_BUS * 2 / 3, "rest of the bus to its foot at y 40.34"),
         ("bot", "j", 2.85, "arm lead (3.96 um TopMetal1) down to the bridge's pad row at y 37.69"),
         ("j", "arm", 3.76, "arm lead on down to the t-arm resistor's top pad at y 33.93"),
         ("j", "br", 5.70, "bridge pad row (1.9 um TopMetal1) across, x 20.2 to 25.9"),
     ) for k in (1, 3, 5)},
     **{f"tap{k}{{s}}": tree(
         ("", "sw", BT8_STUB + BT8_BUS / 3, "stub 6.98 + a third of the bus 5.95"),
-        ("sw", "bot", BT8_BUS * 2 / 3, "rest of the bus to its foot at y 40.54"),
+        ("sw", "bot", BT8_BUS * 2 / 3, "rest of the bus to its foot at y 40.34"),
         ("bot", "arm", 7.20, "bus extension (6 um TopMetal1) down to the t-arm's pad at y 33.3"),
         ("arm", "br", 7.30, "bridge bottom pad row (1.9 um) across, x 25.9 to 33.2"),
     ) for k in (2, 4, 6)},
+    # bt8's t-arm midpoint: the metal3 bar (the root) takes both t arms and the shunt resistor; the shunt
+    # capacitor's top plate hangs from it by a 4 um TopMetal1 strip, x 31.3 to 35.3 of the cell
+    **{f"{cell}_m{{s}}": tree(
+        ("", "c", 3.38 + CAP_PLATE / 3, "strip from the metal3 bar's stack (y 29.5) down to the plate's edge at "
+                                        "y 26.12 (3.38) + a third of the plate fed from that edge (5.88)"),
+    ) for cell in ("x16a", "x16b", "x8")},
     # pi4 input
     "tap7{s}": tree(
         ("", "sw", PI4_STUB + PI4_BUS / 3, "stub 9.02 + a third of the bus 5.27"),
-        ("sw", "bot", PI4_BUS * 2 / 3, "rest of the bus to its foot"),
-        ("bot", "rs", 14.7, "series resistor's top lead: 2 um strip y 29.16 to 40.54 (11.4) + 10 um pad fed at its end (3.3)"),
+        ("sw", "bot", PI4_BUS * 2 / 3, "rest of the bus to its foot at y 40.34"),
+        ("bot", "rs", 14.7, "series resistor's top lead: 2 um strip y 28.96 to 40.34 (11.4) + 10 um pad fed at its end (3.3)"),
     ),
-    # pi4 output to pi2 input: the join
+    # pi4 output, pi2 input: one 6 um bus, x 37.76 to 43.76, pi4's strips on its left edge and pi2's on its
+    # right, so the two switches meet across it (the root); the resistors, the arms and pi2's return hang
+    # from a TopMetal1 column down from its foot, x 37.76 to 39.86, y 21.39 to 40.34
     "m4{s}": tree(
-        ("", "sw4", PI4_BUS / 3, "a third of pi4's output bus"),
-        ("", "rs4", 21.8, "pi4 series resistor's bottom lead: strip y 25.02 to 40.54 (15.5) + pad row from its end (6.3)"),
-        ("", "b", 41.2, "the join, TopMetal1+2, bus centre x 200.66 to 241.85"),
-        ("b", "sw2", PI2_BUS / 3, "a third of pi2's input bus"),
-        ("b", "rs2", 18.1, "pi2 series resistor's top lead: strip (11.4) + 20 um pad fed at its end (6.7)"),
+        ("", "ft", PI4_BUS / 3, "a third of the shared bus, fed along its length, to its foot at y 40.34"),
+        ("ft", "c2", 11.38, "the column (3 um with pi2's resistor lead beside it) down to pi2's top pad row at y 28.96"),
+        ("c2", "rs2", 5.70, "pi2 series resistor's 20 um top pad row, tapped 1 um from its left end"),
+        ("c2", "d", 4.12, "the column on down to pi4's series resistor's bottom pad row at y 24.84"),
+        ("d", "a2", 4.15, "pad row (1.9 um TopMetal1) left to pi2's input shunt arm at x 34.66"),
+        ("a2", "rs4", 2.23, "on to pi4's resistor: its right end at x 35.76 (3.05 from the column) + a third of its 10 um"),
+        ("rs4", "a4", 5.47, "pad row on to pi4's output shunt arm at x 26.96, 11.85 from the column"),
+        ("d", "cm", 2.10, "the column's foot at y 22.74: pi2's common-mode return's head"),
     ),
-    # pi2 output and the output run to the pin at the right edge (x 330)
+    # pi2 output: its output bus is the output pin (TopMetal1+2, x 50.76 to 56.76, y 40.34 to 53.08, the pin
+    # at its centre); a 3 um TopMetal1 column, x 52.26 to 55.26, down from its foot through pi2's series
+    # resistor's bottom pad row to the fine bits' joined switch buses on the axis
     "out{s}": tree(
-        ("", "sh05", 12.8, "output run, TopMetal1+2, pin x 330 to the 0.5 dB shunt's strip at x 317.2"),
-        ("sh05", "sw05", 35.7, "the 0.5 dB shunt's TopMetal1 strip, line y 40.64 down to its switch at y 4.9"),
-        ("sh05", "sh1", 26.5, "output run, x 317.2 to the 1 dB shunt's strip at x 290.7"),
-        ("sh1", "sw1", 35.7, "the 1 dB shunt's TopMetal1 strip down to its switch"),
-        ("sh1", "r", 28.15, "output run, x 290.7 to pi2's series-resistor strip at x 262.55"),
-        ("r", "rs2", 25.1, "pi2 series resistor's bottom lead: strip y 24.96 to 40.64 (15.7) + pad row (9.4)"),
-        ("r", "o", 7.70, "output run to pi2's output bus centre, x 254.85"),
-        ("o", "sw2", PI2_BUS / 3, "a third of pi2's output bus"),
+        ("", "sw", PI2_BUS / 12, "pi2's output fingers along the bus, fed at its centre: a third of each half, halves in parallel"),
+        ("", "ft", PI2_BUS / 2, "the bus from the pin at its centre down to its foot at y 40.34"),
+        ("ft", "r", 15.53, "the fine bits' column down to pi2's series resistor's bottom pad row at y 24.81"),
+        ("r", "rs2", 2.90, "that 20 um pad row (TopMetal1 from x 41.56) tapped at x 53.76, 15 and 5 um from its ends"),
+        ("r", "f", 18.91, "the column on down to the fine bits' switch buses at y 5.9 (joined on metal2 beside it)"),
     ),
 }
 
@@ -101,6 +119,12 @@ DEVICES = {
         ("arm", "rppd", f"{cell}_m{{s}}", None, 1),
         ("br", "rppd", f"tap{k - 1}{{s}}", None, 1),
     ] for k, cell in ((2, "x16a"), (4, "x16b"), (6, "x8"))},
+    **{f"{cell}_m{{s}}": [
+        ("", "rppd", f"tap{k}{{s}}", None, 1),                    # t arm to the input
+        ("", "rppd", f"tap{k + 1}{{s}}", None, 1),                # t arm to the output
+        ("", "rppd", f"{cell}_s{{s}}", None, 1),                  # shunt resistor, metal2 to the bar
+        ("c", "cap_cmim", f"{cell}_s{{s}}", None, 1),             # shunt capacitor's top plate
+    ] for k, cell in ((1, "x16a"), (3, "x16b"), (5, "x8"))},
     "tap7{s}": [
         ("sw", "sg13_lv_nmos", "m4{s}", None, 1),
         ("bot", "rppd", "vss", None, 1),                          # common-mode return
@@ -108,27 +132,27 @@ DEVICES = {
         ("rs", "rppd", "m4{s}", None, 1),
     ],
     "m4{s}": [
-        ("sw4", "sg13_lv_nmos", "tap7{s}", None, 1),
+        ("", "sg13_lv_nmos", "tap7{s}", None, 1),                 # pi4's series switch
+        ("", "sg13_lv_nmos", "out{s}", None, 1),                  # pi2's series switch
         ("rs4", "rppd", "tap7{s}", None, 1),
-        ("", "rppd", "x4_ao{s}", None, 1),                        # pi4 output shunt arm at its bus foot
-        ("sw2", "sg13_lv_nmos", "out{s}", None, 1),
         ("rs2", "rppd", "out{s}", None, 1),
-        ("b", "rppd", "x2_ai{s}", None, 1),                       # pi2 input shunt arm
-        ("b", "rppd", "vss", None, 1),                            # pi2 common-mode return
+        ("a4", "rppd", "x4_ao{s}", None, 1),                      # pi4 output shunt arm, metal2 up to the pad row
+        ("a2", "rppd", "x2_ai{s}", None, 1),                      # pi2 input shunt arm, likewise
+        ("cm", "rppd", "vss", None, 1),                           # pi2 common-mode return
     ],
     "out{s}": [
-        ("sw2", "sg13_lv_nmos", "m4{s}", None, 1),
-        ("rs2", "rppd", "m4{s}", None, 1),
-        ("o", "rppd", "x2_ao{s}", None, 1),                       # pi2 output shunt arm
-        ("sw1", "sg13_lv_nmos", "out{t}", 4.08e-6, 1),            # 1 dB shunt switch, across the pair
-        ("sw05", "sg13_lv_nmos", "out{t}", 2.04e-6, 1),           # 0.5 dB shunt switch
-        ("sh1", "rppd", "vss", None, 1),                          # the two shunt cells' common-mode returns,
-        ("sh05", "rppd", "vss", None, 1),                         # equal devices, one each
-    ],
+        ("sw", "sg13_lv_nmos", "m4{s}", None, 1),
+        ("r", "rppd", "m4{s}", None, 1),
+        ("ft", "rppd", "x2_ao{s}", None, 1),                      # pi2 output shunt arm, metal2 to the bus foot
+        ("f", "sg13_lv_nmos", "out{t}", 3.6e-6, 1),               # 1 dB shunt switch, across the pair
+        ("f", "sg13_lv_nmos", "out{t}", 1.8e-6, 1),               # 0.5 dB shunt switch
+        ("ft", "rppd", "vss", None, 2),                           # the two fine bits' common-mode returns,
+    ],                                                            # metal2 to the bus foot
 }
 
 # net: the nodes that share its wiring capacitance (the taps: their switch node)
-CAPS = {"m4{s}": ["", "b"], "out{s}": ["o", "r", "sh1", "sh05"]}
+CAPS = {**{f"{cell}_m{{s}}": ["", "c"] for cell in ("x16a", "x16b", "x8")},
+        "m4{s}": ["", "ft", "c2", "d"], "out{s}": ["sw", "ft", "r", "f"]}
 
 
 class TableError(Exception):

@@ -1,8 +1,8 @@
-"""The wiring-inductance trial: sparam and steps with and without the core's top-metal L.
+"""The wiring-inductance trial: sparam, steps and func with and without the core's top-metal L.
 
 Writes a scratch copy of signoff/giastep.toml in the run folder whose core is the L netlist
 (scripts/wiring_inductance.py) as its schematic and has no layout or extracted key (signoff takes
-no L in an extracted view), then runs `signoff sim CONFIG sparam steps --corner C --samples 0` on
+no L in an extracted view), then runs `signoff sim CONFIG sparam steps func --corner C --samples 0` on
 that copy and on signoff/giastep.toml at each corner, one corner at a time, and prints the figures
 side by side. Outside CI: make wiring-inductance.
 
@@ -16,7 +16,8 @@ from pathlib import Path
 
 CONFIG = Path("signoff/giastep.toml")
 FIGURES = [("sparam", "il_ref_db"), ("sparam", "rms_amp_db"), ("sparam", "rms_phase_deg"), ("sparam", "s11_db"),
-           ("sparam", "s22_db"), ("steps", "step_min_db"), ("steps", "step_max_db")]
+           ("sparam", "s22_db"), ("steps", "step_min_db"), ("steps", "step_max_db"), ("func", "code_err_db")]
+BENCHES = sorted({bench for bench, _ in FIGURES}, key=[b for b, _ in FIGURES].index)
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
@@ -37,13 +38,13 @@ def figures(stdout):
     out = {}
     for line in stdout.splitlines():
         m = LINE.match(line.strip())
-        if m and m.group(1) in ("sparam", "steps"):
+        if m and m.group(1) in BENCHES:
             out[(m.group(1), m.group(2))] = {k: float(v) for k, v in re.findall(r"(\w+)=([-+\d.eE]+)", m.group(3))}
     return out
 
 
 def run(config, corner, out, log):
-    cmd = ["signoff", "sim", str(config), "sparam", "steps", "--corner", corner, "--samples", "0", "-j", "2",
+    cmd = ["signoff", "sim", str(config), *BENCHES, "--corner", corner, "--samples", "0", "-j", "3",
            "--out", str(out)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     log.write(f"$ {' '.join(cmd)}\n{p.stdout}{p.stderr}exit {p.returncode}\n\n")

@@ -59,9 +59,62 @@ def test_device_not_in_the_table_fails():
 
 def test_core_table_is_a_tree_for_every_net():
     table = wi.expand()
-    assert len(table) == 18                                          # tap1..tap7, m4, out: p and n
+    assert len(table) == 24                                          # tap1..tap7, three t-arm midpoints, m4, out: p and n
     for net, (segs, devs, caps) in table.items():
         assert all(um > 0 for _, _, um, _ in segs)
+
+
+# the core's own table on a cut of the redrawn core: the shared bus m4, the output pin, x8's midpoint
+TAIL = ("m4{s}", "out{s}", "x8_m{s}")
+
+
+def run_tail(lines):
+    table = wi.expand({k: wi.SEGMENTS[k] for k in TAIL}, {k: wi.DEVICES[k] for k in TAIL}, wi.CAPS)
+    return wi.insert(lines, wi.L_PER_UM, table)
+
+
+def path_l(inductors, net, node):
+    """series L from the net's pin or root to one of its nodes"""
+    up = {b: (a, val) for n, a, b, _, val in inductors if n == net}
+    total = 0.0
+    while node:
+        node, val = up[node]
+        total += val
+    return total
+
+
+def test_redrawn_output_half_lands_between_the_right_devices():
+    lines, inductors = run_tail(open(CASES / "wiring_tail.spice").readlines())
+    dev = devices(lines)
+    assert dev["X5"] == ["outp_wsw", "x2_gsep", "m4p", "vss"]        # pi2's series switch: the shared bus is m4's root
+    assert dev["X69"] == ["m4p", "x4_gsep", "tap7p", "vss"]          # pi4's meets it there, no L between the two
+    assert dev["X392"] == ["m4p_wrs2", "outp_wr", "vss"]             # pi2's series resistor, a pad row each side
+    assert dev["X76"] == ["tap7p", "m4p_wrs4", "vss"]
+    assert dev["X64"][0] == "m4p_wa4" and dev["X275"][0] == "m4p_wa2" and dev["X485"][0] == "m4p_wcm"
+    assert dev["X239"] == ["outn_wf", "x1_gs", "outp_wf", "vss"]     # the fine bits across the pair at the column's foot
+    assert dev["X9"] == ["outp_wf", "x05_gs", "outn_wf", "vss"]
+    assert dev["X20"][0] == "outp_wft" and dev["X323"][1] == dev["X337"][1] == "outp_wft"
+    assert dev["X89"] == ["x8_mp_wc", "x8_sp"] and dev["X437"] == ["x8_mn_wc", "x8_sn"]
+    assert dev["X496"][1] == dev["X519"][0] == "x8_mp"               # the t arms and shunt resistor on the bar
+    um = wi.L_PER_UM
+    assert path_l(inductors, "outp", "f") == pytest.approx((6.37 + 15.53 + 18.91) * um)
+    assert path_l(inductors, "outn", "sw") == pytest.approx(12.74 / 12 * um)
+    assert path_l(inductors, "m4p", "a4") == pytest.approx((5.27 + 11.38 + 4.12 + 4.15 + 2.23 + 5.47) * um)
+    assert path_l(inductors, "m4n", "rs2") == pytest.approx((5.27 + 11.38 + 5.70) * um)
+    assert path_l(inductors, "x8_mp", "c") == pytest.approx((3.38 + 17.64 / 3) * um)
+    assert len(inductors) == 2 * (8 + 5 + 1)
+    caps = {ln.split()[0]: ln.split()[1:] for ln in lines if ln.startswith("Cw")}
+    assert len([c for c in caps if c.startswith("Cw405_")]) == 16     # m4 to out: four nodes by four
+    assert caps["Cw965_01"] == ["vss", "x8_mp_wc", "4.96054e-15"]
+
+
+def test_redrawn_output_half_missing_fine_bit_fails():
+    lines = [ln for ln in open(CASES / "wiring_tail.spice") if not ln.startswith("X9 ")]
+    with pytest.raises(wi.TableError, match="outp: entry f .*found 0 of 1"):
+        run_tail(lines)
+    lines = [ln.replace("w=1.8e-06", "w=2e-06") for ln in open(CASES / "wiring_tail.spice")]
+    with pytest.raises(wi.TableError, match="X9 "):                  # sh05 is told from sh1 by its width
+        run_tail(lines)
 
 
 def test_trial_config_lists_the_l_netlist_as_the_core_schematic():
@@ -72,6 +125,8 @@ def test_trial_config_lists_the_l_netlist_as_the_core_schematic():
     core = [c for c in cfg["cell"] if c["name"] == "core"]
     assert core == [{"name": "core", "schematic": ["build/wiring/core_l.spice"]}]
     assert cfg["bench"] == tomllib.loads(text)["bench"]
-    out = "sparam ss_hot: il_ref_db=4.631, s22_db=-8.4418\nsteps ss_hot: step_min_db=0.4293\nrow s11, met\n"
+    out = ("sparam ss_hot: il_ref_db=4.631, s22_db=-8.4418\nsteps ss_hot: step_min_db=0.4293\n"
+           "func ss_hot: code_err_db=1.48\nrow s11, met\n")
     assert wiring_trial.figures(out) == {("sparam", "ss_hot"): {"il_ref_db": 4.631, "s22_db": -8.4418},
-                                         ("steps", "ss_hot"): {"step_min_db": 0.4293}}
+                                         ("steps", "ss_hot"): {"step_min_db": 0.4293},
+                                         ("func", "ss_hot"): {"code_err_db": 1.48}}
