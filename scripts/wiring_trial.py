@@ -2,9 +2,9 @@
 
 Writes a scratch copy of signoff/giastep.toml in the run folder whose core is the L netlist
 (scripts/wiring_inductance.py) as its schematic and has no layout or extracted key (signoff takes
-no L in an extracted view), then runs `signoff sim CONFIG sparam steps func --corner C --samples 0` on
-that copy and on signoff/giastep.toml at each corner, one corner at a time, and prints the figures
-side by side. Outside CI: make wiring-inductance.
+no L in an extracted view), then runs `signoff sim CONFIG sparam steps func --corner C1,C2 --samples 0` on
+that copy and on signoff/giastep.toml, every corner in one run so that signoff keeps its cores busy
+past the long func transient, and prints the figures side by side. Outside CI: make wiring-inductance.
 
     python3 scripts/wiring_trial.py build/wiring/core_l.spice build/wiring --corners ss_hot,ff_cold
 """
@@ -43,8 +43,8 @@ def figures(stdout):
     return out
 
 
-def run(config, corner, out, log):
-    cmd = ["signoff", "sim", str(config), *BENCHES, "--corner", corner, "--samples", "0", "-j", "3",
+def run(config, corners, out, log):
+    cmd = ["signoff", "sim", str(config), *BENCHES, "--corner", corners, "--samples", "0", "-j", "3",
            "--out", str(out)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     log.write(f"$ {' '.join(cmd)}\n{p.stdout}{p.stderr}exit {p.returncode}\n\n")
@@ -64,12 +64,12 @@ def main(argv=None):
     scratch.write_text(scratch_config(CONFIG.read_text(), a.netlist))   # its paths are the project root's
     status, rows = 0, []
     with open(out / "trial.log", "w") as log:
+        got = {}
+        for label, config in (("with L", scratch), ("without L", CONFIG)):
+            rc, figs = run(config, a.corners, out / ("base" if config == CONFIG else "wiring_l"), log)
+            status |= rc != 0 and not figs
+            got[label] = figs
         for corner in a.corners.split(","):
-            got = {}
-            for label, config in (("without L", CONFIG), ("with L", scratch)):
-                rc, figs = run(config, corner, out / f"{'base' if config == CONFIG else 'wiring_l'}_{corner}", log)
-                status |= rc != 0 and not figs
-                got[label] = figs
             for bench, name in FIGURES:
                 a0 = got["without L"].get((bench, corner), {}).get(name)
                 a1 = got["with L"].get((bench, corner), {}).get(name)

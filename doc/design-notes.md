@@ -411,3 +411,27 @@ ff_cold: the smallest step 0.354 -> 0.312 dB and RMS amplitude error 1.14 -> 1.1
 RMS amplitude at 6 GHz 0.87 -> 0.99 dB. The same netlist with 1e-18 H an um gave the baseline's
 figures to the last digit, so the split of nets and capacitors changes nothing by itself. The
 ten-seed rows and the other benches were not run with the L.
+
+**The segment table stopped on the redrawn core.** `make wiring-inductance` failed at once with
+"X9 (sg13_lv_nmos, outp to outn, w=1.8e-06) is in no entry of outp". Cause: the table was written
+from the old layout: the 41 um join from the 4 dB to the 2 dB cell, the 75 um output run, and the fine bits'
+4.08 and 2.04 um switches. The redraw and the re-trim replaced all three. Fix: m4 and out rewritten
+from `layout/core.py` as drawn. m4 is the bus that pi4 and pi2 share, with the two resistors, two
+arms and pi2's return on a TopMetal1 column under its foot: 40.4 um a line, was 90.6. out is pi2's
+output bus, the pin at its centre, with the fine bits' column under it: 44.8 um, was 175.9. Each
+bt8's TopMetal1 lead to its shunt capacitor's top plate was in no entry and is added (9.3 um). The
+tests run these entries on a cut of the redrawn core's netlist.
+
+**With 721 pH of wiring L on the redrawn core every row held at ss_hot and ff_cold** (`make
+wiring-inductance`: 92 inductors at 0.94 pH/um; sparam, steps and func, nominal). The redraw took
+the output run's capacitance off the output node. S22 is now -12.1 to -12.4 dB with or without the
+L, so the L no longer buys output match (it did before, -8.44 -> -9.71 dB). RMS phase falls from
+9.7 to 6.5 deg (ss_hot) and from 8.6 to 5.0 deg (ff_cold). The cost is at ff_cold, 10 GHz: the RMS
+amplitude error rises from 0.84 to 1.06 dB (limit 1.2), almost all of it from the bridged-T bits.
+The 16 dB bit's error at 10 GHz goes from 0.71 to 0.92 dB and the 8 dB bit's from 0.32 to 0.39 dB.
+Over the sequencer, func's code error rises from 1.16 to 1.30 dB (limit 1.5). With ten seeds and
+the L, the steps at 6 GHz run from 0.234 dB (ff_cold) to 0.708 dB (ss_hot), and the RMS amplitude
+error at 6 GHz reaches at most 0.84 dB.
+A run meant to tell the capacitor-plate leads' share from the rest (sparam at ff_cold, the same
+netlist without the midpoint entries) failed its operating point ("timestep too small"). It was
+not pursued, so the share is not known.
