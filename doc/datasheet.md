@@ -48,45 +48,47 @@ The sequencer is placed and routed by the kit's OpenROAD flow at the slow (1.08 
 
 ## Results
 
-Extracted: the sign-off run of revision 0550c96 (`.ci/run` in a clean clone, 8 cores): the core as
-Magic's extraction of `layout/core.py` with each transistor's fingers merged (`make extracted`),
-ronref and the routed sequencer's kit cells as schematics. Schematic: `signoff sim
-signoff/giastep.toml steps sparam --schematic --samples 0` at the four corners, same cells (the cells
-are trimmed for the extracted core, so the schematic is off-centre). Model: `make model-records
-CORNER=tt|ss_hot|ff_cold` on the same circuits. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs
-passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs); ten fixed mismatch seeds.
+Extracted: the sign-off run of revision 6784abf (`.ci/run` in a clean clone with an empty HOME,
+8 cores): the core as Magic's extraction of `layout/core.py` with each transistor's fingers merged
+(`make extracted`), L1 to L5 lumped at Q 10, ronref and the routed sequencer's kit cells as
+schematics (signoff's table calls such a mixed netlist "schematic"). Corners: tt (1.2 V, 27 C),
+ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs);
+ten fixed mismatch seeds. The schematic is no longer the design point (every cell is trimmed on the
+extracted core) and was not run again. The targets are the project's own margins inside the limits.
 
-| row | limit | extracted, tt | extracted, worst corner | schematic, tt / worst | verdict (extracted) |
+| row | limit | target | extracted, tt | extracted, worst corner | verdict |
 |---|---|---|---|---|---|
-| reference insertion loss, 0.1-10 GHz | <= 7 dB | 4.10 dB | 4.63 dB (ss_hot) | 3.49 / 3.86 dB (ss_hot) | met |
-| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | 0.63 dB | 1.14 dB (ff_cold, 0.1 GHz) | 0.72 / 1.24 dB (ff_cold) | met |
-| RMS phase error, 0.1-10 GHz | <= 15 deg | 10.75 deg | 11.23 deg (ss_hot) | 4.07 / 4.56 deg (ss_hot) | met |
-| differential S11, every state | <= -9 dB | -13.68 dB | -12.34 dB (ss_hot) | -10.32 / -9.20 dB (ff_cold) | met |
-| differential S22, every state | <= -9 dB | -8.72 dB | -8.44 dB (ss_hot) | -8.88 / -8.83 dB (ss_cold) | **not met** (pending) |
-| smallest step at 6 GHz | >= 0.15 dB | 0.453 dB | 0.354 dB (ff_cold) | 0.311 / 0.156 dB (ff_cold) | met |
-| largest step at 6 GHz | <= 0.85 dB | 0.602 dB | 0.755 dB (ss_cold) | 0.640 / 0.700 dB (ff_cold) | met |
-| steps, ten seeds at tt | 0.15 to 0.85 dB | 0.382 / 0.699 dB | | not run | met |
-| steps, ten seeds at ss_hot and ff_cold (project rows) | 0.15 to 0.85 dB | | 0.295 (ff_cold) / 0.709 dB (ss_hot) | not run | met |
-| RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | 0.43 dB worst seed | | not run | met |
-| wake-up after power-down | 0 to 50 ns | 22.4 ns | 23.4 ns (ss_cold and ss_hot; ss_cold from the clean-clone run of 2eec7b2, where wake may run 90 minutes and took 51) | not run | met |
-| static supply current, any state | <= 10 uA | 3.56 uA | (tt only) | not run | met |
-| switch gates at the wrong level (`gate_map`) | 0 | 0 | (tt only) | not run | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | 0.58 dB | 1.48 dB (ff_cold) | not run | met, 0.02 dB of room |
-| input P1dB at 6 GHz (stretch) | >= 5 dBm | 11.5 dBm | 11.1 dBm (ff_cold) | not run | met |
-| ronref phase margin, lower of its two loops | >= 45 deg | 65.8 deg | 64.4 deg (ff_cold) | | met |
-| ronref start-up | <= 10 us | 4.2 us | 5.3 us (ss_hot) | | met |
-| ronref current, droop (project rows) | <= 3 uA, <= 1 % | 2.28 uA, 0.42 % | 2.31 uA (ss_hot), 0.46 % (ss_cold) | | met |
-| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | -0.001 dB | +0.003 dB (ss_hot) | | met |
-| sequencer bench: failures, checked cycles, reset unknowns | 0, >= 1000, 0 | 0, 2575, 0 | (RTL, Icarus) | | met |
-| sequencer after routing: setup, hold slack, violations | >= 0, >= 0, 0 | 5.25 ns, 0.26 ns, 0 | (slow and fast Liberty, 5 % derate) | | met |
-| drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | 0 errors, match | every corner met (`signoff/core.toml`) | | met |
-| drawn core: wiring capacitance | 15 fF a node, 120 fF a line | 1551 fF in all; worst nodes m4p/m4n 83 fF, outp 72 fF, taps 40 fF | | | **over budget** (pending) |
+| reference insertion loss, 0.1-10 GHz | <= 7 dB | <= 4.5 dB at ss_hot | 3.80 dB | 4.32 dB (ss_hot) | met, target met |
+| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | <= 1.0 dB | 0.39 dB | 0.84 dB (ff_cold) | met, target met |
+| RMS phase error, 0.1-10 GHz | <= 15 deg | <= 11 deg | 8.98 deg | 9.70 deg (ss_hot) | met, target met |
+| differential S11, every state | <= -9 dB | <= -10 dB | -13.27 dB | -12.02 dB (ss_hot) | met, target met |
+| differential S22, every state | <= -9 dB | <= -10 dB | -12.63 dB | -12.12 dB (ss_hot) | met, target met |
+| smallest step at 6 GHz | >= 0.15 dB | >= 0.3 dB | 0.439 dB | 0.302 dB (ff_cold) | met, target met |
+| largest step at 6 GHz | <= 0.85 dB | <= 0.7 dB | 0.632 dB | 0.695 dB (ss_cold) | met, target met |
+| steps, ten seeds at tt | 0.15 to 0.85 dB | | 0.415 / 0.674 dB | | met |
+| steps, ten seeds at ss_hot, ss_cold and ff_cold (project rows) | 0.15 to 0.85 dB | | | 0.251 dB (ff_cold) / 0.769 dB (ss_cold) | met |
+| RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | | 0.31 dB worst seed | | met |
+| wake-up after power-down | 0 to 50 ns | <= 30 ns | 22.4 ns | 23.3 ns (ss_cold) | met, target met |
+| static supply current, any state | <= 10 uA | | 2.98 uA | (tt only) | met |
+| switch gates at the wrong level (`gate_map`) | 0 | | 0 | (tt only) | met |
+| whole circuit through the sequencer, code error | <= 1.5 dB | <= 1.3 dB | 0.35 dB | 1.18 dB (ss_hot; code 63 reads 30.32 dB there and 32.66 dB at ff_cold) | met, target met |
+| input P1dB at 6 GHz (stretch) | >= 5 dBm | | 10.6 dBm | 10.2 dBm (ff_cold) | met |
+| ronref phase margin, lower of its two loops | >= 45 deg | | 64.5 deg | 64.5 deg (tt) | met |
+| ronref start-up | <= 10 us | | 4.5 us | 5.7 us (ss_hot) | met |
+| ronref current, droop (project rows) | <= 3 uA, <= 1 % | <= 3 uA | 2.03 uA, 0.56 % | 2.07 uA (ss_hot), 0.64 % (ss_cold) | met |
+| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | | +0.0004 dB | +0.0015 dB (ff_cold) | met |
+| sequencer bench: failures, checked cycles, reset unknowns | 0, >= 1000, 0 | | 0, 2575, 0 | (RTL, Icarus) | met |
+| sequencer after routing: setup, hold slack, violations | >= 0, >= 0, 0 | | 5.25 ns, 0.26 ns, 0 | (slow and fast Liberty, 5 % derate) | met |
+| drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | | 0 errors, match | every corner met (`signoff/core.toml`) | met |
+| drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | about 1400 fF in all; m4p/m4n 64 fF, outp 49 fF, taps 40 fF | | **over budget** (pending) |
+| crossings of the ranges, steps (outside CI) | 0.15 to 0.85 dB | | | -0.026 dB (ss, bcs, 1.08 V, 85 C); 0.921 dB (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
 
-Model figures (`make model-records`): RMS amplitude error 0.64 dB (tt, 0.1 GHz), 0.71 dB (ss_hot,
-7.8 GHz), 1.15 dB (ff_cold, 0.1 GHz); RMS phase error 10.5 to 11.3 deg at 10 GHz; noise figure of
-the reference state 2.3 to 3.6 dB at tt over 0.1 to 10 GHz (1.8 to 4.6 dB over the three corners).
-The steps are held at 6 GHz; at 10 GHz the model gives a largest step of 1.09 dB at tt and at 0.1 GHz
-a smallest of 0.09 dB at ss_hot (`step_error.csv`).
+Model figures (`make model-records`, the same circuits; `make datasheet` in the same clone): RMS
+amplitude error 0.38 dB (tt, 10 GHz), 0.69 dB (ss_hot, 0.5 GHz), 0.84 dB (ff_cold, 10 GHz); RMS phase
+error 8.6 to 9.7 deg at 10 GHz; noise figure of the reference state 2.4 to 3.8 dB at tt over 0.1 to
+10 GHz (1.9 to 4.8 dB over the three corners). The steps are held at 6 GHz; at 10 GHz the model gives a
+largest step of 0.89 dB at tt and 0.96 dB at ss_hot, and at 0.1 GHz a smallest of 0.16 dB at ff_cold
+(`step_error.csv`).
 
 ## Plots
 
@@ -118,15 +120,12 @@ frequency. Each file says that it holds model figures.
 
 Each is a row of `signoff/pending`, printed by every sign-off run.
 
-- **S22 is not met on the extracted core**: -8.44 to -8.72 dB at 9 to 10 GHz against -9 dB, at every
-  corner (sign-off run above). The output half (pi4, pi2, the fine bits) carries about 80 fF of
-  wiring on its inner node and 70 fF on the output node; L4 at 680 and 800 pH did not reach it
-  (`doc/attempts/s22-1.md`, `s22-2.md`).
-- **The drawn core is over its parasitic budgets**: 1551 fF of wiring in all against 15 fF a node
-  and 120 fF a line; 40 to 83 fF on each tap and inner node; series-switch terminals estimated at
-  0.26 to 0.37 ohm against 0.1 ohm (a run with 0.25 ohm added at every terminal, ss_hot, still
-  gave 0.43 to 0.64 dB steps); substrate ties one column at each switch's end.
-- **One crossing of the ranges is not mended**: at ss transistors with bcs passives, 1.08 V,
-  -40 C, the steps bench's operating point fails on the schematic.
-- **ronref draws 3.2 to 3.7 uA at the hot crossings** (ff and ss with bcs passives, 85 C), over its
-  3 uA share of the static budget; the whole circuit's static current stays within its 10 uA.
+- **The drawn core is over its parasitic budgets**: about 1400 fF of wiring in all against 15 fF a node
+  and 120 fF a line; 64 fF on the node between the 4 dB and 2 dB cells, 49 fF on the output and about
+  40 fF on each tap; series-switch terminals estimated at 0.20 to 0.37 ohm against 0.1 ohm; substrate
+  ties one column at each switch's end. The output half is redrawn, the rest is not.
+- **Four crossings of the ranges miss the step rows** on the extracted core, where transistors and
+  resistors take opposite corners: smallest step -0.026 dB (ss, bcs, 1.08 V, 85 C), 0.073 dB (ss, bcs,
+  1.08 V, -40 C) and 0.016 dB (ff, bcs, 1.08 V, 85 C), largest step 0.921 dB (ff, wcs, 1.32 V, -40 C).
+  The bridged-T bits follow the transistors and the fine bits follow rppd (`doc/review.md`,
+  Crossings).

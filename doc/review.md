@@ -3,7 +3,8 @@
 Each finding of the plan's review (`doc/design_review.rst`) with the test or run that answers it
 and what that run gave. The rows D1 to R1 keep the figures of the first landing, from the schematic
 with estimated wire loads; the rows K1 to K5 and R2 are from the runs they name, K1 and R2 on the
-cells as trimmed on the extracted core. "Sign-off run" in
+cells as trimmed on the extracted core; the rows E1 to E7 are from the runs they name, on the cells
+as re-trimmed with L5. "Sign-off run" in
 rows D1 to R1 is `signoff run signoff/giastep.toml` from `.ci/run` in a fresh clone of revision 045a186, at the
 four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -40 C wcs; ff_cold
 1.32 V -40 C bcs) and ten fixed mismatch seeds at tt where a row asks for them.
@@ -28,28 +29,37 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`; sign-off run of 0550c96, extracted core | met: no wrong gate, 3.56 uA at tt; `idle_post` reads the gate nets by the extracted core's flat names (`v(xcore.x16a_gsh)`); the planted swap gives 128 wrong gates and fails `gate_map` |
 | K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
 | K5 | `layout/core.py` reads every device size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout extracted"`; a layout fault `layout_x8_on_b3` caught by lvs; sign-off run of 0550c96 | met: the giastep faults check passed 4 of 4 (`pi2_shunt_at_pi4` gives step_max 1.22 to 1.39 dB on the rebuilt extracted core, `model_l3_at_tap6` a model delta of -2.39 to -3.73 dB, `seq_pd_on_clock` 480 failures in `seq_tb`, `seq_b4_b2_swapped` 128 wrong gates) and the core's 1 of 1 (`layout_x8_on_b3` fails lvs) |
+| E1 | L5 = 300 pH at Q 10 (`circuits/chain.sp`, the model's `l5`), the output half redrawn, every cell re-trimmed on the extracted core (`doc/design-notes.md`, `doc/attempts/s22-3.md`); the sign-off run of 6784abf, four corners, ten seeds where a row asks | met: S22 -12.12 dB (ss_hot) to -12.79 dB, S11 -12.02 to -14.12 dB; `func` 1.18 dB at ss_hot and 1.16 dB at ff_cold (code 63 at 30.32 and 32.66 dB; 1.77 dB with L5 and the old trim); steps 0.302 to 0.695 dB nominal over the four corners, 0.251 (ff_cold) to 0.769 dB (ss_cold) over the thirty seeds at the extremes; RMS amplitude error 0.84 dB, RMS phase 9.70 degrees, reference loss 4.32 dB at ss_hot. Every budget-table target of the extracted core is met but the wiring (`layout-budget`). Not re-run: K2's 0.25 ohm a terminal with the new trim |
+| E2 | KLU in both configurations after every bench at tt and ss_cold was run with each solver (identical figures but `idle`'s worst current, 3.5627 against 3.5636 uA); faults aimed at `step_max_tt` and `model_agree_tt`; `idle` at 1 ns steps; the operating-point share of `steps` measured; the table below from the clean-clone `.ci/run` of 6784abf | met: 23.3 minutes of wall time and 128 CPU-minutes (user and system time of `.ci/run` and its children, `/usr/bin/time`), every fault and both configurations included; the longest bench-corner run is `wake` at ff_cold, 9.2 minutes. The operating points are the whole of a `steps` run (38.7 s against 38.5 s with the `sp` analyses left out) and were not cut. On 2 cores the same work is about 64 minutes |
+| E3 | the drawn inductors | open: belongs to the drawn inductors and their EM-fitted model |
+| E4 | the 13 GHz band | open: belongs to the 13 GHz band |
+| E5 | drawn ronref and the macro | open: belongs to the drawn ronref and the macro |
+| E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` on the redrawn core: 92 series inductors, 721 pH a line in all at 0.94 pH/um, as the core's netlist, at ss_hot and ff_cold, nominal and ten seeds of `steps` (cells as signed off, with the five-sink ronref) | met: every row holds. 0.94 pH/um and 1.67 mohm/um a line, an upper bound (the ports' end closures are inside it). With the L at ss_hot: S22 -12.13 dB, RMS phase 6.49 degrees (9.70 without), `func` 1.08 dB (1.18). At ff_cold: RMS amplitude error 1.06 dB (0.84 without), `func` 1.30 dB (1.16), smallest step 0.285 dB (0.302); ten seeds 0.234 to 0.708 dB |
+| E7 | ss_cold in `step_min_mismatch_extremes` and `step_max_mismatch_extremes`; the sign-off run of 6784abf | met: at ss_cold the ten seeds give 0.385 to 0.439 dB (smallest) and 0.642 to 0.769 dB (largest); before the re-trim they gave 0.690 to 0.837 dB |
 
 ## Bench times
 
-Wall time of each run, from the file times of the sign-off run of 0550c96 (`.ci/run` in a clean
-clone, 8 cores, eight runs at a time, one thread each), with the core extracted (fingers merged).
+Wall time of each run in the clean-clone `.ci/run` of 6784abf (8 cores, signoff running eight
+at a time, one thread each, the machine running nothing else), from the file times of each run's
+folder. The whole `.ci/run` took 23.3 minutes and 128 CPU-minutes (`/usr/bin/time`), within the
+30-minute and 150 CPU-minute budget.
 
-| bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| sparam (64 states, 100 frequencies) | 120 s | 120 s | 233 s | 126 s |
-| steps (64 states at 6 GHz; each of the thirty seeds 78 to 89 s) | 103 s | 107 s | 209 s | 116 s |
-| func | 206 s | 222 s | 1007 s | 256 s |
-| wake (two runs) | 690 s | 683 s | over 1800 s, stopped at signoff's 30 minutes; 3033 s in the run of 2eec7b2, which allows 90 | 780 s |
-| idle | 634 s | | | |
-| p1db | 119 s | 147 s | 208 s | 131 s |
-| model (blocks and the 64-state chain) | 131 s | 129 s | 257 s | 140 s |
-| ronref_loop, ronref_start, ronref_dc, ronref_droop | 12, 14, 6, 19 s | 9, 16, 6, 19 s | 10, 18, 8, 31 s | 10, 12, 7, 18 s |
-| seq_tb, seq_flow (no corner) | 1 s, 44 s | | | |
+| bench | tt | ss_hot | ss_cold | ff_cold | CPU-minutes |
+|---|---|---|---|---|---|
+| `sparam` (64 states, 100 frequencies) | 69 s | 47 s | 79 s | 71 s | 4.5 |
+| `steps`, nominal | 65 s | 52 s | 79 s | 76 s | 4.5 |
+| `steps`, ten seeds each at tt, ss_hot, ss_cold, ff_cold | 39 to 52 s | 31 to 45 s | 52 to 82 s | 52 to 79 s | 35.5 |
+| `func` | 162 s | 153 s | 160 s | 152 s | 10.5 |
+| `wake` (two runs) | 536 s | 543 s | 526 s | 554 s | 36.0 |
+| `idle` | 274 s | | | | 4.6 |
+| `p1db` | 65 s | 87 s | 73 s | 65 s | 4.8 |
+| `model` | 76 s | 62 s | 102 s | 90 s | 5.5 |
+| `ronref_loop`, `ronref_start`, `ronref_dc`, `ronref_droop` | 2, 13, 2, 14 s | 2, 12, 2, 11 s | 3, 13, 3, 15 s | 2, 13, 3, 20 s | 2.1 |
+| `seq_tb`, `seq_flow` (no corner) | 1 s, 55 s | | | | 0.9 |
+| faults: `pi2_shunt_at_pi4` (`steps` at tt after `make layout extracted`), `seq_b4_b2_swapped` (`idle`), `model_l3_at_tap6` (`model`), `seq_pd_on_clock` (`seq_tb`) | 45 s, 253 s, 53 s, 1 s | | | | 5.9 |
+| `signoff/core.toml`: DRC, LVS, extraction, `steps` on Magic's own netlist, its fault | 10, 4, 3 s; 145 s | 116 s | 198 s | 170 s | 10.8 |
 
-Not met: the aim of 30 minutes for the whole of `.ci/run`. wake at ss_cold alone needs more than
-30 minutes (it now may run 90), so the whole run takes over an hour; transients at ss_cold run four
-to five times slower than at the other corners, for a cause not yet found (`ci-time` in
-`signoff/pending`).
+The rest (set-up, the sequencer's flow in `make`, the layout, pytest) took about 3 CPU-minutes.
 
 ## Crossings
 
