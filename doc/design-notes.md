@@ -303,7 +303,13 @@ crossings): step 47->48 read -0.027 dB at ss with bcs passives, 1.08 V, 85 C, 0.
 1.32 V, -40 C. The cells are trimmed on the extracted core at the four corners, where transistors
 and passives move together; where they move apart the series switches' resistance no longer tracks
 the rppd arms, and the 8 dB bit reads 7.39 dB (ss, bcs, 85 C) to 8.55 dB (ff, wcs, -40 C) in
-`cells`, while the fine bits follow rppd through ronref. Open: the trimmed sizes are fixed.
+`cells`, while the fine bits follow rppd through ronref. Open. No trim mends both cases: the fine
+bits follow rppd's absolute value against the fixed port impedance, which a pad set by resistor
+ratios does not follow, so the bridged-T bits were made to follow the transistors (K1) to move with
+the fine bits at the four corners, and at the crossings the two part. A bridged-T shunt gate on vgh
+would scale the whole pad with rppd and hold the 8 dB bit still, which is K1's failure again. The
+mend is a change of architecture for a reviewed revision of the plan. Before K1's re-centre (bt8's
+shunt switch at 60 um, the schematic) the same crossings gave steps of 0.200 to 0.745 dB.
 
 **rppd printed `V(i1,c) voltage is greater than specified by vmax`** for about 140 core resistors
 at tt, ss_hot and the crossings. r3_cmc's vmax defaults to 9.9e9 V and the kit's card sets none. At

@@ -85,11 +85,10 @@ five-sink one). The `cells` figures are the schematic cells alone.
 | `ronref_dc` | the same | 2.83, 1.77, 3.07, 3.28, 1.76, 2.67 uA (five sinks); 2.57, 1.60, 2.77, 2.95, 1.56, 2.40 uA (four) | met with four sinks (3) |
 
 The steps miss where the transistors and the resistors take opposite corners. The bridged-T bits follow
-the transistors (their series and shunt switches' on-resistance), and the fine bits follow rppd
-through ronref, so the carry steps open or close there; at the four locked corners the two move
-together and the cells are centred on them. The mend would put the bridged-T shunt switches' gates on
-`vgh`, so that their share of the 8 dB step follows rppd too; it changes the drivers' wells, every
-trim and vgh's load, and is not made here. The four crossings stay in `signoff/pending`.
+the transistors (their series and shunt switches' on-resistance), and the fine bits follow rppd's
+absolute value through ronref, so the carry steps open or close there; at the four locked corners the
+two move together and the cells are centred on them. No trim of today's cells mends both (design
+notes); the mend is a change of architecture. The four crossings stay in `signoff/pending`.
 
 `steps`' operating point at ss, bcs, -40 C now converges with KLU (gmin stepping; with the four-sink
 ronref 19 of 65 states take the transient fallback, with figures within 0.0002 dB). `ronref_loop` and
