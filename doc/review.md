@@ -25,7 +25,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | R1 | `idle`: every code loaded through the sequencer, each cell's gate levels compared with its bit in every state and in power-down; the count of wrong gates is the project's row `gate_map` (at most 0), and any wrong gate leaves `idd_static` with no value; planted fault `seq_b4_b2_swapped` | met: no wrong gate in the 64 states and power-down, 3.0 uA worst at tt in the sign-off run. The planted b4/b2 swap gives 128 wrong gates ("state 4: x8.gsh is high") and fails `gate_map`: the sign-off run's faults check passed 2 of 2 |
 | R2 | `signoff run signoff/core.toml` in the sign-off run of 0550c96 | met: DRC clean, LVS match, core_step_min met at the four corners on Magic's own extracted netlist (SIGNOFF PASS for core) |
 | K1 | the project's rows `step_min_mismatch_extremes`, `step_max_mismatch_extremes`, ten seeds at ss_hot and ff_cold, extracted core, in the sign-off run of 0550c96 | met: the smallest step over the twenty runs is 0.295 dB (ff_cold) and the largest 0.709 dB (ss_hot); without mismatch 0.354 to 0.755 dB over the four corners. The carry steps were re-centred at their cause (bt8's shunt switch at 20 um) and every cell trimmed on the extracted core (design notes; `doc/attempts/step_max-2.md`) |
-| K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every series-switch terminal | partly met: with 0.25 ohm added in series at both terminals of all ten series switches of the extracted core (merged fingers), `signoff sim signoff/giastep.toml steps --corner ss_hot` on a scratch copy gave 0.429 to 0.644 dB against 0.435 to 0.646 dB without; the hand estimates are still 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm (`layout-budget` in `signoff/pending`) |
+| K2 | hand estimates beside the terminals in `layout/core.py`; `steps` at ss_hot with 0.25 ohm at every series-switch terminal | partly met: with 0.25 ohm added in series at both terminals of all ten series switches of the extracted core (merged fingers), `signoff sim signoff/giastep.toml steps --corner ss_hot` on a scratch copy gave 0.429 to 0.644 dB against 0.435 to 0.646 dB without; the hand estimates are still 0.26 ohm (bt8), 0.29 ohm (pi4) and 0.37 ohm (pi2) a terminal against 0.1 ohm (`layout-budget` in `signoff/pending`); again on the cells as re-trimmed with L5, with 0.25 ohm at both terminals of the ten series switches in the extracted netlist of the sign-off run of 6784abf (`steps` decks run by hand): 0.417 to 0.642 dB at ss_hot, 0.318 to 0.627 dB at ff_cold and 0.413 to 0.714 dB at ss_cold, against 0.417-0.653, 0.302-0.655 and 0.413-0.695 dB without; the 0.7 dB target is passed by 0.014 dB at ss_cold |
 | K3 | `idle` with the sequencer, core, inductors and ronref at its top level; planted fault `seq_b4_b2_swapped`; sign-off run of 0550c96, extracted core | met: no wrong gate, 3.56 uA at tt; `idle_post` reads the gate nets by the extracted core's flat names (`v(xcore.x16a_gsh)`); the planted swap gives 128 wrong gates and fails `gate_map` |
 | K4 | `chain.sp` includes `ronref.sp`; `signoff run signoff/core.toml`, clean-clone run of 4719b87 (core) or d07fd00 (giastep) | met: the core's configuration lists `core` alone and its `steps` runs |
 | K5 | `layout/core.py` reads every device size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout extracted"`; a layout fault `layout_x8_on_b3` caught by lvs; sign-off run of 0550c96 | met: the giastep faults check passed 4 of 4 (`pi2_shunt_at_pi4` gives step_max 1.22 to 1.39 dB on the rebuilt extracted core, `model_l3_at_tap6` a model delta of -2.39 to -3.73 dB, `seq_pd_on_clock` 480 failures in `seq_tb`, `seq_b4_b2_swapped` 128 wrong gates) and the core's 1 of 1 (`layout_x8_on_b3` fails lvs) |
