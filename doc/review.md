@@ -42,7 +42,9 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 Wall time of each run in the clean-clone `.ci/run` of 6784abf (8 cores, signoff running eight
 at a time, one thread each, the machine running nothing else), from the file times of each run's
 folder. The whole `.ci/run` took 23.3 minutes and 128 CPU-minutes (`/usr/bin/time`), within the
-30-minute and 150 CPU-minute budget.
+30-minute and 150 CPU-minute budget. A second clean-clone run, of af6b1ba (the same circuits and
+benches, later documents), took 25.9 minutes and 141 CPU-minutes, so the room under 150 is about
+ten percent.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|
