@@ -20,8 +20,9 @@ for p or n, serves both.
 """
 
 import argparse
-import re
 import sys
+
+from merge_fingers import NetlistError, value
 
 # one line of the pair, mean over 1-10 GHz from make em-segment: Palace 0.18.1 on gds2palace 0.9.2's
 # SG13G2_FEM_200um.xml, the pair at the core's 87.28 um spacing, 6 um TopMetal1 + TopMetal2, 198 um
@@ -186,11 +187,7 @@ def node_name(net, node):
 
 
 def width(params):
-    v = params.get("w")
-    if v is None:
-        return None
-    m = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", v.lower())
-    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[m.group(2)]
+    return value(params["w"]) if "w" in params else None
 
 
 def parse_device(line):
@@ -265,7 +262,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         lines, inductors = insert(open(a.netlist).readlines(), a.l_per_um)
-    except (OSError, TableError) as e:
+    except (OSError, TableError, NetlistError) as e:
         print(f"wiring_inductance: {e}", file=sys.stderr)
         return 1
     open(a.out, "w").writelines(lines)
