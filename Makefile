@@ -57,15 +57,15 @@ MODEL_RUN = $(MODEL_OUT)/signoff/spec/model/$(CORNER)
 MODEL_SIM = signoff sim signoff/giastep.toml model --corner $(CORNER) --out $(MODEL_OUT)/signoff
 MODEL_REPORT = $(PYTHON) -m model.report
 
-# $(call model_logged,LOG,COMMANDS): the commands' output and exit status in $(MODEL_OUT)/LOG.log
-model_logged = @mkdir -p $(MODEL_OUT); status=0; { $(2); } > $(MODEL_OUT)/$(1).log 2>&1 || status=$$?; \
-	echo "exit $$status" >> $(MODEL_OUT)/$(1).log; cat $(MODEL_OUT)/$(1).log; exit $$status
+# $(call logged,LOG,COMMANDS): the commands' output and exit status in the file LOG, then printed
+logged = @mkdir -p $(dir $(1)); status=0; { $(2); } > $(1) 2>&1 || status=$$?; \
+	echo "exit $$status" >> $(1); cat $(1); exit $$status
 
 model: all
-	$(call model_logged,model,$(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT))
+	$(call logged,$(MODEL_OUT)/model.log,$(MODEL_SIM) && $(MODEL_REPORT) products $(MODEL_RUN) $(MODEL_OUT))
 
 model-records: model
-	$(call model_logged,records,$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT))
+	$(call logged,$(MODEL_OUT)/records.log,$(MODEL_REPORT) records $(MODEL_RUN) $(MODEL_OUT))
 
 # datasheet: the plots in doc/ from the model at three corners and the last sign-off run's wake
 # waveform (make test or make results first)
@@ -139,9 +139,6 @@ WIRING_L ?=
 WIRING_CORNERS ?= ss_hot,ff_cold
 
 wiring-inductance: all
-	@mkdir -p build/wiring
-	@status=0; { $(PYTHON) scripts/wiring_inductance.py build/extracted/core_merged.spice -o build/wiring/core_l.spice \
-		$(if $(WIRING_L),--l-per-um $(WIRING_L)) && \
-		$(PYTHON) scripts/wiring_trial.py build/wiring/core_l.spice build/wiring --corners $(WIRING_CORNERS); } \
-		> build/wiring/wiring-inductance.log 2>&1 || status=$$?; \
-		echo "exit $$status" >> build/wiring/wiring-inductance.log; cat build/wiring/wiring-inductance.log; exit $$status
+	$(call logged,build/wiring/wiring-inductance.log,$(PYTHON) scripts/wiring_inductance.py build/extracted/core_merged.spice \
+		-o build/wiring/core_l.spice $(if $(WIRING_L),--l-per-um $(WIRING_L)) && \
+		$(PYTHON) scripts/wiring_trial.py build/wiring/core_l.spice build/wiring --corners $(WIRING_CORNERS))
