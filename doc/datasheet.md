@@ -129,3 +129,6 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   1.08 V, -40 C) and 0.016 dB (ff, bcs, 1.08 V, 85 C), largest step 0.921 dB (ff, wcs, 1.32 V, -40 C).
   The bridged-T bits follow the transistors and the fine bits follow rppd (`doc/review.md`,
   Crossings).
+- **Not yet built**: the inductors drawn as the kit's `inductor2` with an EM-fitted model (today they
+  are lumped L and R at Q 10), the 0.1-13 GHz rows, ronref's layout, and the assembled macro with its
+  DRC, LVS and LEF abstract.
