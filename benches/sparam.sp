@@ -1,4 +1,4 @@
-giastep sparam: the rf chain in all 64 states, 0.1 to 10 GHz
+giastep sparam: the rf chain in all 64 states, 0.1 to 13 GHz (the locked rows take 0.1 to 10 GHz)
 .include ../circuits/chain.sp
 .include chain_ports.inc
 .param vdd=1.2
@@ -35,7 +35,7 @@ while code < 64
   alter vk2 dc = $&v2
   alter vk1 dc = $&v1
   alter vk0 dc = $&v0
-  sp lin 100 0.1e9 10e9
+  sp lin 130 0.1e9 13e9
   wrdata sparam_{$&code}.dat s_1_1 s_1_3 s_3_1 s_3_3 s_2_1 s_2_3 s_4_1 s_4_3 s_2_2 s_2_4 s_4_2 s_4_4
   setplot const
   destroy all

@@ -1,4 +1,4 @@
-giastep steps: the rf chain in all 64 states at 6 GHz
+giastep steps: the rf chain in all 64 states at 6 GHz (the locked rows) and 12 GHz
 .include ../circuits/chain.sp
 .include chain_ports.inc
 .param vdd=1.2
@@ -35,7 +35,7 @@ while code < 64
   alter vk2 dc = $&v2
   alter vk1 dc = $&v1
   alter vk0 dc = $&v0
-  sp lin 1 6e9 6e9
+  sp lin 3 6e9 12e9
   wrdata sparam_{$&code}.dat s_1_1 s_1_3 s_3_1 s_3_3 s_2_1 s_2_3 s_4_1 s_4_3 s_2_2 s_2_4 s_4_2 s_4_4
   setplot const
   destroy all

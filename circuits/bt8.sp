@@ -23,8 +23,8 @@ xsh sp gshs sn vss sg13_lv_nmos w=22u l=0.13u ng=5           $ ~33 ohm at tt, ha
 xrgs gsh gshs vss rppd w=0.5u l=7.51u b=0                    $ 4 kohm on ~50 fF, 0.2 ns
 
 * phase correction: cmim across each shunt resistor
-xcpp mp sp cap_cmim w=18u l=18u                              $ ~0.5 pF cancels the off series switch's lead and the drawn core's 21 fF across it at 10 GHz
-xcpn mn sn cap_cmim w=18u l=18u                              $ twin of the p line
+xcpp mp sp cap_cmim w=11u l=18u                              $ ~0.30 pF cancels the off series switch's lead and the drawn core's 21 fF across it; 18 um wide (0.5 pF) made the 8 dB step rise 0.33 dB from 6 to 12 GHz
+xcpn mn sn cap_cmim w=11u l=18u                              $ twin of the p line
 
 * common-mode return, 10 kohm a line in each of the seven cells
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm

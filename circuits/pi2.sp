@@ -22,6 +22,12 @@ xpon outn aon vss rppd w=2u l=2.21u b=0                       $ as the input arm
 xsho aop gso aon vss sg13_lv_nmos w=12u l=0.13u ng=3         $ as the input arm
 xrgo gsh gso vss rppd w=0.5u l=19.19u b=0                    $ as the input arm
 
+* phase correction: a cmim across each shunt arm's resistor, top plate on the line
+xcip inp aip cap_cmim w=3u l=3u                              $ ~15 fF: as pi4's, scaled to the 2 dB arm's 300 ohm; 5 um made the 2 dB step rise 10% at 12 GHz
+xcin inn ain cap_cmim w=3u l=3u                              $ twin of the p line
+xcop outp aop cap_cmim w=3u l=3u                             $ as the input arm
+xcon outn aon cap_cmim w=3u l=3u                             $ as the input arm
+
 * common-mode return
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm
 xcmn inn vss vss rppd w=0.5u l=19.19u b=0                    $ twin of the p line

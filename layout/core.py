@@ -451,6 +451,17 @@ def act_len(d):
     return shapes(ly.create_cell("nmos", "SG13_dev", {"w": d["w"], "l": d["l"], "ng": str(int(d["ng"]))}), "act")[0].right
 
 
+def arm_cap(p, d, x, y, strip, ys):
+    """a pi cell's phase-correction cmim, its MIM's corner at (x, y): metal5 (the bottom plate) over to the
+    arm's metal2 strip at height ys, stacked there; returns the top plate's topmetal1 box for the caller's
+    link to the line."""
+    c = um(d["w"])
+    p.place("cmim", x, y, w=d["w"], l=d["l"])
+    p.box("m5", min(x - 0.6, strip[0]), ys, max(x + c + 0.6, strip[1]), ys + 1.5)
+    p.stack("m2", "m5", strip[0], ys, strip[1], ys + 1.5)
+    return (x + 0.11, y + 0.11, x + c - 0.11, y + um(d["l"]) - 0.11)
+
+
 def output(cx, ty):
     """the output half: pi4, then pi2 on pi4's output bus (one bus, m4), the fine bits' switches under pi2's
     output bus, which is the output pin. axis, left to right: pi4's driver and input shunt switch; under pi4's
@@ -557,6 +568,12 @@ def output(cx, ty):
             p.vias(0, *a["bot"])
             xm = xa_ + um(d["w"]) / 2
             p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
+        # the arm caps of pi4's output arm and pi2's input arm, side by side under the pad of m4's bus, each
+        # bottom plate stacked on its arm's metal2 strip, each top plate up on topmetal1 into that pad
+        for xa_, r, d, xc, yc in ((arm4, S4["xpop"], S4["xcop"], arm4 + 1.64, 15.5), (arm2, S["xpip"], S["xcip"], arm2 - 0.46, 16.5)):
+            xm = xa_ + um(r["w"]) / 2
+            t = arm_cap(p, d, xc, yc, (xm - 0.5, xm + 0.5), yc + 0.5)
+            p.box("tm1", t[0] + 0.4, t[3] - 1.0, t[0] + 2.4, dn[1] + 0.6)
         # pi2's series resistor below: its input head up to m4's column (topmetal1 kept 1.7 um off the fine
         # bits' column), its output head on that column. column estimate: 16 um of topmetal1, 3 um wide,
         # 0.1 ohm from the output head to the bus, on a 13 ohm arm.
@@ -582,6 +599,15 @@ def output(cx, ty):
             p.vias(0, *a["bot"])
             xm = xa_ + um(d["w"]) / 2
             p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
+        # their arm caps: pi4's left of its arm's strip, its top plate across on topmetal1 to tap7's column;
+        # pi2's right of the fine bits' column (outp), bottom plate along metal5 to its arm's strip
+        xm = x0i4 + shi4["xa"] / 2 - 1.0 + um(S4["xpip"]["w"]) / 2
+        c4 = um(S4["xcip"]["w"])
+        t = arm_cap(p, S4["xcip"], xm - 0.5 - c4 - 0.6 - 0.2, ty - 8.0, (xm - 0.5, xm + 0.5), ty - 7.0)
+        p.box("tm1", t[0], t[1] + 0.5, x14 + 1.0, t[1] + 2.5)
+        xm = x0o + sho["xa"] / 2 - 1.0 + um(S["xpop"]["w"]) / 2
+        t = arm_cap(p, S["xcop"], col[1] + 1.95, 14.0, (xm - 0.5, xm + 0.5), 14.5)
+        p.box("tm1", col[1] - 1.0, t[1] + 0.3, t[0] + 1.9, t[1] + 2.3)
         # common-mode returns above the line: pi4's beside tap7's bus, the fine bits' beside the output bus
         head4 = cm_return(p, ax4 - 1.2, ty, S4["xcmp"], ax4)
         heads = [cm_return(p, bx2 + 0.8, ty, F1["xcmp"], bx2 - 1.0), cm_return(p, bx2 + 2.8, ty, F2["xcmp"], bx2 - 1.0)]

@@ -24,9 +24,7 @@ def environment():
 
 def transistor_rms_amp_db(folder):
     frequency, _, sdd21, _ = mixedmode.read_states(folder)
-    if frequency.shape != (1,) or abs(frequency[0] - FREQUENCY) > 1:
-        raise MeasurementError(f"the chain was simulated at {frequency}, not at {FREQUENCY:g} Hz")
-    return dict(mixedmode.steps(sdd21))["rms_amp_6g_db"]
+    return dict(mixedmode.steps(sdd21[:, [mixedmode.column_at(frequency, FREQUENCY)]]))["rms_amp_6g_db"]
 
 
 def measure():

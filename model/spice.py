@@ -162,7 +162,7 @@ def chain_deck(header, netlist, defined):
     """The steps bench's deck on the corner's netlist; the header alone sets vdd."""
     body = inline(STEPS_DECK, defined)[1:]
     body = [line for line in body if not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
-    return "\n".join(["giastep model: the transistor chain in all 64 states at 6 GHz, as the steps bench",
+    return "\n".join(["giastep model: the transistor chain in all 64 states at 6 and 12 GHz, as the steps bench",
                       f".include {header}", f".include {netlist}", *body, ".end", ""])
 
 

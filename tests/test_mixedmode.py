@@ -105,14 +105,20 @@ def write_states(folder, frequency, loss_db, phase_deg, s11=0.1, s22=0.1):
 
 
 def test_sparam_post_figures(tmp_path):
-    # reference 3.0 and 3.2 dB; code 5 0.3 dB long and code 9 8 degrees late at both frequencies:
-    # RMS over 64 states 0.3 / 8 dB and 8 / 8 degrees
-    frequency = [1e9, 10e9]
-    loss = np.array([[3.0, 3.2]] * 64) + 0.5 * np.arange(64)[:, None]
-    loss[5] += 0.3
-    phase = np.array([[-10.0, -100.0]] * 64)
-    phase[9] -= 8.0
-    write_states(tmp_path, frequency, loss, phase, s11=0.2, s22=-0.05)
+    # at 1 and 10 GHz: reference 3.0 and 3.2 dB; code 5 0.3 dB long and code 9 8 degrees late:
+    # RMS over 64 states 0.3 / 8 dB and 8 / 8 degrees. At 13 GHz alone the reference loses 5.0 dB,
+    # code 20 is 0.8 dB long and code 30 16 degrees late, and both matches are worse: the locked band's
+    # figures must not see it, the 0.1-13 GHz band's must
+    frequency = [1e9, 10e9, 13e9]
+    loss = np.array([[3.0, 3.2, 5.0]] * 64) + 0.5 * np.arange(64)[:, None]
+    loss[5, :2] += 0.3
+    loss[20, 2] += 0.8
+    phase = np.array([[-10.0, -100.0, -130.0]] * 64)
+    phase[9, :2] -= 8.0
+    phase[30, 2] -= 16.0
+    s11 = np.array([0.2, 0.2, 0.4])
+    s22 = np.array([-0.05, -0.05, 0.3])
+    write_states(tmp_path, frequency, loss, phase, s11=s11, s22=s22)
     status, figures, result = run_post("sparam_post.py", tmp_path)
     assert status == 0, result.stderr
     assert figures["il_ref_db"] == pytest.approx(3.2, abs=1e-4)
@@ -120,21 +126,51 @@ def test_sparam_post_figures(tmp_path):
     assert figures["rms_phase_deg"] == pytest.approx(1.0, abs=1e-4)
     assert figures["s11_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
     assert figures["s22_db"] == pytest.approx(20 * np.log10(0.05), abs=1e-4)
+    assert figures["il_ref_13g_db"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["rms_amp_13g_db"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["rms_phase_13g_deg"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["s11_13g_db"] == pytest.approx(20 * np.log10(0.4), abs=1e-4)
+    assert figures["s22_13g_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
 
 
-def test_steps_post_figures(tmp_path):
-    # code 5 0.3 dB long: steps 0.8 into it and 0.2 out of it
-    loss = 0.5 * np.arange(64)[:, None] + 4.0
-    loss[5] += 0.3
-    write_states(tmp_path, [6e9], loss, np.zeros((64, 1)))
+@pytest.mark.parametrize("frequency", [[1e9, 10e9], [1e9, 9e9, 13e9], [1e9, 10e9, 12.9e9]])
+def test_sparam_post_needs_both_band_edges(tmp_path, frequency):
+    # a sweep that stops at 10 GHz, or has no point at 10 GHz, or stops short of 13 GHz, fails
+    write_states(tmp_path, frequency, 0.5 * np.arange(64)[:, None] + np.zeros(len(frequency)),
+                 np.zeros((64, len(frequency))))
+    status, figures, result = run_post("sparam_post.py", tmp_path)
+    assert status == 1 and figures == {}
+
+
+@pytest.mark.parametrize("worse", ["6 GHz", "12 GHz"])
+def test_steps_post_figures(tmp_path, worse):
+    # at one frequency code 5 is 0.3 dB long (steps 0.8 into it, 0.2 out); at the other code 40 is
+    # 0.1 dB short (steps 0.4 and 0.6): each figure must come from its own frequency
+    loss = 0.5 * np.arange(64)[:, None] + np.array([[4.0, 4.2, 4.5]])
+    big, small = (0, 2) if worse == "6 GHz" else (2, 0)
+    loss[33, 1] += 0.4     # 9 GHz is swept but no figure is taken there
+    loss[5, big] += 0.3
+    loss[40, small] -= 0.1
+    write_states(tmp_path, [6e9, 9e9, 12e9], loss, np.zeros((64, 3)))
     status, figures, result = run_post("steps_post.py", tmp_path)
     assert status == 0, result.stderr
-    assert figures == pytest.approx({"step_min_db": 0.2, "step_max_db": 0.8, "rms_amp_6g_db": 0.0375}, abs=1e-4)
+    at6 = (0.2, 0.8, 0.0375) if worse == "6 GHz" else (0.4, 0.6, 0.0125)
+    at12 = (0.4, 0.6) if worse == "6 GHz" else (0.2, 0.8)
+    assert figures == pytest.approx({"step_min_db": at6[0], "step_max_db": at6[1], "rms_amp_6g_db": at6[2],
+                                     "step_min_12g_db": at12[0], "step_max_12g_db": at12[1]}, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency", [[6e9], [12e9], [6e9, 12e9], [6e9, 9e9, 11e9], [5e9, 9e9, 12e9], [6e9, 9e9, 12e9, 13e9]])
+def test_steps_post_needs_6_and_12_ghz(tmp_path, frequency):
+    write_states(tmp_path, frequency, 0.5 * np.arange(64)[:, None] + np.zeros(len(frequency)),
+                 np.zeros((64, len(frequency))))
+    status, figures, result = run_post("steps_post.py", tmp_path)
+    assert status == 1 and figures == {}
 
 
 @pytest.mark.parametrize("script", ["sparam_post.py", "steps_post.py"])
 def test_posts_fail_on_a_bad_state(tmp_path, script):
-    frequency = [6e9] if script == "steps_post.py" else [1e9, 10e9]
+    frequency = [6e9, 9e9, 12e9] if script == "steps_post.py" else [1e9, 10e9, 13e9]
     write_states(tmp_path, frequency, 0.5 * np.arange(64)[:, None] + np.zeros(len(frequency)),
                  np.zeros((64, len(frequency))))
     (tmp_path / "sparam_17.dat").write_text("")

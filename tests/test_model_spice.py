@@ -1,5 +1,4 @@
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -28,12 +27,11 @@ def write_block(path, s, frequency):
 
 
 def write_state(path, frequency, gain_db):
-    """A steps-bench state file: each line a matched through of the gain."""
-    a = 10 ** (gain_db / 20)
-    values = {name: 0.0 for name in mixedmode.COLUMNS}
-    values["s_2_1"] = values["s_4_3"] = a
+    """A steps-bench state file: each line a matched through of the gain (one, or one a frequency)."""
+    through = 10 ** (np.broadcast_to(np.asarray(gain_db, dtype=float), (len(frequency),)) / 20)
     header = "frequency " + " ".join(f"{name} {name}" for name in mixedmode.COLUMNS)
-    rows = [f"{f:.6e} " + " ".join(f"{values[name]:.12e} 0" for name in mixedmode.COLUMNS) for f in frequency]
+    rows = [f"{f:.6e} " + " ".join(f"{a if name in ('s_2_1', 's_4_3') else 0.0:.12e} 0" for name in mixedmode.COLUMNS)
+            for f, a in zip(frequency, through)]
     Path(path).write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
@@ -177,10 +175,9 @@ def test_chain_deck_is_the_steps_deck_on_the_corner_netlist():
     assert not any(line.lower().startswith(".param vdd") for line in lines)
     assert ".subckt chain rfin_p rfin_n rfout_p rfout_n b5 b4 b3 b2 b1 b0 vdd vss" in deck
     assert ".subckt core" not in deck and ".subckt ronref" not in deck
-    assert "sp lin 1 6e9 6e9" in deck and "portnum 4" in deck
+    assert "sp lin 3 6e9 12e9" in deck and "portnum 4" in deck
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_failing_simulation_fails(tmp_path):
     (tmp_path / "a.sp").write_text("broken\nr1 a 0 1k\nx1 a 0 nothing\n.control\nop\n.endc\n.end\n")
     with pytest.raises(MeasurementError):
@@ -188,9 +185,12 @@ def test_failing_simulation_fails(tmp_path):
 
 
 def test_transistor_chain_figure(tmp_path):
-    # every state 0.5 dB a code with code 5 at 0.3 dB too much: rms = 0.3 / 8
+    # every state 0.5 dB a code; at 6 GHz code 5 is 0.3 dB too much (rms = 0.3 / 8), at 12 GHz code 9 is
+    # 0.6 dB too much (rms 0.6 / 8), which the model's figure at 6 GHz must not see
     for code in range(64):
-        write_state(tmp_path / f"sparam_{code}.dat", [6e9], -(0.5 * code + (0.3 if code == 5 else 0.0)))
+        at6 = -(0.5 * code + (0.3 if code == 5 else 0.0))
+        at12 = -(0.5 * code + (0.6 if code == 9 else 0.0))
+        write_state(tmp_path / f"sparam_{code}.dat", [6e9, 12e9], [at6, at12])
     assert bench.transistor_rms_amp_db(tmp_path) == pytest.approx(0.3 / 8, abs=1e-6)
 
 

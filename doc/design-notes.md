@@ -175,6 +175,33 @@ and the steps 0.30 to 0.70 dB over the four corners (`signoff sim ... steps spar
 (rppd at wcs) while the bridged-T cells read their tt value, so step 15->16 is widest. ss_cold joins
 the corners of both extreme mismatch rows.
 
+## The band to 13 GHz (E4)
+
+**With L5 the bridged-T 8 dB bit rose 1.10 dB over its step at 12 GHz and the RMS phase reached
+13.9 degrees at 13 GHz** (`signoff sim signoff/giastep.toml steps` and `sparam`, ss_hot, extracted
+core, lumped L1 to L5 with L5 300 pH). Cause: bt8's shunt capacitor (18 um x 18 um, ~0.5 pF) was sized
+to cancel the off series switch's lead at 10 GHz and over-cancels above it, so the 8 dB state's loss
+falls from 6 to 12 GHz while the reference state's rises. The pi cells' shunt arms have no
+phase correction, so the 4 dB and 2 dB states lag the reference above 10 GHz. Tries, each at ss_hot
+on the extracted core (step 15->16 at 12 GHz / RMS phase at 13 GHz):
+
+| change | step_max_12g | rms_phase_13g |
+|---|---|---|
+| none | 1.10 dB | 13.9 deg |
+| bt8 shunt cap 12.5 um wide | 0.92 dB | 15.0 deg |
+| L2 to L5 moved by 15 % each way, one at a time | 0.89 to 1.21 dB | 12.8 to 15.1 deg |
+| pi2 arm caps 3 um (schematic chain) | 0.97 dB (from 1.05) | 3.4 deg (from 4.5) |
+| pi2 3 um + pi4 4 um arm caps, bt8 unchanged | 0.80 dB | 9.3 deg |
+| L5 460 pH | S22 over 13 GHz -8.6 dB and RMS amplitude 1.21 dB at ff_cold | |
+
+The schematic chain reads 4.5 deg of RMS phase at 13 GHz against 13.9 on the extracted core, so the
+core's wiring, not the cells' topology, is most of the phase error. Fix: a cmim across each shunt
+arm of pi4 (4 um, ~27 fF) and pi2 (3 um, ~15 fF), top plate on the line, pi4's arms 2 % up and its
+series arm 2 % down to hold its step, and bt8's shunt capacitor 11 um wide (~0.30 pF). At ss_hot the
+steps at 12 GHz then run 0.420 to 0.690 dB and the RMS phase is 8.25 deg over 0.1-10 GHz and 10.98
+deg over 0.1-13 GHz. bt8 at 12 um gave ss_cold's largest 12 GHz step 0.806 dB and at 10 um ss_hot's RMS amplitude error
+0.90 dB; at 11 um they are 0.770 and 0.867 dB.
+
 ## ronref
 
 **An amplifier offset of 9 mV.** Output mirrors ratioed by width (3 um against 1 um at 8 um length)
