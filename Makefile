@@ -28,23 +28,39 @@ clean-sequencer:
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_CELLS = $(addprefix circuits/,bt8.sp pi4.sp pi2.sp sh1.sp sh05.sp drv.sp drvf.sp)
 
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/lines.gds
 
 build/gds/core.gds: layout/core.py $(CORE_CELLS)
 	$(KLAYOUT) -r layout/core.py
 
+# the inductors L1..L5 in the core's coordinates, sizes from circuits/lines.sp; also writes the leads
+# alone (build/gds/lines_leads.gds) and each lead's length (build/gds/lines_leads.csv)
+build/gds/lines.gds: layout/lines.py circuits/lines.sp build/gds/core.gds
+	$(KLAYOUT) -r layout/lines.py
+
 # the core's extracted view for the whole-circuit benches: Magic's netlist (signoff extract) with
 # each transistor's fingers merged into one device, as in the schematic
-extracted: build/extracted/core_merged.spice
+extracted: build/extracted/core_merged.spice build/extracted/lines_own.spice
 
 build/extracted/core_merged.spice: build/gds/core.gds scripts/merge_fingers.py $(CORE_CELLS)
 	signoff extract signoff/core.toml core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@
 
-layout-png: doc/core_layout.png
+# the inductors' extracted view, the project's own (Magic cannot extract a spiral): lines.sp's inductor2
+# devices, the leads' resistance from their drawn lengths and Magic's capacitance of the leads alone
+build/extracted/lines_own.spice: build/gds/lines.gds scripts/lines_netlist.py circuits/lines.sp circuits/lines_leads.sp \
+		layout/lines_leads.toml
+	signoff extract layout/lines_leads.toml lines_leads
+	$(PYTHON) scripts/lines_netlist.py --lines circuits/lines.sp --leads build/extracted/lines_leads.spice \
+		--table build/gds/lines_leads.csv -o $@
+
+layout-png: doc/core_layout.png doc/lines_layout.png
 
 doc/core_layout.png: build/gds/core.gds layout/png.py
-	$(KLAYOUT) -r layout/png.py
+	$(KLAYOUT) -rd only=core -r layout/png.py
+
+doc/lines_layout.png: build/gds/core.gds build/gds/lines.gds layout/png.py
+	$(KLAYOUT) -rd only=lines -r layout/png.py
 
 # model: the cells simulated at one corner by the model bench and cascaded into every state
 # (make model CORNER=ss_hot); model-records is model, then the linearity and the step error at

@@ -1,13 +1,35 @@
-# a small picture of the drawn core for the datasheet: klayout -zz -r layout/png.py
+# small pictures of the drawn layout for the datasheet: klayout -zz -r layout/png.py
+#   doc/core_layout.png   the core (build/gds/core.gds)
+#   doc/lines_layout.png  the inductors (build/gds/lines.gds) with the core, placed at the same origin
+# -rd only=core or -rd only=lines draws one of them.
 import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-view = pya.LayoutView()
-view.load_layout(os.path.join(ROOT, "build", "gds", "core.gds"), True)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image(os.path.join(ROOT, "doc", "core_layout.png"), 1400, 600)
+GDS = os.path.join(ROOT, "build", "gds")
+
+
+def picture(files, out, width, height):
+    ly = pya.Layout()
+    for f in files:
+        ly.read(os.path.join(GDS, f))
+    tops = [c for c in ly.top_cells()]
+    if len(tops) > 1:
+        both = ly.create_cell("together")
+        for c in tops:
+            both.insert(pya.CellInstArray(c.cell_index(), pya.Trans()))
+    view = pya.LayoutView()
+    view.show_layout(ly, True)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.path.join(ROOT, "doc", out), width, height)
+
+
+only = globals().get("only", "")
+if only in ("", "core"):
+    picture(["core.gds"], "core_layout.png", 1400, 600)
+if only in ("", "lines"):
+    picture(["core.gds", "lines.gds"], "lines_layout.png", 900, 1000)

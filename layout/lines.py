@@ -1,0 +1,385 @@
+# giastep lines: the compensation inductors L1..L5 drawn as the kit's inductor2 (TopMetal2, one turn) on
+# both lines, in the core's own coordinates, so that build/gds/core.gds and build/gds/lines.gds placed
+# at the same origin join. Every size is read from circuits/lines.sp; every tap from core.gds's labels.
+# run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lines.py
+#
+# Floorplan of the p half (the n half is its mirror image in the axis y = 0):
+#   L1 left of the core and L5 right of it, pins down: their outer leads run to the block's edges on
+#   the axis track, 4 um over their n twins; their inner leads rise beside the core to the taps.
+#   L3 over the core, its pins just above a channel of two tracks along the core's top edge: track 1
+#   carries L1's lead to tap1, track 2 the pairs of L2 and L4. L2 sits on L1 and L4 on L5, pins facing
+#   the lanes beside the core, down which their pairs run to track 2.
+# The taps lie within 190 um of each other and every spiral with its keep-out is 190 to 290 um wide,
+# so only L3 sits over its taps; the leads' inductance is counted in each spiral's size (the table
+# printed at the end, which fails the run when a size no longer gives its inductance).
+import math
+import os
+import re
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE = os.path.join(ROOT, "build", "gds", "core.gds")
+OUT = os.path.join(ROOT, "build", "gds", "lines.gds")
+LEADS = os.path.join(ROOT, "build", "gds", "lines_leads.gds")     # the same without the spirals, for Magic
+LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead's net, spiral pin and length
+
+TOLERANCE = 0.05   # spiral and leads against the lumped value; 5 % of L5 moves the fine bits about 0.5 %
+
+# ---- inductance an um of each kind of lead (pH/um)
+MU0 = 4e-7 * math.pi * 1e6   # pH/um
+
+
+def ellip_k(k):
+    """complete elliptic integral of the first kind, by the arithmetic-geometric mean."""
+    a, b = 1.0, math.sqrt(1 - k * k)
+    while abs(a - b) > 1e-12:
+        a, b = (a + b) / 2, math.sqrt(a * b)
+    return math.pi / (2 * a)
+
+
+def strips_loop(w, s):
+    """loop inductance an um of two coplanar strips w wide, s apart, carrying opposite currents
+    (quasi-static conformal mapping: L = mu0 K(k) / K(k'), k = s / (s + 2 w); Gupta, Garg, Bahl and
+    Bhartia, Microstrip Lines and Slotlines, coplanar strips)."""
+    k = s / (s + 2 * w)
+    return MU0 * ellip_k(k) / ellip_k(math.sqrt(1 - k * k))
+
+
+def mohan_octagon(d, w, n=1):
+    """one octagonal spiral by the current-sheet formula (Mohan, Hershenson, Boyd and Lee, 1999),
+    octagon coefficients c1..c4; d is the inner diameter (inductor2's d, inductors_code.py)."""
+    c1, c2, c3, c4 = 1.07, 2.29, 0.0, 0.19
+    dout, din = d + 2 * n * w, d
+    davg, rho = (dout + din) / 2, (dout - din) / (dout + din)
+    return MU0 * n * n * davg * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho * rho)
+
+
+W = 10.0            # lead width, the spirals' own
+G = 2.1             # gap of a spiral's lead pair, the spirals' own s
+H = (W + G) / 2     # a lead's offset from its pair's centre line
+C = 3.0             # space between metal of different nets (TM2.b 2.0 um)
+AXIS_GAP = 2.1      # p lead to n lead across the axis, as a pair
+K_SINGLE = 0.94     # one line's lead far from its twin: the em-segment record (doc/design-notes.md, E6),
+                    # 198 um of the core's pair 87 um apart, a bound from above
+K_PAIR = strips_loop(W, G)             # a spiral's two leads side by side: 0.52 pH/um for the loop
+K_AXIS = strips_loop(W, AXIS_GAP) / 2  # a lead over its twin across the axis: 0.26 pH/um a line
+
+# ---- the sizes: the inductor2 instances of circuits/lines.sp
+
+
+def um(text):
+    text = text.strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def targets():
+    """{l1: pH} the lumped values each spiral and its leads are sized to: lines.sp's 'sized to' line."""
+    for line in open(os.path.join(ROOT, "circuits", "lines.sp")):
+        if line.startswith("* sized to:"):
+            return {k: um(v) * 1e6 for k, v in (w.split("=") for w in line.split(":", 1)[1].split())}
+    raise SystemExit("lines.sp: no 'sized to' line")
+
+
+TARGET_PH = targets()
+
+
+def sizes():
+    """{l1: {w, s, d, nr_r, p, m}} from the p line's instances (XL1P ...), the n twin checked equal."""
+    found = {}
+    for line in open(os.path.join(ROOT, "circuits", "lines.sp")):
+        words = line.split("$")[0].split()
+        if words and re.fullmatch(r"[xX][lL]\d[pPnN]", words[0]):
+            params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+            if words[4].lower() != "inductor2" or params.get("nr_r") != "1":
+                raise SystemExit(f"lines.sp: {words[0]} is not a one-turn inductor2")
+            found[words[0].lower()] = dict(w=um(params["w"]), s=um(params["s"]), d=um(params["d"]),
+                                           p=words[1].lower(), m=words[2].lower())
+    out = {}
+    for k in TARGET_PH:
+        p, n = found.get(f"x{k}p"), found.get(f"x{k}n")
+        if not p or not n or [p[x] for x in "wsd"] != [n[x] for x in "wsd"]:
+            raise SystemExit(f"lines.sp: {k} needs a p and an n instance of equal size")
+        if abs(p["w"] - W) > 1e-9 or abs(p["s"] - G) > 1e-9:
+            raise SystemExit(f"lines.sp: {k} must be w={W}u s={G}u, the leads' pitch")
+        # the PCell's own floor (utility_functions.inductor_minD, one turn), on its 5 nm grid
+        dmin = 2 * 0.005 * math.floor(((p["s"] + 2 * p["w"]) * (1 + math.sqrt(2)) / 2 + 0.02) / 0.005 + 1e-9)
+        if p["d"] < dmin - 1e-6:
+            raise SystemExit(f"lines.sp: {k} d={p['d']}u is under the PCell's smallest, {dmin:.2f}u, "
+                             "which it would draw in its place")
+        out[k] = p
+    return out
+
+
+SIZE = sizes()
+
+# ---- the core's pins, from its labels
+
+core = pya.Layout()
+core.read(CORE)
+ctop = core.top_cell()
+CB = ctop.dbbox()
+PIN = {}
+for li in core.layer_indexes():
+    for s in ctop.shapes(li).each():
+        if s.is_text():
+            PIN[s.text_string] = (s.text_dpos.x, s.text_dpos.y)
+E, XL, XR = CB.top, CB.left, CB.right
+STUB = 6.0          # the core's tap stubs and output bus are 6 um wide (layout/core.py, HB)
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("lines")
+TM2, TM2T = ly.layer(134, 0), ly.layer(134, 25)
+M1T = ly.layer(8, 25)
+IND = ly.layer(27, 0)
+
+
+def g(v):
+    return round(v / 0.005) * 0.005
+
+
+def lead(t, pts):
+    """one lead W wide along a Manhattan centre line, its ends flush with the first and last points;
+    returns its length along the centre line."""
+    n = 0.0
+    for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"lead not Manhattan: {pts}")
+        b = pya.DBox(g(min(x1, x2) - (W / 2 if x1 == x2 else 0)), g(min(y1, y2) - (W / 2 if y1 == y2 else 0)),
+                     g(max(x1, x2) + (W / 2 if x1 == x2 else 0)), g(max(y1, y2) + (W / 2 if y1 == y2 else 0)))
+        top.shapes(TM2).insert(t * b)
+        n += abs(x2 - x1) + abs(y2 - y1)
+    for x, y in pts[1:-1]:
+        top.shapes(TM2).insert(t * pya.DBox(g(x - W / 2), g(y - W / 2), g(x + W / 2), g(y + W / 2)))
+    return n
+
+
+def offset(pts, o):
+    """the Manhattan line o to the left of pts (left of the direction of travel)."""
+    def left(a, b):
+        dx, dy = b[0] - a[0], b[1] - a[1]
+        n = math.hypot(dx, dy)
+        return -dy / n, dx / n
+    out = []
+    for i, p in enumerate(pts):
+        ns = [left(pts[j], pts[j + 1]) for j in (i - 1, i) if 0 <= j < len(pts) - 1]
+        nx, ny = (ns[0] if len(ns) == 1 else (ns[0][0] + ns[1][0], ns[0][1] + ns[1][1]))
+        out.append((p[0] + o * nx, p[1] + o * ny))
+    return out
+
+
+def length(pts):
+    return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
+
+
+def spiral(t, name, x, y, rot):
+    """inductor2 at (x, y), its pins' centre, rotated rot degrees; returns its keep-out box and its
+    pins {LA: point, LB: point} in the p frame."""
+    s = SIZE[name]
+    c = ly.create_cell("inductor2", "SG13_dev", {"w": f"{s['w']}u", "s": f"{s['s']}u", "d": f"{s['d']}u",
+                                                  "nr_r": 1})
+    tr = pya.DCplxTrans(1, rot, False, g(x), g(y))
+    top.insert(pya.DCellInstArray(c.cell_index(), t * tr))
+    keep = tr * pya.Region(c.begin_shapes_rec(IND)).bbox().to_dtype(ly.dbu)
+    return keep, {"la": tr * pya.DPoint(-H, 0), "lb": tr * pya.DPoint(H, 0)}
+
+
+def box_of(name):
+    s = SIZE[name]
+    return g(s["d"] + 2 * s["w"] + 60.02)   # the PCell's keep-out: the ring and 30 um round it
+
+
+# ---- the channel along the core's top edge, the lanes beside it, the axis track
+T1 = E + C + W / 2                      # track 1: L1's lead to tap1
+T2 = T1 + W / 2 + C + H + W / 2         # track 2: centre of L2's and L4's pairs
+T2_TOP = T2 + H + W / 2
+AX = AXIS_GAP / 2 + W / 2               # axis track: the outer leads and L1's and L5's inner ones
+LANE_L, RISE_L = XL - C - H - W / 2, XL - C - W / 2     # L2's pair down the left lane; L1's lead up it
+LANE_R, RISE_R = XR + C + H + W / 2, XR + C + W / 2
+KX_L, KX_R = LANE_L - H - W / 2 - C, LANE_R + H + W / 2 + C   # keep-outs clear of the lanes
+LOW = max(AX + W / 2 + C + 1, 125.5)    # lowest pins' height; spiral centres at least 125 um off the axis
+
+tap = {k: PIN[k + "p"][0] for k in ("tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7")}
+OUTX, OUTY = PIN["outp"]
+
+HALF = {"p": pya.DCplxTrans(), "n": pya.DCplxTrans(1, 0, True, 0, 0)}   # n: mirrored in the axis
+table, ends, rows = [], {}, []
+
+
+def norm(net):
+    """a p-line net of lines.sp as the layout names its end: rfin_p -> rfin, tap1p -> tap1, outp -> out."""
+    return net[:-2] if net.endswith("_p") else net[:-1]
+
+
+for side, t in HALF.items():
+    est = {}
+    # L1: left of the core, pins down
+    b1 = box_of("l1")
+    y1 = max(LOW - b1 / 2, AX + W / 2 + C + 1)
+    c1 = KX_L - b1 / 2
+    keep1, pins1 = spiral(t, "l1", c1, y1, 0)
+    # L2: on L1, pins facing right into the left lane
+    b2 = box_of("l2")
+    c2y = keep1.top + 2 + b2 / 2
+    keep2, pins2 = spiral(t, "l2", KX_L - 1, c2y, 90)
+    # L5: right of the core, pins down
+    b5 = box_of("l5")
+    y5 = max(LOW - b5 / 2, AX + W / 2 + C + 1)
+    c5 = KX_R + b5 / 2
+    keep5, pins5 = spiral(t, "l5", c5, y5, 0)
+    # L4: on L5, pins facing left into the right lane
+    b4 = box_of("l4")
+    c4y = keep5.top + 2 + b4 / 2
+    keep4, pins4 = spiral(t, "l4", KX_R + 1, c4y, 270)
+    # L3: over the core, centred on its taps as far as the lanes allow
+    b3 = box_of("l3")
+    c3 = min(max((tap["tap4"] + tap["tap5"]) / 2, LANE_L + H + W / 2 + C + b3 / 2), LANE_R - H - W / 2 - C - b3 / 2)
+    keep3, pins3 = spiral(t, "l3", c3, T2_TOP + C + 1, 0)
+    XMIN, XMAX = min(keep1.left, keep2.left), max(keep5.right, keep4.right)
+
+    # L1 (rfin -> tap1). Both leads drop 7 to 16 um side by side to the axis track (a pair); the outer
+    # one runs on it to the block's left edge, the inner one to the left lane, up it and along track 1.
+    la, lb = pins1["la"], pins1["lb"]
+    drop = la.y - AX
+    n_out = lead(t, [(la.x, la.y), (la.x, AX), (XMIN, AX)])
+    n_in = lead(t, [(lb.x, lb.y), (lb.x, AX), (RISE_L, AX), (RISE_L, T1), (tap["tap1"], T1), (tap["tap1"], E)])
+    ax_out, ax_in = la.x - XMIN, RISE_L - lb.x
+    single = n_in - drop - ax_in
+    # as drawn: both drop 35.8 um as a pair (0.528 pH/um, 19 pH); rfin lead 121.1 um, 85.3 of them on the
+    # axis (0.264 pH/um, 23 pH); tap1 lead 243.8 um, 97.8 on the axis (26 pH) and 110.3 up the lane and
+    # along track 1 (0.94 pH/um, its twin over 130 um away, 104 pH): 171 pH, 44 % of L1, counted
+    est["l1"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
+                     leads=[("rfin", n_out), ("tap1", n_in)])
+    ends["l1"] = {"la": "rfin", "lb": "tap1"}
+
+    # L2 (tap2 -> tap3): pair from its pins right into the lane, down it to track 2, along it; the lower
+    # lead drops to tap2, the upper one runs on to tap3 and drops.
+    start = (KX_L - 1, c2y)
+    centre = [start, (LANE_L, c2y), (LANE_L, T2), (tap["tap2"], T2)]
+    lo, hi = offset(centre, -H), offset(centre, H)    # heading east on track 2: -H is the lower lead
+    lo = lo + [(tap["tap2"], E)]
+    hi = hi[:-1] + [(tap["tap3"], T2 + H), (tap["tap3"], E)]
+    n_lo, n_hi = lead(t, lo), lead(t, hi)
+    pair = length(centre)
+    # as drawn: pair 275.3 um (0.528 pH/um, 145 pH); tap2 lead 296.3 um, tap3 lead 346.6 um, whose parts
+    # apart, 92.3 um in all (the upper lead's 38 um on to tap3 and both drops), at 0.94 pH/um (87 pH):
+    # 232 pH, 49 % of L2, counted
+    est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair, leads=[("tap2", n_lo), ("tap3", n_hi)])
+    ends["l2"] = {min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*lo[0]))): "tap2",
+                  min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*hi[0]))): "tap3"}
+
+    # L3 (tap4 -> tap5): the pair drops from its pins to track 1, where the leads part to their taps.
+    la, lb = pins3["la"], pins3["lb"]
+    n_la = lead(t, [(la.x, la.y), (la.x, T1), (tap["tap4"], T1), (tap["tap4"], E)])
+    n_lb = lead(t, [(lb.x, lb.y), (lb.x, T1), (tap["tap5"], T1), (tap["tap5"], E)])
+    pair = la.y - T1
+    # as drawn: pair 34.1 um (0.528 pH/um, 18 pH); tap4 and tap5 leads 55.2 um each, their 21 um apart
+    # (42.1 um, 0.94 pH/um, 40 pH): 58 pH, 15 % of L3, counted
+    est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair, leads=[("tap4", n_la), ("tap5", n_lb)])
+    ends["l3"] = {"la": "tap4", "lb": "tap5"}
+
+    # L4 (tap6 -> tap7): pair from its pins left into the right lane, down it to track 2, along it; the
+    # lower lead drops to tap7, the upper one runs on to tap6.
+    start = (KX_R + 1, c4y)
+    centre = [start, (LANE_R, c4y), (LANE_R, T2), (tap["tap7"], T2)]
+    lo, hi = offset(centre, H), offset(centre, -H)    # heading west on track 2: +H is the lower lead
+    lo = lo + [(tap["tap7"], E)]
+    hi = hi[:-1] + [(tap["tap6"], T2 + H), (tap["tap6"], E)]
+    n_lo, n_hi = lead(t, lo), lead(t, hi)
+    pair = length(centre)
+    # as drawn: pair 309.3 um (0.528 pH/um, 163 pH); tap7 lead 330.3 um, tap6 lead 388.2 um, their parts
+    # apart 99.9 um (0.94 pH/um, 94 pH): 257 pH, 47 % of L4, counted
+    est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair, leads=[("tap7", n_lo), ("tap6", n_hi)])
+    ends["l4"] = {min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*lo[0]))): "tap7",
+                  min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*hi[0]))): "tap6"}
+
+    # L5 (out -> rfout): as L1 mirrored in x; the inner lead rises in the right lane to the output bus's
+    # height and runs over the core's top right corner onto the bus (out is no edge pin of the core).
+    la, lb = pins5["la"], pins5["lb"]
+    drop = la.y - AX
+    n_in = lead(t, [(la.x, la.y), (la.x, AX), (RISE_R, AX), (RISE_R, OUTY), (OUTX - STUB / 2 + 1, OUTY)])
+    n_out = lead(t, [(lb.x, lb.y), (lb.x, AX), (XMAX, AX)])
+    ax_in, ax_out = la.x - RISE_R, XMAX - lb.x
+    single = n_in - drop - ax_in
+    # as drawn: both drop 52.7 um as a pair (0.528 pH/um, 28 pH); out lead 239.8 um, 80.8 on the axis
+    # (0.264 pH/um, 21 pH) and 106.3 up the lane and over the core to the bus (0.94 pH/um, 100 pH); rfout
+    # lead 174.3 um, 121.6 on the axis (32 pH): 181 pH, 60 % of L5, counted
+    est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single, leads=[("out", n_in), ("rfout", n_out)])
+    ends["l5"] = {"la": "out", "lb": "rfout"}
+
+    # each tap's end: a stub-wide piece 2 um into the core's own stub, labelled where the core labels it
+    for k in ("tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7"):
+        x = tap[k]
+        top.shapes(TM2).insert(t * pya.DBox(g(x - STUB / 2), g(E - 2), g(x + STUB / 2), g(E)))
+        top.shapes(TM2T).insert(pya.DText(k + side, t * pya.DVector(x, E - 1)))
+    top.shapes(TM2T).insert(pya.DText("out" + side, t * pya.DVector(OUTX, OUTY)))
+    top.shapes(TM2T).insert(pya.DText("rfin_" + side, t * pya.DVector(XMIN + 1, AX)))
+    top.shapes(TM2T).insert(pya.DText("rfout_" + side, t * pya.DVector(XMAX - 1, AX)))
+
+    # each lead's length, for the series resistance of the project's extracted view
+    for name, e in est.items():
+        for pin, (end, n) in zip(("la", "lb"), ((ends[name][k], dict(e["leads"])[ends[name][k]]) for k in ("la", "lb"))):
+            rows.append((f"x{name}{side}", "p" if pin == "la" else "m", end, n))
+    if side == "p":
+        keeps = {"l1": keep1, "l2": keep2, "l3": keep3, "l4": keep4, "l5": keep5}
+        for name, e in est.items():
+            s = SIZE[name]
+            spiral_ph = mohan_octagon(s["d"], s["w"]) + 30 * K_PAIR   # the ring and the PCell's own 30 um of pair
+            leads_ph = e["pair"] * K_PAIR + e["axis"] * K_AXIS + e["single"] * K_SINGLE
+            table.append((name, s["d"], spiral_ph, leads_ph, e, keeps[name]))
+
+# ---- the substrate: one ptap1 across the axis left of the core, clear of every keep-out
+tie = ly.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "20u"})
+top.insert(pya.DCellInstArray(tie.cell_index(), pya.DCplxTrans(1, 0, False, g(KX_L - 20), -10)))
+top.shapes(M1T).insert(pya.DText("vss", pya.DVector(g(KX_L - 20 + 0.39), 0)))
+
+# ---- checks: keep-outs apart and clear of the core, spirals of one inductor 250 um apart, the
+# connections as lines.sp has them, every size within TOLERANCE of its inductance
+fail = []
+boxes = [k for *_, k in table]
+for i, a in enumerate(boxes):
+    if a.overlaps(CB.enlarged(C, C)):
+        fail.append(f"{table[i][0]}'s keep-out overlaps the core")
+    for b in boxes[i + 1:]:
+        if a.overlaps(b):
+            fail.append(f"keep-outs of {table[i][0]} and another spiral overlap")
+    if 2 * a.center().y < 250:
+        fail.append(f"{table[i][0]}: p and n spirals {2 * a.center().y:.0f} um apart")
+for name, pins in ends.items():
+    got = {"la": norm(SIZE[name]["p"]), "lb": norm(SIZE[name]["m"])}
+    if got != pins:
+        fail.append(f"{name}: lines.sp joins la to {got['la']} and lb to {got['lb']}, the layout to {pins['la']} "
+                    f"and {pins['lb']}")
+
+print(f"lead estimates: pair {K_PAIR:.3f} pH/um (coplanar strips {W:g}/{G:g} um, loop), "
+      f"axis {K_AXIS:.3f} pH/um a line (across the axis, {AXIS_GAP:g} um), single {K_SINGLE} pH/um (em-segment)")
+print(f"{'':4} {'d um':>7} {'spiral':>7} {'pair':>6} {'axis':>6} {'single':>6} {'leads':>6} {'total':>6} {'target':>6}  leads um")
+for name, d, sp, lp, e, keep in table:
+    total = sp + lp
+    print(f"{name:4} {d:7.2f} {sp:7.1f} {e['pair']:6.1f} {e['axis']:6.1f} {e['single']:6.1f} {lp:6.1f} {total:6.1f} "
+          f"{TARGET_PH[name]:6.0f}  " + ", ".join(f"{k} {v:.1f}" for k, v in e["leads"]))
+    if abs(total / TARGET_PH[name] - 1) > TOLERANCE:
+        fail.append(f"{name}: spiral and leads {total:.0f} pH against {TARGET_PH[name]} pH")
+# the leads alone, for Magic's capacitance (Magic cannot extract a spiral): every shape of the top cell
+# and the substrate tie, no inductor2
+leads = ly.create_cell("lines_leads")
+for li in ly.layer_indexes():
+    leads.shapes(li).insert(top.shapes(li))
+leads.insert(pya.DCellInstArray(tie.cell_index(), pya.DCplxTrans(1, 0, False, g(KX_L - 20), -10)))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+for cell, path in ((top, OUT), (leads, LEADS)):
+    opt = pya.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(path, opt)
+with open(LEAD_TABLE, "w") as f:
+    f.write("instance,terminal,end,length_um\n")
+    for r in rows:
+        f.write("%s,%s,%s,%.2f\n" % r)
+bb = top.dbbox()
+print(f"lines {bb.width():.1f} x {bb.height():.1f} um")
+if fail:
+    print("FAIL: " + "; ".join(fail))
+    raise SystemExit(1)
