@@ -537,3 +537,37 @@ error at 6 GHz reaches at most 0.84 dB.
 A run meant to tell the capacitor-plate leads' share from the rest (sparam at ff_cold, the same
 netlist without the midpoint entries) failed its operating point ("timestep too small"). It was
 not pursued, so the share is not known.
+
+## Drawn inductors (lines)
+
+**A row of the five spirals over the core could not give L1 and L5.** Drawn as one-turn inductor2
+with w = 10 um, each spiral with its 30 um keep-out is 170 to 290 um across against the core's
+270 um, so only one of them sits over its taps. With L1 at the row's left end, its lead to tap1 is a
+single wire of about 400 um: at 0.94 pH/um (the em-segment record) about 380 pH, nearly all of L1's
+390 pH, and the same for L5. Cause: a spiral's two leads leave it side by side, so for L1 and L5,
+whose ends are far apart (the block's edge and a tap), one lead is always as long as the distance
+from the spiral to the core. Fix: L1 and L5 beside the core, their outer leads to the edges on an
+axis track 2.1 um over their n twins (0.26 pH/um a line), L3 over its taps, and L2 and L4 on L1 and
+L5 with their leads as close pairs (0.53 pH/um for the loop) down lanes beside the core. The leads
+are still 15 % (L3) to 60 % (L5) of each value; each d is chosen so that spiral and leads together
+give the lumped value (`make layout` prints the table and fails when a total is more than 5 % off).
+
+**The PCell drew L5 larger than asked.** With d = 44.52 um, LVS (the kit's KLayout deck, which
+signoff runs for inductor2) read d = 53.39 um from the layout. Cause: inductor2 raises d to its own
+floor, (s + 2w)(1 + sqrt 2) = 53.39 um at w = 10 um, without a word. Fix: `layout/lines.py` refuses a
+d under that floor; L5 is drawn at it, 311 pH by estimate, 4 % over its 300 pH (200 and 400 pH moved
+the fine bits -3 and +3 %).
+
+**The leads-only copy failed LVS.** Magic cannot extract a spiral, so the block's extracted view
+takes Magic's capacitance from a copy of the layout without the spirals. Listed in
+`signoff/lines.toml`, that copy failed LVS with "the schematic holds no device": a view of wires has
+no device to match. Fix: the copy has its own configuration, `layout/lines_leads.toml`, read only by
+`signoff extract` in `make extracted`; `signoff/lines.toml` signs off the block itself.
+
+**The planned wiring fault never reached LVS.** The slip of L2's lead to the n line's tap
+(`tests/faults/lines_l2_on_n_tap.patch`) makes that lead 130 um longer, and `layout/lines.py`'s size
+check stops the build ("spiral and leads 592 pH against 470.0 pH"), which signoff counts as no
+catch for lvs. Any lead to the other line crosses the core, so no such slip keeps its length. Fix:
+that fault is listed as the build's own catch (command and says), and LVS has its own fault, the tap
+labels drawn without the mirror (`tests/faults/lines_n_labels_unmirrored.patch`), which it refuses
+with the ports tapNp and tapNn shorted.
