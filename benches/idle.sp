@@ -6,7 +6,7 @@ giastep idle: static supply current in every state and in power-down, with each 
 vsup vdd 0 {vdd}
 * giastep's parts at the top level, so that the probes reach the gate nets of the drawn core
 xcontrol clk rst_n le pd code5 code4 code3 code2 code1 code0 b5 b4 b3 b2 b1 b0 vdd 0 control
-xlines inp inn tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn rfp rfn lines
+xlines inp inn tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn rfp rfn 0 lines
 xcore tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn b5 b4 b3 b2 b1 b0 vdd vgh 0 core
 xref vdd vgh 0 ronref
 

@@ -173,9 +173,9 @@ def test_model_topology():
 
 
 def test_model_inductors_follow_the_chain():
-    """The model writes its own inductor values; they must equal the lines subcircuit's."""
-    text = (Path(__file__).parent.parent / "circuits" / "chain.sp").read_text()
-    line = next(line for line in text.splitlines() if line.startswith(".param q=10"))
-    values = dict(word.split("=") for word in line.split()[1:])
+    """The model writes its own inductor values; they must equal those the drawn inductors are sized to."""
+    text = (Path(__file__).parent.parent / "circuits" / "lines.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("* sized to:"))
+    values = dict(word.split("=") for word in line.split(":", 1)[1].split())
     for inductor in chain.inductors():
         assert float(values[inductor.name].rstrip("p")) == pytest.approx(inductor.henry * 1e12)
