@@ -11,8 +11,8 @@ bridged-T cells and the 8 dB bit a third. The 4 dB and 2 dB bits are switched pi
 0.5 dB bits are single sg13_lv_nmos shunt switches whose on-resistance sets the step; their gates
 are driven from `vgh`, a rail that holds a replica switch at a fixed ratio to an rppd resistor so
 that their on-resistance follows the resistors instead of the transistors' corner. Five
-compensation inductors (modelled as L in series with R at Q = 10, outside the drawn core) absorb
-the switches' capacitance, the last of them at the output. Every resistor is rppd, every signal node sits at 0 V, and each switch
+compensation inductors outside the drawn core absorb the switches' capacitance, the last of them at
+the output; each is the kit's one-turn inductor2 on TopMetal2, drawn round the core with its leads. Every resistor is rppd, every signal node sits at 0 V, and each switch
 gate is driven rail to rail through its own rppd gate resistor.
 
 ## Block diagram
@@ -36,7 +36,7 @@ gate is driven rail to rail through its own rppd gate resistor.
 |---|---|---|
 | `giastep` | `circuits/giastep.sp` | `rfin_p rfin_n rfout_p rfout_n clk rst_n le pd code5..code0 vdd vss` |
 | `chain` | `circuits/chain.sp` | `rfin_p rfin_n rfout_p rfout_n b5..b0 vdd vss` |
-| `lines` (L1..L5, in `chain.sp`) | `circuits/chain.sp` | `rfin_p rfin_n tap1p tap1n .. tap7p tap7n outp outn rfout_p rfout_n` |
+| `lines` (L1..L5) | `circuits/lines.sp` | `rfin_p rfin_n tap1p tap1n .. tap7p tap7n outp outn rfout_p rfout_n vss` |
 | `core` | `circuits/core.sp` | `tap1p tap1n .. tap7p tap7n outp outn b5..b0 vdd vgh vss` |
 | `bt8`, `pi4`, `pi2` | `circuits/NAME.sp` | `inp inn outp outn b vdd vgh vss` |
 | `sh1`, `sh05` | `circuits/NAME.sp` | `p n b vdd vgh vss` (a shunt on the output pair) |
@@ -46,7 +46,13 @@ gate is driven rail to rail through its own rppd gate resistor.
 | `control` (in `giastep.sp`) | `circuits/giastep.sp` | the sequencer with its bits in the cells' order |
 
 The core is drawn by `layout/core.py` (`make layout`, into `build/gds/core.gds`), which reads every
-device size from the cell files. `doc/core_layout.png` is its picture (`make layout-png`).
+device size from the cell files. `doc/core_layout.png` is its picture (`make layout-png`). The
+inductors are drawn by `layout/lines.py` (`make layout`, into `build/gds/lines.gds`, in the core's
+coordinates), which reads their sizes from `circuits/lines.sp` and the taps from the core's labels,
+and prints each lead's length and the inductance estimate that sized it; `doc/lines_layout.png`
+shows them round the core. `signoff/lines.toml` signs off their DRC and LVS; since Magic cannot
+extract a spiral, their extracted view is the project's own netlist (`make extracted`: the
+inductor2 devices, the leads' resistance and Magic's capacitance of the leads alone).
 `make extracted` writes the core's extracted view that the whole-circuit benches simulate: Magic's
 netlist (`signoff extract`) with each transistor's fingers merged into one device
 (`scripts/merge_fingers.py`).
@@ -54,6 +60,10 @@ netlist (`signoff extract`) with each transistor's fingers merged into one devic
 ## Results
 
 The same table as in `doc/datasheet.md`, which also has the ports, the control timing and the plots.
+
+The figures below were taken with L1 to L5 lumped at Q 10. The chain now holds the drawn
+inductors (`circuits/lines.sp`), whose model, `circuits/inductor2.sp`, is not in the project yet, so
+no bench has run with them (`signoff/pending`, layout-lines).
 
 Extracted: the sign-off run of revision 6784abf (`.ci/run` in a clean clone with an empty HOME,
 8 cores): the core as Magic's extraction of `layout/core.py` with each transistor's fingers merged

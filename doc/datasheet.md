@@ -15,8 +15,8 @@ The RF path is a chain of seven cells, most significant bit first: two switched 
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
 ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
-drawn core (L in series with R, Q = 10 at 10 GHz; 390, 470, 390 and 550 pH between the cells and
-300 pH at the output) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
+drawn core (390, 470, 390 and 550 pH between the cells and 300 pH at the output, each the kit's
+one-turn inductor2 with its leads, `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
 ## Ports
 
@@ -129,6 +129,7 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   1.08 V, -40 C) and 0.016 dB (ff, bcs, 1.08 V, 85 C), largest step 0.921 dB (ff, wcs, 1.32 V, -40 C).
   The bridged-T bits follow the transistors and the fine bits follow rppd (`doc/review.md`,
   Crossings).
-- **Not yet built**: the inductors drawn as the kit's `inductor2` with an EM-fitted model (today they
-  are lumped L and R at Q 10), the 0.1-13 GHz rows, ronref's layout, and the assembled macro with its
+- **Not yet built**: the EM-fitted model of the drawn inductors (`inductor2`; they are drawn and pass
+  DRC and LVS, but the results here were taken with them lumped at Q 10 and no bench has run them),
+  the 0.1-13 GHz rows, ronref's layout, and the assembled macro with its
   DRC, LVS and LEF abstract.
