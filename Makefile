@@ -35,7 +35,7 @@ build/gds/core.gds: layout/core.py $(CORE_CELLS)
 
 # the inductors L1..L5 in the core's coordinates, sizes from circuits/lines.sp; also writes the leads
 # alone (build/gds/lines_leads.gds) and each lead's length (build/gds/lines_leads.csv)
-build/gds/lines.gds: layout/lines.py circuits/lines.sp build/gds/core.gds
+build/gds/lines.gds: layout/lines.py layout/inductance.py circuits/lines.sp build/gds/core.gds
 	$(KLAYOUT) -r layout/lines.py
 
 # the core's extracted view for the whole-circuit benches: Magic's netlist (signoff extract) with

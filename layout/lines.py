@@ -15,7 +15,11 @@
 import math
 import os
 import re
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from inductance import mohan_octagon, strips_loop  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "build", "gds", "core.gds")
@@ -25,35 +29,7 @@ LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead'
 
 TOLERANCE = 0.05   # spiral and leads against the lumped value; 5 % of L5 moves the fine bits about 0.5 %
 
-# ---- inductance an um of each kind of lead (pH/um)
-MU0 = 4e-7 * math.pi * 1e6   # pH/um
-
-
-def ellip_k(k):
-    """complete elliptic integral of the first kind, by the arithmetic-geometric mean."""
-    a, b = 1.0, math.sqrt(1 - k * k)
-    while abs(a - b) > 1e-12:
-        a, b = (a + b) / 2, math.sqrt(a * b)
-    return math.pi / (2 * a)
-
-
-def strips_loop(w, s):
-    """loop inductance an um of two coplanar strips w wide, s apart, carrying opposite currents
-    (quasi-static conformal mapping: L = mu0 K(k) / K(k'), k = s / (s + 2 w); Gupta, Garg, Bahl and
-    Bhartia, Microstrip Lines and Slotlines, coplanar strips)."""
-    k = s / (s + 2 * w)
-    return MU0 * ellip_k(k) / ellip_k(math.sqrt(1 - k * k))
-
-
-def mohan_octagon(d, w, n=1):
-    """one octagonal spiral by the current-sheet formula (Mohan, Hershenson, Boyd and Lee, 1999),
-    octagon coefficients c1..c4; d is the inner diameter (inductor2's d, inductors_code.py)."""
-    c1, c2, c3, c4 = 1.07, 2.29, 0.0, 0.19
-    dout, din = d + 2 * n * w, d
-    davg, rho = (dout + din) / 2, (dout - din) / (dout + din)
-    return MU0 * n * n * davg * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho * rho)
-
-
+# ---- inductance an um of each kind of lead (pH/um): layout/inductance.py
 W = 10.0            # lead width, the spirals' own
 G = 2.1             # gap of a spiral's lead pair, the spirals' own s
 H = (W + G) / 2     # a lead's offset from its pair's centre line
@@ -61,7 +37,7 @@ C = 3.0             # space between metal of different nets (TM2.b 2.0 um)
 AXIS_GAP = 2.1      # p lead to n lead across the axis, as a pair
 K_SINGLE = 0.94     # one line's lead far from its twin: the em-segment record (doc/design-notes.md, E6),
                     # 198 um of the core's pair 87 um apart, a bound from above
-K_PAIR = strips_loop(W, G)             # a spiral's two leads side by side: 0.52 pH/um for the loop
+K_PAIR = strips_loop(W, G)             # a spiral's two leads side by side: 0.53 pH/um for the loop
 K_AXIS = strips_loop(W, AXIS_GAP) / 2  # a lead over its twin across the axis: 0.26 pH/um a line
 
 # ---- the sizes: the inductor2 instances of circuits/lines.sp
