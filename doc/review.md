@@ -31,7 +31,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | K5 | `layout/core.py` reads every device size from the cell files; `pi2_shunt_at_pi4` with `build = "make layout extracted"`; a layout fault `layout_x8_on_b3` caught by lvs; sign-off run of 0550c96 | met: the giastep faults check passed 4 of 4 (`pi2_shunt_at_pi4` gives step_max 1.22 to 1.39 dB on the rebuilt extracted core, `model_l3_at_tap6` a model delta of -2.39 to -3.73 dB, `seq_pd_on_clock` 480 failures in `seq_tb`, `seq_b4_b2_swapped` 128 wrong gates) and the core's 1 of 1 (`layout_x8_on_b3` fails lvs) |
 | E1 | L5 = 300 pH at Q 10 (`circuits/chain.sp`, the model's `l5`), the output half redrawn, every cell re-trimmed on the extracted core (`doc/design-notes.md`, `doc/attempts/s22-3.md`); the sign-off run of 6784abf, four corners, ten seeds where a row asks | met: S22 -12.12 dB (ss_hot) to -12.79 dB, S11 -12.02 to -14.12 dB; `func` 1.18 dB at ss_hot and 1.16 dB at ff_cold (code 63 at 30.32 and 32.66 dB; 1.77 dB with L5 and the old trim); steps 0.302 to 0.695 dB nominal over the four corners, 0.251 (ff_cold) to 0.769 dB (ss_cold) over the thirty seeds at the extremes; RMS amplitude error 0.84 dB, RMS phase 9.70 degrees, reference loss 4.32 dB at ss_hot. Every budget-table target of the extracted core is met but the wiring (`layout-budget`) and, with K2's 0.25 ohm a terminal, the largest step at ss_cold (0.714 dB against 0.7; row K2) |
 | E2 | KLU in both configurations after every bench at tt and ss_cold was run with each solver (identical figures but `idle`'s worst current, 3.5627 against 3.5636 uA); faults aimed at `step_max_tt` and `model_agree_tt`; `idle` at 1 ns steps; the operating-point share of `steps` measured; the table below from the clean-clone `.ci/run` of 6784abf | met: 23.3 minutes of wall time and 128 CPU-minutes (user and system time of `.ci/run` and its children, `/usr/bin/time`), every fault and both configurations included; the longest bench-corner run is `wake` at ff_cold, 9.2 minutes. The operating points are the whole of a `steps` run (38.7 s against 38.5 s with the `sp` analyses left out) and were not cut. On 2 cores the same work is about 64 minutes |
-| E3 | the drawn inductors | open: belongs to the drawn inductors and their EM-fitted model |
+| E3 | `signoff run signoff/lines.toml` on the drawn inductors (`layout/lines.py`: inductor2, one turn, w 10 um, in the core's coordinates; `circuits/lines.sp` with the same sizes; the extracted view the project's own, `make extracted`) | partly met: DRC clean, LVS matches all ten inductor2 (the kit's KLayout deck reads w, s, d and nr_r), pex takes the own netlist (439 fF of lead capacitance, 20 lead resistors); both faults caught (labels unmirrored by LVS, a lead to the other line by the layout's size check). Open: the inductor2 model is not in the project, so the Q row (`lines_q`) and every bench through `chain.sp` cannot run; the leads are 15 to 60 % of each value by estimate (0.94, 0.53 and 0.26 pH/um), not by EM |
 | E4 | the 13 GHz band | open: belongs to the 13 GHz band |
 | E5 | drawn ronref and the macro | open: belongs to the drawn ronref and the macro |
 | E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` on the redrawn core: 92 series inductors, 721 pH a line in all at 0.94 pH/um, as the core's netlist, at ss_hot and ff_cold, nominal and ten seeds of `steps` (cells as signed off, with the five-sink ronref) | met: every row holds. 0.94 pH/um and 1.67 mohm/um a line, an upper bound (the ports' end closures are inside it). With the L at ss_hot: S22 -12.13 dB, RMS phase 6.49 degrees (9.70 without), `func` 1.08 dB (1.18). At ff_cold: RMS amplitude error 1.06 dB (0.84 without), `func` 1.30 dB (1.16), smallest step 0.285 dB (0.302); ten seeds 0.234 to 0.708 dB |
