@@ -3,7 +3,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
 .PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records datasheet \
-	em-venv em-segment wiring-inductance
+	em-venv em-segment em wiring-inductance
 .DELETE_ON_ERROR:
 
 all: sequencer layout extracted
@@ -129,6 +129,37 @@ em-segment: $(EM_VENV)/bin/palace
 		$(PYTHON) scripts/line_lr.py build/em/segment/output/segment/port-S.csv --length 198; } \
 		> build/em/em-segment.log 2>&1 || status=$$?; \
 		echo "exit $$status" >> build/em/em-segment.log; grep -E "^ *[0-9.]+ +[-0-9.]+ +[-0-9.]+ +[-0-9.]+$$|_per_um|palace:|exit" build/em/em-segment.log; exit $$status
+
+# em: the inductor2 model's coefficients from Palace runs of the PCell alone (layout/inductor_em.py
+# draws each size of scripts/inductor_sizes.py, scripts/em_inductor.py models it with gds2palace),
+# fitted by scripts/inductor_fit.py into circuits/inductor2_fit.inc; also the smallest convergence
+# check (one size with the edge mesh halved) and the P and N pair's coupling. Outside CI, one Palace run
+# at a time on EM_NP processes; a run that is solved is not run again (rm -rf build/em/NAME). Each run's
+# log is build/em/NAME.log; the fit's and the times' log is build/em/em.log, failures too.
+
+EM_NAMES := $(shell $(PYTHON) scripts/inductor_sizes.py)
+EM_FINE := $(shell $(PYTHON) scripts/inductor_sizes.py --convergence)
+EM_RUNS = $(EM_NAMES) pair $(EM_FINE)-fine
+EM_ARGS_$(EM_FINE)-fine = --cell 2
+EM_ARGS_pair = --ports 2
+EM_TIME = /usr/bin/time -f "palace $$run: %e s wall, %U s user, %S s system, %M kB peak"
+
+em: $(EM_VENV)/bin/palace
+	$(call logged,build/em/em.log,$(MAKE) --no-print-directory $(EM_RUNS:%=build/em/%/solved) && \
+		grep -h "^palace " $(EM_RUNS:%=build/em/%.log) && \
+		$(PYTHON) scripts/inductor_fit.py $(EM_NAMES:%=build/em/%) --fine build/em/$(EM_FINE)-fine --pair build/em/pair)
+
+build/em/inductor/drawn: layout/inductor_em.py scripts/inductor_sizes.py
+	$(KLAYOUT) -r layout/inductor_em.py
+	touch $@
+
+build/em/%/solved: build/em/inductor/drawn scripts/em_inductor.py
+	@run=$*; gds=$${run%-fine}; rm -rf build/em/$$run; status=0; \
+	{ (cd build/em && ../em-venv/bin/python ../../scripts/em_inductor.py inductor/$$gds.gds $$run --name $$gds $(EM_ARGS_$*)) && \
+	  (cd build/em/$$run && $(EM_TIME) ../../em-venv/bin/palace -np $(EM_NP) config.json); } \
+		> build/em/$$run.log 2>&1 || status=$$?; \
+	echo "exit $$status" >> build/em/$$run.log; tail -n 3 build/em/$$run.log; \
+	test $$status = 0 && touch $@
 
 # wiring-inductance: the extracted core with a series L at every top-metal RF segment
 # (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam, steps and func at ss_hot and

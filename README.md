@@ -42,6 +42,7 @@ gate is driven rail to rail through its own rppd gate resistor.
 | `sh1`, `sh05` | `circuits/NAME.sp` | `p n b vdd vgh vss` (a shunt on the output pair) |
 | `drv`, `drvf` | `circuits/drv.sp`, `circuits/drvf.sp` | `b gse gsh vdd vgh vss`, `b gsh vdd vgh vss` |
 | `ronref` | `circuits/ronref.sp` | `vdd vgh vss` |
+| `inductor2` (the kit's spiral PCell; the kit has no model) | `circuits/inductor2.sp`, coefficients in `circuits/inductor2_fit.inc` (`make em`) | `p m sub`, parameters `w s d nr_r` |
 | `giastep_seq` | `rtl/giastep_seq.sv`, placed and routed by the kit's OpenROAD flow (`flow/giastep_seq`, `make sequencer`) and written as `build/giastep_seq.sp` by OpenROAD's `write_cdl` | `b[5:0] clk code[5:0] le pd rst_n VDD VSS` (the order `write_cdl` gives) |
 | `control` (in `giastep.sp`) | `circuits/giastep.sp` | the sequencer with its bits in the cells' order |
 
@@ -130,11 +131,13 @@ make datasheet                  # the plots in doc/, after make results (model a
 CORNER is tt, ss_hot, ss_cold or ff_cold. model-records runs model first; each step keeps its log,
 failures too, in build/model/CORNER: model.log, and records.log for the records step.
 
-Two recorded runs stay outside CI, each keeping its log in `build/`:
+Three recorded runs stay outside CI, each keeping its log in `build/`:
 
 ```
 make em-segment          # Palace (PyPI palace-solver and gds2palace, in a venv in build/) on a straight
                          # segment of the core's RF line: its series L and R per um
+make em                  # Palace on the kit's inductor2 PCell alone at each covered size, the fit of
+                         # inductor2's model (circuits/inductor2_fit.inc), a convergence run and the P-N pair
 make wiring-inductance   # the extracted core with a series L at every RF segment, sparam, steps and
                          # func at ss_hot and ff_cold, with and without the L
 ```
@@ -148,4 +151,5 @@ bench runs `.noise`, which KLU does not support.
 - `doc/review.md`: the result of each test or run that answers the review.
 - `doc/design-notes.md`: each design failure met, its cause and its fix.
 - `doc/attempts/`: the recorded attempts at a row missed on the extracted core.
+- `doc/inductor-em.md`: the record of `make em`: inductor2's model, its fit to Palace and its figures.
 - `doc/datasheet.md`: the reference manual: ports, control timing, results and plots.
