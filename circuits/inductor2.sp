@@ -1,11 +1,11 @@
 * inductor2: the kit's octagonal TopMetal2 spiral (PCell inductor2: w, s, d inner diameter, nr_r turns),
 * which the kit gives no model for. Terminals: p and m the PCell's LA and LB leads, sub the substrate
-* under the coil (tie it to the ground the substrate ties reach). Four coefficients (ind2_kl, ind2_te,
-* ind2_kc, ind2_hsub) are fitted to Palace runs by `make em` (scripts/inductor_fit.py) and written to
+* under the coil (tie it to the ground the substrate ties reach). Three coefficients (ind2_kl, ind2_te,
+* ind2_kc) are fitted to Palace runs by `make em` (scripts/inductor_fit.py) and written to
 * inductor2_fit.inc with the sizes they cover; outside those sizes the model is an extrapolation.
 * Kit values: SG13G2 process specification rev. 1.2 (TopMetal2 sheet resistance 11 mohm/sq, width
 * delta -0.14 um, 3800 ppm/K) and the SG13G2 stack that gds2palace ships (3 um TopMetal2 11.23 um
-* over the silicon, oxide 4.1, silicon 2 S/m and 11.9). Works in op, ac, sp and tran; the
+* over the silicon, oxide 4.1, EPI layer 3.75 um at 5 S/m). Works in op, ac, sp and tran; the
 * temperature (.temp, or a corner's) moves every resistor of the track by tc1.
 .include inductor2_fit.inc
 
@@ -16,7 +16,8 @@
 .param tc = 3800e-6         $ 1/K, TopMetal2 sheet resistance
 .param tm = 3u              $ TopMetal2 thickness
 .param tox = 11.2303u       $ oxide under TopMetal2
-.param sigsi = 2            $ S/m, substrate
+.param tepi = 3.75u         $ the EPI layer under the oxide
+.param sigepi = 5           $ S/m, the EPI layer
 .param lead = 30u           $ each lead, pin centre to the ring
 * geometry: outer and mean diameter, fill ratio, track length (the turns' mean perimeters and two leads)
 .param dout = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
@@ -32,17 +33,17 @@
 * series of its internal impedance, Rdc (1 + sum_n 2 Rdc || s L_n) with L_n = 2 Rdc/(pi^3 n^2 fe),
 * fe the frequency at which the skin depth is ind2_te; six terms (the sixth turns resistive at
 * 4.93*36*fe, about 100 GHz) and the DC inductance of the rest, Rdc/(3 pi fe) - sum L_n, in series
-.param rdc = {rsh*len/(w + dw)}
+.param rdc = {rsh*(len/(w + dw) + 2)}   $ the track and a square at each join of a lead and the ring
 .param fe = {rsh*tm/(pi_*mu0*ind2_te*ind2_te)}
 .param lsk = {2*rdc/(pi_*pi_*pi_*fe)}
 .param ltail = {rdc/(3*pi_*fe) - lsk*(1 + 1/4 + 1/9 + 1/16 + 1/25 + 1/36)}
 * shunt at each end: half the track's capacitance to the silicon (Sakurai and Tamaru's line over a
-* plane, eps (1.15 w/h + 2.80 (t/h)^0.222) a length, times ind2_kc), which is R || C over an effective
-* depth ind2_hsub; across the leads their gap capacitance: the facing sides, t/s, and the coplanar
-* strips' fringe, K(k')/K(k) = ln(2 (1 + sqrt(k'))/(1 - sqrt(k')))/pi with k = s/(s + 2 w), times ind2_kc
+* plane, eps (1.15 w/h + 2.80 (t/h)^0.222) a length, times ind2_kc), then the EPI layer under the track
+* as R || C to sub (EM's one-port cannot resolve the silicon's loss, see doc/inductor-em.md); across
+* the leads their gap capacitance: the facing sides, t/s, and the coplanar strips' fringe, K(k')/K(k) = ln(2 (1 + sqrt(k'))/(1 - sqrt(k')))/pi with k = s/(s + 2 w), times ind2_kc
 .param cox = {ind2_kc*eps0*4.1*(1.15*w/tox + 2.80*pwr(tm/tox, 0.222))*len/2}
-.param csi = {eps0*11.9*area/ind2_hsub/2}
-.param rsi = {2*ind2_hsub/(sigsi*area)}
+.param csi = {eps0*11.9*area/tepi/2}
+.param rsi = {2*tepi/(sigepi*area)}
 .param kp = {sqrt(1 - (s/(s + 2*w))*(s/(s + 2*w)))}
 .param cp = {ind2_kc*eps0*4.1*lead*(tm/s + ln(2*(1 + sqrt(kp))/(1 - sqrt(kp)))/pi_)}
 

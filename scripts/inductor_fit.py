@@ -6,14 +6,16 @@ model is circuits/inductor2.sp, whose equations this file repeats in numpy (mode
 
   series  Mohan's current-sheet inductance of the octagon (c1..c4 = 1.07, 2.29, 0, 0.19) times KL, plus
           the two leads as a strip pair; the track's DC resistance from the kit's TopMetal2 sheet
-          resistance, and the skin effect of a slab of effective depth TE as its exact Foster series,
+          resistance (its mean length over its width, and a square for each join of a lead and the ring), and the skin effect of a slab of effective depth TE as its exact Foster series,
           Rdc (1 + sum_n 2 s/(s + n^2 pi^3 fe)), six terms and a series L for the rest
   shunt   at each end, half the track's capacitance to the silicon (Sakurai and Tamaru's line over a
-          plane, 1.15 w/h + 2.80 (t/h)^0.222, times KC) in series with the silicon under it (2 S/m,
-          11.9) over an effective depth HSUB, as R || C; across the leads their gap capacitance (the
-          facing sides and the coplanar strips' fringe, times KC)
+          plane, 1.15 w/h + 2.80 (t/h)^0.222, times KC) in series with the EPI layer under the track
+          (3.75 um, 5 S/m, 11.9) as R || C to the substrate node; across the leads their gap
+          capacitance (the facing sides and the coplanar strips' fringe, times KC). The one-port sees
+          the two ends' branches only in series, so it cannot resolve the silicon's loss: a fitted
+          depth of the silicon went to its lower bound, the branch a short, and was dropped.
 
-The coefficients KL, TE, KC and HSUB are fitted to every covered size at once (scipy least squares on
+The coefficients KL, TE and KC are fitted to every covered size at once (scipy least squares on
 S11 over 0.1-20 GHz) and written to circuits/inductor2_fit.inc with the covered sizes and the worst
 error per size. `python3 scripts/inductor_fit.py DIR...` where each DIR holds output/NAME/port-S.csv
 of one size (folder names as scripts/inductor_sizes.name), or --check to compare without writing.
@@ -43,15 +45,17 @@ TTM2 = 3.0e-6      # m, TopMetal2 thickness
 TOX = 11.2303e-6   # m, oxide from the EPI's top to TopMetal2's bottom
 EPS_OX = 4.1
 EPS_SI = 11.9
-SIG_SI = 2.0       # S/m, the substrate (20 ohm cm)
+TEPI = 3.75e-6     # m, the EPI layer under the oxide
+SIG_EPI = 5.0      # S/m
 LEAD = 30e-6       # m, each lead from the PCell's pin centre to the ring
+JOINS = 2.0        # squares: the two right-angle joins of a lead and the ring, about one each
 TNOM = 27.0
 NSKIN = 6          # Foster terms of the skin effect; the rest as one series L
 Z0 = 100.0
 
-NAMES = ("kl", "te", "kc", "hsub")
-START = {"kl": 1.0, "te": 2e-6, "kc": 1.0, "hsub": 50e-6}
-BOUNDS = {"kl": (0.6, 1.3), "te": (0.3e-6, 6e-6), "kc": (0.5, 2.0), "hsub": (1e-6, 1e-3)}
+NAMES = ("kl", "te", "kc")
+START = {"kl": 1.0, "te": 2e-6, "kc": 1.0}
+BOUNDS = {"kl": (0.5, 1.5), "te": (0.3e-6, 6e-6), "kc": (0.3, 3.0)}
 
 HEAD = re.compile(r"(\|S\[(\d+)\]\[(\d+)\]\|\s*\(dB\))|(arg\(S\[(\d+)\]\[(\d+)\]\)\s*\(deg\.?\))")
 
@@ -118,7 +122,7 @@ def elements(size, c, temp=TNOM):
     """the subcircuit's element values for a size, coefficients c and temperature (as inductor2.sp)."""
     g = geometry(size)
     k = 1 + TC1 * (temp - TNOM)
-    rdc = RSH * g["length"] / (g["w"] + DW) * k
+    rdc = RSH * (g["length"] / (g["w"] + DW) + JOINS) * k
     fe = RSH * TTM2 / (math.pi * MU0 * c["te"] ** 2) * k
     lint = [2 * rdc / (math.pi ** 3 * n * n * fe) for n in range(1, NSKIN + 1)]
     ltail = rdc / (3 * math.pi * fe) - sum(lint)
@@ -126,7 +130,7 @@ def elements(size, c, temp=TNOM):
     return {
         "ls": c["kl"] * g["lcs"] + g["llead"] + ltail, "rdc": rdc, "rskin": 2 * rdc, "lskin": lint,
         "cox": c["kc"] * EPS0 * EPS_OX * g["cline"] * g["length"] / 2,
-        "csi": EPS0 * EPS_SI * area / c["hsub"] / 2, "rsi": 2 * c["hsub"] / (SIG_SI * area),
+        "csi": EPS0 * EPS_SI * area / TEPI / 2, "rsi": 2 * TEPI / (SIG_EPI * area),
         "cp": c["kc"] * EPS0 * EPS_OX * g["cgap"] * LEAD,
     }
 
@@ -259,7 +263,6 @@ def include_text(c, table, command):
         f".param ind2_kl = {c['kl']:.5f}          $ times Mohan's current-sheet inductance",
         f".param ind2_te = {c['te'] * 1e6:.4f}u         $ effective depth of the track's skin effect",
         f".param ind2_kc = {c['kc']:.4f}           $ times the track's and the leads' capacitances",
-        f".param ind2_hsub = {c['hsub'] * 1e6:.2f}u        $ effective depth of the silicon under the track",
         "* the sizes it covers (w s d in um, nr_r) and the fit's worst S11 error against EM over 0.1-20 GHz",
     ]
     for size, db, deg in table:
@@ -320,14 +323,17 @@ def main(argv=None):
         return 1
     print("inductor_fit: " + ", ".join(f"{n} = {c[n]:.5g}" for n in NAMES))
     table, worst = [], (0.0, 0.0)
-    print(f"{'size':>16} {'L 1GHz (pH)':>11} {'R 1GHz':>8} {'Q 10GHz -40/27/85 C':>20} {'dB':>6} {'deg':>6}")
+    print(f"{'size':>16} {'L 1GHz (pH)':>11} {'R 1GHz':>7} {'Qdiff 10GHz EM/model':>20} "
+          f"{'Q 10GHz -40/27/85 C':>20} {'dB':>6} {'deg':>6}")
     for size, f, s11 in sorted(runs):
         db, deg = errors(f, s11, model_s11(f, size, c))
         table.append((size, db, deg))
         worst = (max(worst[0], db), max(worst[1], deg))
-        z1 = model_z(np.array([1e9]), size, c)[0]
+        l1, r1, _ = differential(f, s11, 1e9)
+        q_em = differential(f, s11, 10e9)[2]
+        q_model = differential(f, model_s11(f, size, c), 10e9)[2]
         q = [q_factor(np.array([10e9]), size, c, t)[0] for t in (-40, 27, 85)]
-        print(f"{inductor_sizes.name(size):>16} {z1.imag / (2 * np.pi * 1e9) * 1e12:11.1f} {z1.real:8.3f} "
+        print(f"{inductor_sizes.name(size):>16} {l1 * 1e12:11.1f} {r1:7.3f} {q_em:10.2f} {q_model:9.2f} "
               f"{q[0]:6.2f} {q[1]:6.2f} {q[2]:6.2f} {db:6.3f} {deg:6.2f}")
     print(f"worst_db = {worst[0]:.3f}")
     print(f"worst_deg = {worst[1]:.2f}")

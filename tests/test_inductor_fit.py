@@ -13,7 +13,7 @@ import inductor_fit  # noqa: E402
 import inductor_sizes  # noqa: E402
 
 # coefficients away from the fit's start values, so that a fit that does not move fails
-KNOWN = {"kl": 0.83, "te": 1.3e-6, "kc": 1.4, "hsub": 120e-6}
+KNOWN = {"kl": 0.83, "te": 1.3e-6, "kc": 1.4}
 SIZES = [(10.0, 2.1, 100.0, 1), (10.0, 2.1, 160.0, 1), (10.0, 2.1, 220.0, 1)]
 F = np.arange(1, 201) * 0.1e9
 
@@ -152,8 +152,9 @@ def test_model_reads_like_its_physics():
     # Mohan's octagon at d 160, w 10: dout 180, davg 170 um, fill 1/17:
     # mu0 170 um 1.07/2 (ln(2.29 17) + 0.19/289) = 213.6 pH 0.535 3.6625 = 418.6 pH
     assert inductor_fit.geometry(size)["lcs"] == pytest.approx(418.6e-12, rel=0.001)
-    # the track at DC: 11 mohm/sq over 8 tan(22.5 deg) 170 um + 60 um of leads, 9.86 um wide
-    assert e["rdc"] == pytest.approx(0.011 * (8 * math.tan(math.pi / 8) * 170 + 60) / 9.86, rel=1e-6)
+    # the track at DC: 11 mohm/sq over 8 tan(22.5 deg) 170 um + 60 um of leads, 9.86 um wide, and two
+    # squares at the joins of leads and ring
+    assert e["rdc"] == pytest.approx(0.011 * ((8 * math.tan(math.pi / 8) * 170 + 60) / 9.86 + 2), rel=1e-6)
     hot, cold = inductor_fit.elements(size, c, 85.0), inductor_fit.elements(size, c, -40.0)
     assert hot["rdc"] / e["rdc"] == pytest.approx(1 + 3800e-6 * 58)
     assert cold["rdc"] / e["rdc"] == pytest.approx(1 - 3800e-6 * 67)
