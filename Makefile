@@ -147,7 +147,8 @@ EM_TIME = /usr/bin/time -f "palace $$run: %e s wall, %U s user, %S s system, %M 
 em: $(EM_VENV)/bin/palace
 	$(call logged,build/em/em.log,$(MAKE) --no-print-directory $(EM_RUNS:%=build/em/%/solved) && \
 		grep -h "^palace " $(EM_RUNS:%=build/em/%.log) && \
-		$(PYTHON) scripts/inductor_fit.py $(EM_NAMES:%=build/em/%) --fine build/em/$(EM_FINE)-fine --pair build/em/pair)
+		$(PYTHON) scripts/inductor_fit.py $(EM_NAMES:%=build/em/%) --fine build/em/$(EM_FINE)-fine --pair build/em/pair \
+			--plot doc/inductor_em.png)
 
 build/em/inductor/drawn: layout/inductor_em.py scripts/inductor_sizes.py
 	$(KLAYOUT) -r layout/inductor_em.py

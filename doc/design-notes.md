@@ -537,3 +537,22 @@ error at 6 GHz reaches at most 0.84 dB.
 A run meant to tell the capacitor-plate leads' share from the rest (sparam at ff_cold, the same
 netlist without the midpoint entries) failed its operating point ("timestep too small"). It was
 not pursued, so the share is not known.
+
+## inductor2 model (E3)
+
+**The first fit put two coefficients on their bounds.** Fitted to one size's Palace one-port with a
+fringe factor on the oxide's parallel-plate capacitance and a fitted depth of the silicon under the
+track, the fringe factor went to its upper bound (5) and the depth to its lower (1 um), with S11
+within 0.02 dB and 0.05 degrees all the same. Cause: the one-port (a port across the two leads, no
+ground drawn) sees the two ends' shunt branches only in series, so their capacitance and the
+silicon's loss trade against each other, and the silicon's loss is too small in it to be resolved.
+Fix: the capacitances from physics (Sakurai and Tamaru's line over a plane, the coplanar strips'
+fringe across the leads) with one shared factor, and the silicon branch fixed as the EPI layer under
+the track; three coefficients are fitted (`doc/inductor-em.md`).
+
+**Mohan's current-sheet formula puts a one-turn coil about 14 % high.** Against Palace, (L - the
+leads' L) / Mohan's L is 0.861, 0.864 and 0.866 for d 100, 120 and 160 um at 1 GHz: the
+current-sheet form was fitted to spirals of several turns. The ratio barely moves with d, so one
+factor (`ind2_kl`) holds every covered size (it fits lower, about 0.75, since the model carries the
+track's internal inductance, about 20 pH, on its own); a circular loop of the same area (87 um radius, the
+strip's geometric mean distance 2.9 um) gives 382 pH for d 160 um against Palace's 380 pH.
