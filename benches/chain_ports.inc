@@ -15,6 +15,10 @@ xk2 b2 k2 vdd 0 sg13g2_buf_1
 xk1 b1 k1 vdd 0 sg13g2_buf_1
 xk0 b0 k0 vdd 0 sg13g2_buf_1
 xdut inp inn outp outn b5 b4 b3 b2 b1 b0 vdd 0 chain
+* ronref's gate rail near its working point (0.84 to 0.93 V over the corners, ronref_dc), a first guess
+* for every operating point: from zero, one state of 64 at ff_cold found none once ronref's reference
+* was 177k (gmin and source stepping both failed)
+.nodeset v(xdut.vgh)=0.88
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 0 portnum 2 z0 50
 v3 p3 0 dc 0 ac 0 portnum 3 z0 50

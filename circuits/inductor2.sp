@@ -7,9 +7,13 @@
 * delta -0.14 um, 3800 ppm/K) and the SG13G2 stack that gds2palace ships (3 um TopMetal2 11.23 um
 * over the silicon, oxide 4.1, EPI layer 3.75 um at 5 S/m). Works in op, ac, sp and tran; the
 * temperature (.temp, or a corner's) moves every resistor of the track by tc1.
+* lxp and lxm are the series inductance of the wiring that the layout adds at the p and m ends beyond
+* the PCell's own leads: Magic extracts no inductance, so they are hand estimates from the drawn
+* lengths (layout/lines.py writes them, scripts/lines_netlist.py sets them in the extracted view); 0 for
+* the PCell alone.
 .include inductor2_fit.inc
 
-.subckt inductor2 p m sub w=10u s=2.1u d=150u nr_r=1
+.subckt inductor2 p m sub w=10u s=2.1u d=150u nr_r=1 lxp=0 lxm=0
 .param mu0 = 1.25663706e-6  eps0 = 8.8541878e-12  pi_ = 3.14159265
 .param rsh = 11m            $ ohm/sq, TopMetal2 sheet resistance at 27 C
 .param dw = -0.14u          $ TopMetal2 line width delta
@@ -47,7 +51,9 @@
 .param kp = {sqrt(1 - (s/(s + 2*w))*(s/(s + 2*w)))}
 .param cp = {ind2_kc*eps0*4.1*lead*(tm/s + ln(2*(1 + sqrt(kp))/(1 - sqrt(kp)))/pi_)}
 
-ls  p  n0 {ind2_kl*lcs + llead + ltail}   $ external inductance and the internal inductance beyond six terms
+lxp p  pi {lxp}                          $ the wiring drawn at the p end, a hand estimate
+lxm m  mi {lxm}                          $ and at the m end
+ls  pi n0 {ind2_kl*lcs + llead + ltail}   $ external inductance and the internal inductance beyond six terms
 rdc n0 n1 {rdc} tc1={tc}                  $ the track at DC
 r1  n1 n2 {2*rdc} tc1={tc}                $ skin effect, term 1: resistive above 4.93 fe
 l1  n1 n2 {lsk}
@@ -59,13 +65,13 @@ r4  n4 n5 {2*rdc} tc1={tc}
 l4  n4 n5 {lsk/16}
 r5  n5 n6 {2*rdc} tc1={tc}
 l5  n5 n6 {lsk/25}
-r6  n6 m  {2*rdc} tc1={tc}
-l6  n6 m  {lsk/36}
-cp  p  m  {cp}                            $ the leads' gap
-coxp p  xp  {cox}                         $ p end: oxide
+r6  n6 mi {2*rdc} tc1={tc}
+l6  n6 mi {lsk/36}
+cp  pi mi {cp}                            $ the leads' gap
+coxp pi xp  {cox}                         $ p end: oxide
 rsip xp sub {rsi}                         $ silicon under it
 csip xp sub {csi}
-coxm m  xm  {cox}                         $ m end
+coxm mi xm  {cox}                         $ m end
 rsim xm sub {rsi}
 csim xm sub {csi}
 .ends inductor2

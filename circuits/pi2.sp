@@ -23,10 +23,10 @@ xsho aop gso aon vss sg13_lv_nmos w=12u l=0.13u ng=3         $ as the input arm
 xrgo gsh gso vss rppd w=0.5u l=19.19u b=0                    $ as the input arm
 
 * phase correction: a cmim across each shunt arm's resistor, top plate on the line
-xcip inp aip cap_cmim w=3u l=3u                              $ ~15 fF: as pi4's, scaled to the 2 dB arm's 300 ohm; 5 um made the 2 dB step rise 10% at 12 GHz
-xcin inn ain cap_cmim w=3u l=3u                              $ twin of the p line
-xcop outp aop cap_cmim w=3u l=3u                             $ as the input arm
-xcon outn aon cap_cmim w=3u l=3u                             $ as the input arm
+xcip inp aip cap_cmim w=4u l=4u                              $ ~27 fF, as pi4's: lifts the 2 dB step 0.15 dB at 12 GHz against 3 um, which left it under the 4 dB and 8 dB bits' rise with the drawn inductors
+xcin inn ain cap_cmim w=4u l=4u                              $ twin of the p line
+xcop outp aop cap_cmim w=4u l=4u                             $ as the input arm
+xcon outn aon cap_cmim w=4u l=4u                             $ as the input arm
 
 * common-mode return
 xcmp inp vss vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm a line; seven cells give 1.43 kohm

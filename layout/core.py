@@ -570,7 +570,7 @@ def output(cx, ty):
             p.box("m2", xm - 0.5, sh["top"][1], xm + 0.5, a["bot"][3])
         # the arm caps of pi4's output arm and pi2's input arm, side by side under the pad of m4's bus, each
         # bottom plate stacked on its arm's metal2 strip, each top plate up on topmetal1 into that pad
-        for xa_, r, d, xc, yc in ((arm4, S4["xpop"], S4["xcop"], arm4 + 1.64, 15.5), (arm2, S["xpip"], S["xcip"], arm2 - 0.46, 16.5)):
+        for xa_, r, d, xc, yc in ((arm4, S4["xpop"], S4["xcop"], arm4 + 1.64, 15.5), (arm2, S["xpip"], S["xcip"], arm2 - 0.46, 15.5)):
             xm = xa_ + um(r["w"]) / 2
             t = arm_cap(p, d, xc, yc, (xm - 0.5, xm + 0.5), yc + 0.5)
             p.box("tm1", t[0] + 0.4, t[3] - 1.0, t[0] + 2.4, dn[1] + 0.6)

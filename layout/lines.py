@@ -19,15 +19,14 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from inductance import mohan_octagon, strips_loop  # noqa: E402
+from inductance import strips_loop  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "build", "gds", "core.gds")
 OUT = os.path.join(ROOT, "build", "gds", "lines.gds")
 LEADS = os.path.join(ROOT, "build", "gds", "lines_leads.gds")     # the same without the spirals, for Magic
-LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead's net, spiral pin and length
+LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead's net, spiral pin, length and L estimate
 
-TOLERANCE = 0.05   # spiral and leads against the lumped value; 5 % of L5 moves the fine bits about 0.5 %
 
 # ---- inductance an um of each kind of lead (pH/um): layout/inductance.py
 W = 10.0            # lead width, the spirals' own
@@ -227,7 +226,8 @@ for side, t in HALF.items():
     # axis (0.264 pH/um, 23 pH); tap1 lead 243.8 um, 97.8 on the axis (26 pH) and 110.3 up the lane and
     # along track 1 (0.94 pH/um, its twin over 130 um away, 104 pH): 171 pH, 44 % of L1, counted
     est["l1"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
-                     leads=[("rfin", n_out), ("tap1", n_in)])
+                     leads=[("rfin", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS),
+                            ("tap1", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE)])
     ends["l1"] = {"la": "rfin", "lb": "tap1"}
 
     # L2 (tap2 -> tap3): pair from its pins right into the lane, down it to track 2, along it; the lower
@@ -242,18 +242,28 @@ for side, t in HALF.items():
     # as drawn: pair 275.3 um (0.528 pH/um, 145 pH); tap2 lead 296.3 um, tap3 lead 346.6 um, whose parts
     # apart, 92.3 um in all (the upper lead's 38 um on to tap3 and both drops), at 0.94 pH/um (87 pH):
     # 232 pH, 49 % of L2, counted
-    est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair, leads=[("tap2", n_lo), ("tap3", n_hi)])
+    est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
+                     leads=[("tap2", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
+                            ("tap3", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
     ends["l2"] = {min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*lo[0]))): "tap2",
                   min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*hi[0]))): "tap3"}
 
     # L3 (tap4 -> tap5): the pair drops from its pins to track 1, where the leads part to their taps.
     la, lb = pins3["la"], pins3["lb"]
-    n_la = lead(t, [(la.x, la.y), (la.x, T1), (tap["tap4"], T1), (tap["tap4"], E)])
-    n_lb = lead(t, [(lb.x, lb.y), (lb.x, T1), (tap["tap5"], T1), (tap["tap5"], E)])
+    # a lead whose pin is over its tap's stub drops straight onto it (a spiral clamped right of the taps'
+    # middle by the left lane puts lb over tap5, where a turn on track 1 would meet la's drop)
+    def to_tap(p, x):
+        if abs(p.x - x) <= STUB / 2:
+            return [(p.x, p.y), (p.x, E)]
+        return [(p.x, p.y), (p.x, T1), (x, T1), (x, E)]
+    n_la = lead(t, to_tap(la, tap["tap4"]))
+    n_lb = lead(t, to_tap(lb, tap["tap5"]))
     pair = la.y - T1
     # as drawn: pair 34.1 um (0.528 pH/um, 18 pH); tap4 and tap5 leads 55.2 um each, their 21 um apart
     # (42.1 um, 0.94 pH/um, 40 pH): 58 pH, 15 % of L3, counted
-    est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair, leads=[("tap4", n_la), ("tap5", n_lb)])
+    est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair,
+                     leads=[("tap4", n_la, pair * K_PAIR / 2 + (n_la - pair) * K_SINGLE),
+                            ("tap5", n_lb, pair * K_PAIR / 2 + (n_lb - pair) * K_SINGLE)])
     ends["l3"] = {"la": "tap4", "lb": "tap5"}
 
     # L4 (tap6 -> tap7): pair from its pins left into the right lane, down it to track 2, along it; the
@@ -267,7 +277,9 @@ for side, t in HALF.items():
     pair = length(centre)
     # as drawn: pair 309.3 um (0.528 pH/um, 163 pH); tap7 lead 330.3 um, tap6 lead 388.2 um, their parts
     # apart 99.9 um (0.94 pH/um, 94 pH): 257 pH, 47 % of L4, counted
-    est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair, leads=[("tap7", n_lo), ("tap6", n_hi)])
+    est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
+                     leads=[("tap7", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
+                            ("tap6", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
     ends["l4"] = {min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*lo[0]))): "tap7",
                   min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*hi[0]))): "tap6"}
 
@@ -282,7 +294,9 @@ for side, t in HALF.items():
     # as drawn: both drop 52.7 um as a pair (0.528 pH/um, 28 pH); out lead 239.8 um, 80.8 on the axis
     # (0.264 pH/um, 21 pH) and 106.3 up the lane and over the core to the bus (0.94 pH/um, 100 pH); rfout
     # lead 174.3 um, 121.6 on the axis (32 pH): 181 pH, 60 % of L5, counted
-    est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single, leads=[("out", n_in), ("rfout", n_out)])
+    est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
+                     leads=[("out", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE),
+                            ("rfout", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS)])
     ends["l5"] = {"la": "out", "lb": "rfout"}
 
     # each tap's end: a stub-wide piece 2 um into the core's own stub, labelled where the core labels it
@@ -294,17 +308,16 @@ for side, t in HALF.items():
     top.shapes(TM2T).insert(pya.DText("rfin_" + side, t * pya.DVector(XMIN + 1, AX)))
     top.shapes(TM2T).insert(pya.DText("rfout_" + side, t * pya.DVector(XMAX - 1, AX)))
 
-    # each lead's length, for the series resistance of the project's extracted view
+    # each lead's length and inductance estimate, for the series R and L of the project's extracted view
     for name, e in est.items():
-        for pin, (end, n) in zip(("la", "lb"), ((ends[name][k], dict(e["leads"])[ends[name][k]]) for k in ("la", "lb"))):
-            rows.append((f"x{name}{side}", "p" if pin == "la" else "m", end, n))
+        lead_of = {end: (n, lph) for end, n, lph in e["leads"]}
+        for pin in ("la", "lb"):
+            end = ends[name][pin]
+            rows.append((f"x{name}{side}", "p" if pin == "la" else "m", end, *lead_of[end]))
     if side == "p":
         keeps = {"l1": keep1, "l2": keep2, "l3": keep3, "l4": keep4, "l5": keep5}
         for name, e in est.items():
-            s = SIZE[name]
-            spiral_ph = mohan_octagon(s["d"], s["w"]) + 30 * K_PAIR   # the ring and the PCell's own 30 um of pair
-            leads_ph = e["pair"] * K_PAIR + e["axis"] * K_AXIS + e["single"] * K_SINGLE
-            table.append((name, s["d"], spiral_ph, leads_ph, e, keeps[name]))
+            table.append((name, SIZE[name]["d"], e, keeps[name]))
 
 # ---- the substrate: one ptap1 across the axis left of the core, clear of every keep-out
 tie = ly.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "20u"})
@@ -312,7 +325,8 @@ top.insert(pya.DCellInstArray(tie.cell_index(), pya.DCplxTrans(1, 0, False, g(KX
 top.shapes(M1T).insert(pya.DText("vss", pya.DVector(g(KX_L - 20 + 0.39), 0)))
 
 # ---- checks: keep-outs apart and clear of the core, spirals of one inductor 250 um apart, the
-# connections as lines.sp has them, every size within TOLERANCE of its inductance
+# connections as lines.sp has them. The spirals' own inductance is the inductor2 model's, so the sum of
+# spiral and leads against lines.sp's 'sized to' values is held by tests/test_lines_sizes.py.
 fail = []
 boxes = [k for *_, k in table]
 for i, a in enumerate(boxes):
@@ -331,13 +345,10 @@ for name, pins in ends.items():
 
 print(f"lead estimates: pair {K_PAIR:.3f} pH/um (coplanar strips {W:g}/{G:g} um, loop), "
       f"axis {K_AXIS:.3f} pH/um a line (across the axis, {AXIS_GAP:g} um), single {K_SINGLE} pH/um (em-segment)")
-print(f"{'':4} {'d um':>7} {'spiral':>7} {'pair':>6} {'axis':>6} {'single':>6} {'leads':>6} {'total':>6} {'target':>6}  leads um")
-for name, d, sp, lp, e, keep in table:
-    total = sp + lp
-    print(f"{name:4} {d:7.2f} {sp:7.1f} {e['pair']:6.1f} {e['axis']:6.1f} {e['single']:6.1f} {lp:6.1f} {total:6.1f} "
-          f"{TARGET_PH[name]:6.0f}  " + ", ".join(f"{k} {v:.1f}" for k, v in e["leads"]))
-    if abs(total / TARGET_PH[name] - 1) > TOLERANCE:
-        fail.append(f"{name}: spiral and leads {total:.0f} pH against {TARGET_PH[name]} pH")
+print(f"{'':4} {'d um':>7} {'pair':>6} {'axis':>6} {'single':>6} {'leads pH':>8}  each lead: um, pH")
+for name, d, e, keep in table:
+    print(f"{name:4} {d:7.2f} {e['pair']:6.1f} {e['axis']:6.1f} {e['single']:6.1f} {sum(x[2] for x in e['leads']):8.1f}  "
+          + ", ".join(f"{k} {n:.1f} um {lph:.1f} pH" for k, n, lph in e["leads"]))
 # the leads alone, for Magic's capacitance (Magic cannot extract a spiral): every shape of the top cell
 # and the substrate tie, no inductor2
 leads = ly.create_cell("lines_leads")
@@ -351,9 +362,9 @@ for cell, path in ((top, OUT), (leads, LEADS)):
     opt.select_cell(cell.cell_index())
     ly.write(path, opt)
 with open(LEAD_TABLE, "w") as f:
-    f.write("instance,terminal,end,length_um\n")
+    f.write("instance,terminal,end,length_um,l_ph\n")
     for r in rows:
-        f.write("%s,%s,%s,%.2f\n" % r)
+        f.write("%s,%s,%s,%.2f,%.1f\n" % r)
 bb = top.dbbox()
 print(f"lines {bb.width():.1f} x {bb.height():.1f} um")
 if fail:

@@ -2,7 +2,9 @@
 
 It holds the inductor2 instances of circuits/lines.sp, each terminal fed through its lead's series
 resistance (TopMetal2, 11 mohm a square in the kit's Magic extraction rules, ihp-sg13g2-extract.tech,
-over the lead's drawn length and 10 um width: DC, so a bound from below at 10 GHz), and Magic's
+over the lead's drawn length and 10 um width: DC, so a bound from below at 10 GHz), its lead's series
+inductance as inductor2's lxp and lxm (layout/lines.py's hand estimate from the drawn lead: signoff takes
+no inductor element in an extracted view, and Magic extracts none), and Magic's
 capacitance of the leads from the leads-only copy of the layout (signoff extract layout/lines_leads.toml lines_leads),
 copied as Magic wrote it. The lead lengths come from the table that layout/lines.py writes with the
 layout, one row a terminal of each instance.
@@ -73,17 +75,22 @@ def capacitors(body):
 
 
 def lead_lengths(rows):
-    """{(instance, terminal): length um} from the layout's table; terminal p or m."""
+    """{(instance, terminal): (length um, inductance pH)} from the layout's table; terminal p or m."""
     out = {}
     for r in rows:
         try:
-            key, n = (r["instance"].lower(), r["terminal"]), float(r["length_um"])
+            key, n, lph = (r["instance"].lower(), r["terminal"]), float(r["length_um"]), float(r["l_ph"])
         except (KeyError, ValueError, TypeError):
             raise NetlistError(f"garbled lead row: {r}") from None
-        if r["terminal"] not in ("p", "m") or n <= 0 or key in out:
+        if r["terminal"] not in ("p", "m") or n <= 0 or not 0 <= lph < 2 * n or key in out:
             raise NetlistError(f"bad lead row: {r}")
-        out[key] = n
+        out[key] = (n, lph)
     return out
+
+
+def without_leads(params):
+    """an instance's parameter text without lxp and lxm, which the extracted view sets from the layout."""
+    return " ".join(w for w in params.split() if w.split("=")[0].lower() not in ("lxp", "lxm"))
 
 
 def build(lines_text, leads_text, rows):
@@ -99,15 +106,17 @@ def build(lines_text, leads_text, rows):
     if missing or extra:
         raise NetlistError(f"lead table and lines.sp disagree: missing {missing}, unknown {extra}")
     out = ["* lines: the project's extracted view (scripts/lines_netlist.py): inductor2 as in circuits/lines.sp,",
-           "* each terminal through its lead's resistance, and Magic's capacitance of the leads",
+           "* each terminal through its lead's resistance, the leads' inductance estimates as lxp and lxm, and",
+           "* Magic's capacitance of the leads",
            ".subckt lines " + " ".join(ports)]
     for x, (p, m, sub, params) in ind.items():
         nodes = []
         for t, net in (("p", p), ("m", m)):
-            r = SHEET_OHM * length[(x, t)] / LEAD_WIDTH_UM
+            r = SHEET_OHM * length[(x, t)][0] / LEAD_WIDTH_UM
             nodes.append(f"{x}_{t}")
             out.append(f"R{x}_{t} {net} {x}_{t} {r:.4g}")
-        out.append(f"{x.upper()} {nodes[0]} {nodes[1]} {sub} inductor2 {params}")
+        out.append(f"{x.upper()} {nodes[0]} {nodes[1]} {sub} inductor2 {without_leads(params)} "
+                   f"lxp={length[(x, 'p')][1]:g}p lxm={length[(x, 'm')][1]:g}p")
     out += [" ".join(c) for c in caps]
     out.append(".ends lines")
     return "\n".join(out) + "\n"

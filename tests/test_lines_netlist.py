@@ -12,7 +12,7 @@ LINES = """* two inductors
 .subckt lines a b c
 + vss
 XL1p a b vss inductor2 w=10u s=2.1u d=80u nr_r=1   $ a comment
-XL1n b c vss inductor2 w=10u s=2.1u d=90u nr_r=1
+XL1n b c vss inductor2 w=10u s=2.1u d=90u nr_r=1 lxp=7p lxm=9p
 .ends lines
 """
 LEADS = """* lines_leads, extracted by Magic
@@ -21,10 +21,10 @@ Cw0 a vss 1.5e-14
 Cw1 a b 2e-15
 .ends
 """
-ROWS = [dict(instance="xl1p", terminal="p", end="a", length_um="100"),
-        dict(instance="xl1p", terminal="m", end="b", length_um="250"),
-        dict(instance="xl1n", terminal="p", end="b", length_um="50"),
-        dict(instance="xl1n", terminal="m", end="c", length_um="10")]
+ROWS = [dict(instance="xl1p", terminal="p", end="a", length_um="100", l_ph="30"),
+        dict(instance="xl1p", terminal="m", end="b", length_um="250", l_ph="120"),
+        dict(instance="xl1n", terminal="p", end="b", length_um="50", l_ph="12.5"),
+        dict(instance="xl1n", terminal="m", end="c", length_um="10", l_ph="0")]
 
 
 def body(text):
@@ -39,7 +39,9 @@ def test_each_terminal_through_its_lead():
     assert r["Rxl1p_m"][1:3] == ["b", "xl1p_m"] and float(r["Rxl1p_m"][3]) == pytest.approx(0.275)
     x = {f[0]: f for f in out if f[0][0] == "X"}
     assert x["XL1P"][1:5] == ["xl1p_p", "xl1p_m", "vss", "inductor2"]
-    assert x["XL1N"][5:] == ["w=10u", "s=2.1u", "d=90u", "nr_r=1"]
+    # each end's lead inductance from the layout's table, in place of the schematic's own lxp and lxm
+    assert x["XL1P"][5:] == ["w=10u", "s=2.1u", "d=80u", "nr_r=1", "lxp=30p", "lxm=120p"]
+    assert x["XL1N"][5:] == ["w=10u", "s=2.1u", "d=90u", "nr_r=1", "lxp=12.5p", "lxm=0p"]
 
 
 def test_magic_capacitance_is_kept_and_ports_follow_the_block():
@@ -54,7 +56,7 @@ def test_a_missing_lead_fails():
 
 
 def test_an_unknown_instance_fails():
-    rows = ROWS + [dict(instance="xl9p", terminal="p", end="a", length_um="5")]
+    rows = ROWS + [dict(instance="xl9p", terminal="p", end="a", length_um="5", l_ph="2")]
     with pytest.raises(lines_netlist.NetlistError, match="unknown"):
         lines_netlist.build(LINES, LEADS, rows)
 
@@ -63,6 +65,14 @@ def test_an_unknown_instance_fails():
 def test_a_garbled_length_fails(length):
     rows = [dict(r) for r in ROWS]
     rows[1]["length_um"] = length
+    with pytest.raises(lines_netlist.NetlistError):
+        lines_netlist.build(LINES, LEADS, rows)
+
+
+@pytest.mark.parametrize("lph", ["", "x", "-1", "500"])
+def test_a_garbled_inductance_fails(lph):
+    rows = [dict(r) for r in ROWS]
+    rows[0]["l_ph"] = lph
     with pytest.raises(lines_netlist.NetlistError):
         lines_netlist.build(LINES, LEADS, rows)
 
