@@ -4,7 +4,6 @@ A four-port here has the ports (in p, in n, out p, out n), each 50 ohm single-en
 in which skrf cascades two-line networks and pairs them into mixed-mode ports.
 """
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -21,16 +20,12 @@ T0 = 290.0
 
 @dataclass(frozen=True)
 class Inductor:
-    """L in series with R in each line, R = 2 pi f_q L / Q."""
+    """One of L1..L5 of the lines block (circuits/lines.sp) between two of its pin pairs, simulated from
+    the corner's netlist (the drawn inductors with their leads) as the core's sections are."""
 
     name: str
-    henry: float
-    q: float = 10.0
-    q_frequency: float = 10e9
-
-    @property
-    def ohm(self):
-        return 2 * math.pi * self.q_frequency * self.henry / self.q
+    start: str
+    end: str
 
 
 @dataclass(frozen=True)
@@ -62,20 +57,21 @@ class Section:
         return [(position, (state >> (count - 1 - k)) & 1) for k, position in enumerate(self.bits)]
 
 
-# input to output; the inductors are written here, not read from circuits/chain.sp, so that a slip
+# input to output; the blocks' ends are written here, not read from circuits/chain.sp, so that a slip
 # there is not shared. The sections are the core's: x16a, x16b and x8 are one bt8 cell each; the tail
 # holds pi4 and pi2 in series and sh1 and sh05 across the output, one block because the node between
-# pi4 and pi2 is no pin of the core.
+# pi4 and pi2 is no pin of the core. The inductors are the lines block's, between its pin pairs (rfin_p,
+# tap1p, ..., outp, rfout_p and their n twins).
 STAGES = (
-    Inductor("l1", 390e-12),
+    Inductor("l1", "rfin_", "tap1"),
     Section("x16a", "tap1", "tap2", (5,)),
-    Inductor("l2", 470e-12),
+    Inductor("l2", "tap2", "tap3"),
     Section("x16b", "tap3", "tap4", (5,)),
-    Inductor("l3", 390e-12),
+    Inductor("l3", "tap4", "tap5"),
     Section("x8", "tap5", "tap6", (4,)),
-    Inductor("l4", 550e-12),
+    Inductor("l4", "tap6", "tap7"),
     Section("tail", "tap7", "out", (3, 2, 1, 0)),
-    Inductor("l5", 300e-12),
+    Inductor("l5", "out", "rfout_"),
 )
 
 

@@ -19,6 +19,12 @@ CORE = "core"
 PAIRS = ("tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "out")
 CORE_PINS = ([pair + line for pair in PAIRS for line in ("p", "n")]
              + [f"b{k}" for k in reversed(range(BITS))] + ["vdd", "vgh", "vss"])
+LINES = "lines"
+# the inductors' pin pairs, input to output, and the substrate (circuits/lines.sp)
+LINE_PAIRS = ("rfin_", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "out", "rfout_")
+LINES_PINS = [pair + line for pair in LINE_PAIRS for line in ("p", "n")] + ["vss"]
+# ronref's gate rail near its working point, as benches/chain_ports.inc
+VGH_NODESET = ".nodeset v(vgh)=0.88"
 CHAIN_DECK = "chain.sp"
 STEPS_DECK = ROOT / "benches" / "steps.sp"
 PORTS = (1, 2, 3, 4)
@@ -36,28 +42,38 @@ def read_subckts(path):
     return subckts(path.read_text(errors="replace"))
 
 
-def core_pins(text):
-    """The pins of the netlist's core subcircuit, in order; continuation lines joined."""
+def subckt_pins(text, name, expected):
+    """The pins of the netlist's subcircuit name, in order; continuation lines joined."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CORE:
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
             for more in lines[index + 1:]:
                 if not more.startswith("+"):
                     break
                 words += more[1:].split()
             pins = [word.lower() for word in words[2:] if "=" not in word]
-            if sorted(pins) != sorted(CORE_PINS):
-                raise MeasurementError(f"the netlist's core has the pins {' '.join(pins)}")
+            if sorted(pins) != sorted(expected):
+                raise MeasurementError(f"the netlist's {name} has the pins {' '.join(pins)}")
             return pins
-    raise MeasurementError(f"the netlist defines no {CORE}")
+    raise MeasurementError(f"the netlist defines no {name}")
 
 
-def read_core_pins(path):
+def core_pins(text):
+    return subckt_pins(text, CORE, CORE_PINS)
+
+
+def lines_pins(text):
+    return subckt_pins(text, LINES, LINES_PINS)
+
+
+def read_pins(path):
+    """(core pins, lines pins) of a netlist file."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
-    return core_pins(path.read_text(errors="replace"))
+    text = path.read_text(errors="replace")
+    return core_pins(text), lines_pins(text)
 
 
 def block_names(stages=STAGES):
@@ -87,7 +103,7 @@ def section_deck(section, header, netlist, pins):
     The ports hold the lines at 0 V DC, where each cell's common-mode return holds them in the chain.
     """
     lines = [f"giastep model: the core from {section.start} to {section.end} ({section.name}) between four "
-             "50 ohm ports", f".include {header}", f".include {netlist}", "", "vdd vdd 0 {vdd}"]
+             "50 ohm ports", f".include {header}", f".include {netlist}", "", "vdd vdd 0 {vdd}", VGH_NODESET]
     for position in range(BITS - 1, -1, -1):
         lines += [f"vk{position} k{position} 0 0", f"xk{position} b{position} k{position} vdd 0 sg13g2_buf_1"]
     nodes = {pin: "0" if pin == "vss" else pin for pin in pins}
@@ -109,20 +125,25 @@ def section_deck(section, header, netlist, pins):
     return "\n".join(lines)
 
 
-def inductor_deck(inductor):
-    """L in series with R in each line between four 50 ohm ports."""
-    lines = [f"giastep model: {inductor.name} between four 50 ohm ports", ""]
-    for line, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
-        lines.append(f"l{line} {start} {line}r {inductor.henry:.9g}")
-        lines.append(f"r{line} {line}r {end} {inductor.ohm:.9g}")
-    for port, node in zip(PORTS, ("inp", "inn", "outp", "outn")):
+def inductor_deck(inductor, header, netlist, pins):
+    """The lines block between four 50 ohm ports on the inductor's pin pairs, its other pairs in 50 ohm a
+    line, as section_deck does for the core: the drawn spiral with its leads as the netlist has them."""
+    lines = [f"giastep model: the lines block from {inductor.start} to {inductor.end} ({inductor.name}) between "
+             "four 50 ohm ports", f".include {header}", f".include {netlist}", ""]
+    nodes = {pin: "0" if pin == "vss" else pin for pin in pins}
+    lines.append(f"xlines {' '.join(nodes[pin] for pin in pins)} {LINES}")
+    ends = [inductor.start + "p", inductor.start + "n", inductor.end + "p", inductor.end + "n"]
+    for port, node in zip(PORTS, ends):
         lines.append(f"v{port} {node} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {Z0:g}")
+    for pair in LINE_PAIRS:
+        if pair not in (inductor.start, inductor.end):
+            lines += [f"r{pair}{line} {pair}{line} 0 {Z0:g}" for line in ("p", "n")]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               *sweep_lines(data_files(inductor)[0]), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def block_deck(name, header, netlist, pins, stages=STAGES):
+def block_deck(name, header, netlist, pins, line_pins=LINES_PINS, stages=STAGES):
     """One block's deck. Each block has a deck of its own with four ports: ngspice 45 never finished
     some sp analyses of ten or more ports, a ten-port resistor network among them."""
     for section in sections(stages):
@@ -130,7 +151,7 @@ def block_deck(name, header, netlist, pins, stages=STAGES):
             return section_deck(section, header, netlist, pins)
     for inductor in inductors(stages):
         if inductor.name == name:
-            return inductor_deck(inductor)
+            return inductor_deck(inductor, header, netlist, line_pins)
     raise MeasurementError(f"{name} is no block of the model")
 
 
@@ -202,10 +223,10 @@ def read_blocks(folder, stages=STAGES):
 
 def simulate_blocks(folder, header, netlist):
     folder = Path(folder)
-    pins = read_core_pins(netlist)
+    pins, line_pins = read_pins(netlist)
     for name in block_names():
         deck = f"{name}.sp"
-        (folder / deck).write_text(block_deck(name, header, netlist, pins))
+        (folder / deck).write_text(block_deck(name, header, netlist, pins, line_pins))
         run(deck, folder, f"{name}.log")
     return read_blocks(folder)
 

@@ -68,7 +68,7 @@ def test_a_section_of_two_bits_reads_them_most_significant_first():
 
 def test_lossless_line_only_turns_phase():
     blocks = {"l1": line(30.0), "l2": line(45.0)}
-    stages = (chain.Inductor("l1", 1e-12), chain.Inductor("l2", 1e-12))
+    stages = (chain.Inductor("l1", "a", "b"), chain.Inductor("l2", "b", "c"))
     network = chain.differential(chain.single_ended(blocks, 0, stages))
     assert np.allclose(chain.attenuation_db([network])[0], 0.0, atol=1e-9)
     assert np.allclose(chain.phase_deg([network])[0], -75.0, atol=1e-9)
@@ -91,7 +91,7 @@ def test_differential_averages_the_two_lines():
 def test_cascade_order_matters_for_a_mismatch():
     # a reflecting block then a pad: the pad sits at the output, so S11 keeps the reflection whole
     mismatch = pair([[0.5, math.sqrt(0.75)], [math.sqrt(0.75), -0.5]])
-    stages = (chain.Inductor("m", 1e-12), chain.Inductor("p", 1e-12))
+    stages = (chain.Inductor("m", "a", "b"), chain.Inductor("p", "b", "c"))
     forward = chain.differential(chain.single_ended({"m": mismatch, "p": pad(6.0)}, 0, stages))
     backward = chain.differential(chain.single_ended({"m": pad(6.0), "p": mismatch}, 0, stages))
     assert np.allclose(forward.s[:, 0, 0], 0.5)
@@ -168,14 +168,20 @@ def test_model_topology():
     # each inductor before a section: l1 at the input, l2..l4 between the sections, l5 at the output
     assert [type(stage).__name__ for stage in chain.STAGES] == ["Inductor", "Section"] * 4 + ["Inductor"]
     assert [inductor.name for inductor in chain.inductors()] == ["l1", "l2", "l3", "l4", "l5"]
-    first = chain.inductors()[0]
-    assert first.ohm == pytest.approx(2 * math.pi * 10e9 * first.henry / 10)
+    # each block starts where the one before it ends
+    ends = [(stage.start, stage.end) for stage in chain.STAGES]
+    assert all(a[1].rstrip("_") == b[0].rstrip("_") for a, b in zip(ends, ends[1:]))
+    assert ends[0][0] == "rfin_" and ends[-1][1] == "rfout_"
 
 
 def test_model_inductors_follow_the_chain():
-    """The model writes its own inductor values; they must equal those the drawn inductors are sized to."""
+    """The model writes its own inductors' ends; they must be the ends of lines.sp's p instances."""
     text = (Path(__file__).parent.parent / "circuits" / "lines.sp").read_text()
-    line = next(line for line in text.splitlines() if line.startswith("* sized to:"))
-    values = dict(word.split("=") for word in line.split(":", 1)[1].split())
+    nets = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 4 and words[4].lower() == "inductor2" and words[0].lower().endswith("p"):
+            nets[words[0].lower()[1:-1]] = (words[1].lower(), words[2].lower())
+    assert sorted(nets) == ["l1", "l2", "l3", "l4", "l5"]
     for inductor in chain.inductors():
-        assert float(values[inductor.name].rstrip("p")) == pytest.approx(inductor.henry * 1e12)
+        assert nets[inductor.name] == (inductor.start + "p", inductor.end + "p")

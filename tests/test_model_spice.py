@@ -138,14 +138,37 @@ def test_core_pins_missing_or_other_fail(text):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        spice.read_core_pins(tmp_path / "none.spice")
+        spice.read_pins(tmp_path / "none.spice")
 
 
-def test_inductor_deck_has_the_model_values():
-    deck = spice.block_deck("l2", "h", "n", PINS)
-    assert "lp inp pr 4.7e-10" in deck and "ln inn nr 4.7e-10" in deck
-    assert f"rp pr outp {2 * np.pi * 10e9 * 470e-12 / 10:.9g}" in deck
-    assert ports_of(deck) == ["inp", "inn", "outp", "outn"]
+def test_a_netlist_without_lines_fails(tmp_path):
+    (tmp_path / "n.spice").write_text(".subckt core " + " ".join(PINS) + "\n.ends\n")
+    with pytest.raises(MeasurementError, match="lines"):
+        spice.read_pins(tmp_path / "n.spice")
+
+
+def test_lines_pins_from_a_netlist():
+    text = ".subckt lines rfin_p rfin_n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p\n" \
+           "+ tap6n tap7p tap7n outp outn rfout_p rfout_n vss\nXL1P a b vss inductor2 d=100u\n.ends lines\n"
+    assert spice.lines_pins(text) == spice.LINES_PINS
+
+
+def test_inductor_deck_has_the_netlist_lines_between_its_pins():
+    deck = spice.block_deck("l2", "h.spice", "n.spice", PINS, spice.LINES_PINS)
+    assert ports_of(deck) == ["tap2p", "tap2n", "tap3p", "tap3n"]
+    assert ".include h.spice" in deck and ".include n.spice" in deck
+    assert "xlines rfin_p rfin_n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n " \
+           "tap7p tap7n outp outn rfout_p rfout_n 0 lines" in deck
+    ends = [line.split()[1] for line in deck.splitlines() if line.startswith("r") and line.endswith(" 0 50")]
+    assert ends == ["rfin_p", "rfin_n", "tap1p", "tap1n", "tap4p", "tap4n", "tap5p", "tap5n", "tap6p", "tap6n",
+                    "tap7p", "tap7n", "outp", "outn", "rfout_p", "rfout_n"]
+    assert "wrdata l2.dat" in deck and "circuits" not in deck
+
+
+def test_inductor_deck_follows_the_netlist_port_order():
+    deck = spice.block_deck("l5", "h", "n", PINS, spice.LINES_PINS[::-1])
+    assert ports_of(deck) == ["outp", "outn", "rfout_p", "rfout_n"]
+    assert "xlines 0 rfout_n rfout_p outn outp" in deck
 
 
 def test_unknown_block_fails():
