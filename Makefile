@@ -3,7 +3,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
 .PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted model model-records datasheet \
-	em-venv em-segment em wiring-inductance
+	em-venv em-segment em em-leads wiring-inductance
 .DELETE_ON_ERROR:
 
 all: sequencer layout extracted
@@ -94,10 +94,10 @@ datasheet: all
 	$(MAKE) layout-png
 
 # set-up: the packages that the build, the benches and the tests use (ORFS runs its stages
-# under GNU time and reads its variables with PyYAML; the model uses scikit-rf)
+# under GNU time and reads its variables with PyYAML; the model uses scikit-rf, the inductor fit scipy)
 
 APT_PACKAGES = make patch rsync time
-PIP_PACKAGES = numpy pytest pyyaml scikit-rf matplotlib
+PIP_PACKAGES = numpy scipy pytest pyyaml scikit-rf matplotlib
 
 setup:
 	apt-get update -qq
@@ -177,6 +177,19 @@ build/em/%/solved: build/em/inductor/drawn scripts/em_inductor.py
 		> build/em/$$run.log 2>&1 || status=$$?; \
 	echo "exit $$status" >> build/em/$$run.log; tail -n 3 build/em/$$run.log; \
 	test $$status = 0 && touch $@
+
+# em-leads: the leads' inductance estimates checked by one Palace run: L2 of the p line with its drawn
+# leads (layout/lead_em.py cuts it from build/gds/lines.gds), a port between its two lead ends, against
+# the inductor2 model's spiral plus layout/lines.py's lead estimates (scripts/lead_check.py). Outside
+# CI; the log is build/em/em-leads.log, failures too.
+em-leads: $(EM_VENV)/bin/palace build/gds/lines.gds
+	@mkdir -p build/em
+	@status=0; { $(KLAYOUT) -r layout/lead_em.py && \
+		(cd build/em && rm -rf leads/run && ../em-venv/bin/python ../../scripts/em_inductor.py leads/l2p.gds leads/run --name l2p) && \
+		(cd build/em/leads/run && /usr/bin/time -f "palace: %e s wall, %U s user, %M kB peak" ../../../em-venv/bin/palace -np $(EM_NP) config.json) && \
+		$(PYTHON) scripts/lead_check.py build/em/leads/run/output/l2p/port-S.csv --table build/gds/lines_leads.csv; } \
+		> build/em/em-leads.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> build/em/em-leads.log; sed -n '/^lead_check/,$$p' build/em/em-leads.log; grep "palace:" build/em/em-leads.log; exit $$status
 
 # wiring-inductance: the extracted core with a series L at every top-metal RF segment
 # (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam, steps and func at ss_hot and

@@ -50,8 +50,8 @@ def pair(size, pitch):
     ly, top = new_layout("pair")
     c = inductor(ly, size).cell_index()
     # P coil at x = -pitch/2 as the PCell draws it, N coil its mirror image about x = 0
-    top.insert(pya.CellInstArray(c, pya.DCplxTrans(1, 0, False, -pitch / 2, 0)))
-    top.insert(pya.CellInstArray(c, pya.DCplxTrans(1, 180, True, pitch / 2, 0)))
+    top.insert(pya.DCellInstArray(c, pya.DCplxTrans(1, 0, False, -pitch / 2, 0)))
+    top.insert(pya.DCellInstArray(c, pya.DCplxTrans(1, 180, True, pitch / 2, 0)))
     top.flatten(True)
     s = size[1]
     for layer, x in ((201, -pitch / 2), (202, pitch / 2)):

@@ -597,7 +597,43 @@ check stops the build ("spiral and leads 592 pH against 470.0 pH"), which signof
 catch for lvs. Any lead to the other line crosses the core, so no such slip keeps its length. Fix:
 that fault is listed as the build's own catch (command and says), and LVS has its own fault, the tap
 labels drawn without the mirror (`tests/faults/lines_n_labels_unmirrored.patch`), which it refuses
-with the ports tapNp and tapNn shorted.
+with the ports tapNp and tapNn shorted. That size check summed the current-sheet formula, which puts a
+one-turn coil about 14 % high (the inductor2 model section below), so it checked the sizes against a
+wrong spiral value; the sum is now the fitted model's, held by `tests/test_lines_sizes.py`, and the
+build no longer judges it. The slip then builds, and LVS refuses it (tap2p and tap2n shorted).
+
+**signoff refused the leads' inductance in the extracted view.** Magic extracts no inductance, so the
+view first held each lead's R and C only: the spirals alone, 118 to 315 pH, in place of 303 to 546 pH
+(the leads are 15 to 60 % of each value). Series L elements added to it were refused ("is no kit
+device, resistor or capacitor"). Fix: inductor2 takes lxp and lxm, the series L of the wiring drawn at
+each end, 0 for the PCell alone; `layout/lines.py` writes each lead's estimate beside its length and
+`scripts/lines_netlist.py` sets them on each instance. `circuits/lines.sp` carries the same values,
+held to the drawn ones by `tests/test_lines_sizes.py`.
+
+**With the drawn inductors the fine bits fell 17 % at ss_hot.** `steps` at ss_hot with the lumped L1
+to L5 (Q 10) gave the 0.5 and 1 dB bits 0.48 and 0.94 dB at 6 GHz; the drawn block gave 0.40 and 0.78,
+and step 7->8 0.75 dB, 0.93 dB at 12 GHz (against 0.85). Without the leads' Magic capacitance (a
+copy of the run, outside signoff) they read 0.43 and 0.85: about 40 % of the drop is the leads' 25 to
+50 fF a tap, the rest the spirals' own capacitance and their loss. Fix: ronref's reference 203k ->
+177k (the fine bits follow it; the other bits do not move) and pi2's arm caps 3 -> 4 um, which lift
+the 2 dB bit 0.15 dB at 12 GHz. Then, nominal on the extracted core with the drawn inductors, the
+steps run 0.29 to 0.73 dB at 6 GHz and 0.32 to 0.74 dB at 12 GHz over the four corners.
+
+**One state of 64 found no operating point at ff_cold** once the reference was 177k: gmin and source
+stepping both failed ("timestep too small") for code 18. Cause: the self-biased ronref starts from
+0 V. Fix: `.nodeset v(xdut.vgh)=0.88` in `benches/chain_ports.inc` (and in the model's section
+decks), inside the 0.84 to 0.93 V that `ronref_dc` gives over the corners; every state converged.
+
+**L3 could not be drawn at d = 145 um.** The left lane clamps L3's centre right of its taps' middle,
+so its lead to tap5 turned onto track 1 over its lead to tap4 (LVS: tap4p and tap5p shorted), and at
+145 um it met L4's lead to tap6. Fix: a lead whose pin is over its tap's stub drops straight onto it,
+and L3 is drawn at 140 um: 366 pH with its leads against 390 pH lumped; every row was taken with it.
+
+**The model's planted fault was no longer caught.** Once the model read each inductor from the
+netlist's lines block, a slip of L3's end in the model (tap6 for tap5) opened its block, which adds
+the same loss to every state: model_agree moved 0.03 dB. Fix: the planted slip is in
+`circuits/chain.sp`, which the transistor chain reads and the model does not: L3 on tap6 gives
+-3.99 dB at tt.
 
 ## inductor2 model (E3)
 
