@@ -178,18 +178,23 @@ build/em/%/solved: build/em/inductor/drawn scripts/em_inductor.py
 	echo "exit $$status" >> build/em/$$run.log; tail -n 3 build/em/$$run.log; \
 	test $$status = 0 && touch $@
 
-# em-leads: the leads' inductance estimates checked by one Palace run: L2 of the p line with its drawn
-# leads (layout/lead_em.py cuts it from build/gds/lines.gds), a port between its two lead ends, against
-# the inductor2 model's spiral plus layout/lines.py's lead estimates (scripts/lead_check.py). Outside
-# CI; the log is build/em/em-leads.log, failures too.
-em-leads: $(EM_VENV)/bin/palace build/gds/lines.gds
-	@mkdir -p build/em
-	@status=0; { $(KLAYOUT) -r layout/lead_em.py && \
-		(cd build/em && rm -rf leads/run && ../em-venv/bin/python ../../scripts/em_inductor.py leads/l2p.gds leads/run --name l2p) && \
-		(cd build/em/leads/run && /usr/bin/time -f "palace: %e s wall, %U s user, %M kB peak" ../../../em-venv/bin/palace -np $(EM_NP) config.json) && \
-		$(PYTHON) scripts/lead_check.py build/em/leads/run/output/l2p/port-S.csv --table build/gds/lines_leads.csv; } \
-		> build/em/em-leads.log 2>&1 || status=$$?; \
-		echo "exit $$status" >> build/em/em-leads.log; sed -n '/^lead_check/,$$p' build/em/em-leads.log; grep "palace:" build/em/em-leads.log; exit $$status
+# em-leads: the leads' inductance estimates checked by Palace runs: L2 and L4 of the p line with their
+# drawn leads (layout/lead_em.py cuts each from build/gds/lines.gds), a port between its two lead ends,
+# against the inductor2 model's spiral plus layout/lines.py's lead estimates (scripts/lead_check.py).
+# Outside CI; each log is build/em/leads/NAME.log, failures too (make -j2 em-leads runs both at once).
+EM_LEADS = l2p l4p
+
+em-leads: $(EM_LEADS:%=build/em/leads/%.checked)
+	@for n in $(EM_LEADS); do sed -n '/^lead_check/,$$p' build/em/leads/$$n.log; grep "palace:" build/em/leads/$$n.log; done
+
+build/em/leads/%.checked: $(EM_VENV)/bin/palace build/gds/lines.gds scripts/lead_check.py
+	@mkdir -p build/em/leads; n=$*; rm -f $@; status=0; \
+	{ $(KLAYOUT) -rd name=$${n%p} -r layout/lead_em.py && \
+		(cd build/em/leads && rm -rf $$n && ../../em-venv/bin/python ../../../scripts/em_inductor.py $$n.gds $$n --name $$n) && \
+		(cd build/em/leads/$$n && /usr/bin/time -f "palace: %e s wall, %U s user, %M kB peak" ../../../em-venv/bin/palace -np $(EM_NP) config.json) && \
+		$(PYTHON) scripts/lead_check.py build/em/leads/$$n/output/$$n/port-S.csv --table build/gds/lines_leads.csv --instance x$$n; } \
+		> build/em/leads/$$n.log 2>&1 || status=$$?; \
+		echo "exit $$status" >> build/em/leads/$$n.log; test $$status = 0 && touch $@
 
 # wiring-inductance: the extracted core with a series L at every top-metal RF segment
 # (scripts/wiring_inductance.py, WIRING_L overrides its L an um), and sparam, steps and func at ss_hot and

@@ -24,6 +24,17 @@ def strips_loop(w, s):
     return MU0 * ellip_k(k) / ellip_k(math.sqrt(1 - k * k))
 
 
+def thick_strips_loop(w, s, t):
+    """loop inductance an um of the same strips t thick once the current has left their interior (skin
+    depth well under t): in a homogeneous medium L C = mu0 eps0, and the facing walls add their
+    parallel-plate capacitance eps0 t / s to the thin strips' eps0 K(k') / K(k), so that
+    L = mu0 / (K(k') / K(k) + t / s). Two TopMetal2 leads 2.1 um apart hold 0.33 pH/um, not 0.53."""
+    if t <= 0:
+        raise ValueError(f"strips {t} thick")
+    thin = strips_loop(w, s) / MU0       # K(k) / K(k'), which also checks w and s
+    return MU0 / (1 / thin + t / s)
+
+
 def mohan_octagon(d, w, n=1):
     """one octagonal spiral by the current-sheet formula (Mohan, Hershenson, Boyd and Lee, 1999),
     octagon coefficients c1..c4; d is the inner diameter (inductor2's d, inductors_code.py)."""

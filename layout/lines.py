@@ -19,7 +19,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from inductance import strips_loop  # noqa: E402
+from inductance import thick_strips_loop  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "build", "gds", "core.gds")
@@ -34,10 +34,12 @@ G = 2.1             # gap of a spiral's lead pair, the spirals' own s
 H = (W + G) / 2     # a lead's offset from its pair's centre line
 C = 3.0             # space between metal of different nets (TM2.b 2.0 um)
 AXIS_GAP = 2.1      # p lead to n lead across the axis, as a pair
+T = 3.0             # TopMetal2's thickness: above 1 GHz its skin depth is under it, so the current
+                    # of two close leads runs on their facing walls (make em-leads)
 K_SINGLE = 0.94     # one line's lead far from its twin: the em-segment record (doc/design-notes.md, E6),
                     # 198 um of the core's pair 87 um apart, a bound from above
-K_PAIR = strips_loop(W, G)             # a spiral's two leads side by side: 0.53 pH/um for the loop
-K_AXIS = strips_loop(W, AXIS_GAP) / 2  # a lead over its twin across the axis: 0.26 pH/um a line
+K_PAIR = thick_strips_loop(W, G, T)             # a spiral's two leads side by side: 0.33 pH/um for the loop
+K_AXIS = thick_strips_loop(W, AXIS_GAP, T) / 2  # a lead over its twin across the axis: 0.165 pH/um a line
 
 # ---- the sizes: the inductor2 instances of circuits/lines.sp
 
@@ -222,9 +224,9 @@ for side, t in HALF.items():
     n_in = lead(t, [(lb.x, lb.y), (lb.x, AX), (RISE_L, AX), (RISE_L, T1), (tap["tap1"], T1), (tap["tap1"], E)])
     ax_out, ax_in = la.x - XMIN, RISE_L - lb.x
     single = n_in - drop - ax_in
-    # as drawn: both drop 35.8 um as a pair (0.528 pH/um, 19 pH); rfin lead 121.1 um, 85.3 of them on the
-    # axis (0.264 pH/um, 23 pH); tap1 lead 243.8 um, 97.8 on the axis (26 pH) and 110.3 up the lane and
-    # along track 1 (0.94 pH/um, its twin over 130 um away, 104 pH): 171 pH, 44 % of L1, counted
+    # as drawn: both drop 24.4 um as a pair (0.330 pH/um, 8 pH); rfin lead 134.4 um, 110.0 of them on the
+    # axis (0.165 pH/um, 18 pH); tap1 lead 243.8 um, 109.1 on the axis (18 pH) and 110.3 up the lane and
+    # along track 1 (0.94 pH/um, its twin over 130 um away, 104 pH): 148 pH, 38 % of L1, counted
     est["l1"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
                      leads=[("rfin", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS),
                             ("tap1", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE)])
@@ -239,9 +241,9 @@ for side, t in HALF.items():
     hi = hi[:-1] + [(tap["tap3"], T2 + H), (tap["tap3"], E)]
     n_lo, n_hi = lead(t, lo), lead(t, hi)
     pair = length(centre)
-    # as drawn: pair 275.3 um (0.528 pH/um, 145 pH); tap2 lead 296.3 um, tap3 lead 346.6 um, whose parts
-    # apart, 92.3 um in all (the upper lead's 38 um on to tap3 and both drops), at 0.94 pH/um (87 pH):
-    # 232 pH, 49 % of L2, counted
+    # as drawn: pair 304.6 um (0.330 pH/um, 101 pH); tap2 lead 325.6 um, tap3 lead 368.9 um, whose parts
+    # apart, 85.3 um in all (the upper lead's run on to tap3 and both drops), at 0.94 pH/um (80 pH):
+    # 181 pH, 39 % of L2, counted
     est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
                      leads=[("tap2", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
                             ("tap3", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
@@ -259,8 +261,8 @@ for side, t in HALF.items():
     n_la = lead(t, to_tap(la, tap["tap4"]))
     n_lb = lead(t, to_tap(lb, tap["tap5"]))
     pair = la.y - T1
-    # as drawn: pair 34.1 um (0.528 pH/um, 18 pH); tap4 and tap5 leads 55.2 um each, their 21 um apart
-    # (42.1 um, 0.94 pH/um, 40 pH): 58 pH, 15 % of L3, counted
+    # as drawn: pair 34.1 um (0.330 pH/um, 11 pH); tap4 lead 61.7 um, tap5 lead 42.1 um, their parts
+    # apart 35.6 um (0.94 pH/um, 33 pH): 45 pH, 12 % of L3, counted
     est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair,
                      leads=[("tap4", n_la, pair * K_PAIR / 2 + (n_la - pair) * K_SINGLE),
                             ("tap5", n_lb, pair * K_PAIR / 2 + (n_lb - pair) * K_SINGLE)])
@@ -275,8 +277,8 @@ for side, t in HALF.items():
     hi = hi[:-1] + [(tap["tap6"], T2 + H), (tap["tap6"], E)]
     n_lo, n_hi = lead(t, lo), lead(t, hi)
     pair = length(centre)
-    # as drawn: pair 309.3 um (0.528 pH/um, 163 pH); tap7 lead 330.3 um, tap6 lead 388.2 um, their parts
-    # apart 99.9 um (0.94 pH/um, 94 pH): 257 pH, 47 % of L4, counted
+    # as drawn: pair 338.5 um (0.330 pH/um, 112 pH); tap7 lead 359.5 um, tap6 lead 410.4 um, their parts
+    # apart 92.9 um (0.94 pH/um, 87 pH): 199 pH, 36 % of L4, counted
     est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
                      leads=[("tap7", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
                             ("tap6", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
@@ -291,9 +293,9 @@ for side, t in HALF.items():
     n_out = lead(t, [(lb.x, lb.y), (lb.x, AX), (XMAX, AX)])
     ax_in, ax_out = la.x - RISE_R, XMAX - lb.x
     single = n_in - drop - ax_in
-    # as drawn: both drop 52.7 um as a pair (0.528 pH/um, 28 pH); out lead 239.8 um, 80.8 on the axis
-    # (0.264 pH/um, 21 pH) and 106.3 up the lane and over the core to the bus (0.94 pH/um, 100 pH); rfout
-    # lead 174.3 um, 121.6 on the axis (32 pH): 181 pH, 60 % of L5, counted
+    # as drawn: both drop 44.4 um as a pair (0.330 pH/um, 15 pH); out lead 239.8 um, 89.1 on the axis
+    # (0.165 pH/um, 15 pH) and 106.3 up the lane and over the core to the bus (0.94 pH/um, 100 pH); rfout
+    # lead 199.4 um, 155.0 on the axis (26 pH): 155 pH, 51 % of L5, counted
     est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
                      leads=[("out", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE),
                             ("rfout", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS)])
@@ -343,7 +345,7 @@ for name, pins in ends.items():
         fail.append(f"{name}: lines.sp joins la to {got['la']} and lb to {got['lb']}, the layout to {pins['la']} "
                     f"and {pins['lb']}")
 
-print(f"lead estimates: pair {K_PAIR:.3f} pH/um (coplanar strips {W:g}/{G:g} um, loop), "
+print(f"lead estimates: pair {K_PAIR:.3f} pH/um (coplanar strips {W:g}/{G:g} um, {T:g} um thick, loop), "
       f"axis {K_AXIS:.3f} pH/um a line (across the axis, {AXIS_GAP:g} um), single {K_SINGLE} pH/um (em-segment)")
 print(f"{'':4} {'d um':>7} {'pair':>6} {'axis':>6} {'single':>6} {'leads pH':>8}  each lead: um, pH")
 for name, d, e, keep in table:

@@ -1,13 +1,14 @@
-"""The EM check of the leads' inductance estimates: L2 with its drawn leads (layout/lead_em.py), one
-Palace one-port between its two lead ends (make em-leads), against the project's view of the same
-inductor: the inductor2 model's spiral (circuits/inductor2_fit.inc) plus lxp and lxm, the estimates
-that layout/lines.py writes for its two leads (build/gds/lines_leads.csv).
+"""The EM check of the leads' inductance estimates: one drawn inductor of the p line with its leads
+(layout/lead_em.py, L2 or L4), one Palace one-port between its two lead ends (make em-leads), against
+the project's view of the same inductor: the inductor2 model's spiral (circuits/inductor2_fit.inc)
+plus lxp and lxm, the estimates that layout/lines.py writes for its two leads
+(build/gds/lines_leads.csv).
 
 Prints, at each frequency, the inductance that Palace gives across the port, Im Z / (2 pi f), the
-project's estimate of the same, and their ratio; Palace's figure includes the port's own 25 um closure
+project's estimate of the same, and their ratio; Palace's figure includes the port's own 7 um closure
 between the tap ends, which the estimate leaves out.
 
-    python3 scripts/lead_check.py build/em/leads/output/l2p/port-S.csv --table build/gds/lines_leads.csv
+    python3 scripts/lead_check.py build/em/leads/l2p/output/l2p/port-S.csv --table build/gds/lines_leads.csv --instance xl2p
 """
 import argparse
 import csv
@@ -84,18 +85,19 @@ def main(argv=None):
     ap.add_argument("--table", required=True, help="the layout's lead table, build/gds/lines_leads.csv")
     ap.add_argument("--lines", default=os.path.join(ROOT, "circuits", "lines.sp"))
     ap.add_argument("--fit", default=inductor_fit.INCLUDE)
+    ap.add_argument("--instance", default=INSTANCE, help="the p line's instance, xl2p or xl4p")
     a = ap.parse_args(argv)
     try:
         f, s = inductor_fit.read_port_s(a.port_s)
         em = inductance(f, s[:, 0, 0])
-        size = size_of(open(a.lines).read())
-        lx = leads(a.table)
+        size = size_of(open(a.lines).read(), a.instance)
+        lx = leads(a.table, a.instance)
         est = estimate(np.array(FREQUENCIES), size, coefficients(a.fit), lx)
         rows = [(target, at(f, em, target), e) for target, e in zip(FREQUENCIES, est)]
     except (OSError, ValueError) as e:
         print(f"lead_check: {e}", file=sys.stderr)
         return 1
-    print(f"lead_check: {INSTANCE} {inductor_sizes.name(size)}, leads {lx[0] * 1e12:.1f} + {lx[1] * 1e12:.1f} pH "
+    print(f"lead_check: {a.instance} {inductor_sizes.name(size)}, leads {lx[0] * 1e12:.1f} + {lx[1] * 1e12:.1f} pH "
           "by estimate")
     print(f"{'GHz':>5} {'Palace pH':>10} {'estimate pH':>12} {'ratio':>6}")
     for target, l_em, l_est in rows:

@@ -29,6 +29,22 @@ def test_the_lead_pair_figure_and_its_trend():
     assert inductance.strips_loop(20, 2.1) < inductance.strips_loop(10, 2.1)
 
 
+def test_thick_strips_add_their_walls():
+    # k = 1/sqrt(2) gives K(k') / K(k) = 1; walls t = s add one more: half of mu0, 0.6283 pH/um
+    w = 1.0
+    s = 2 * w / (math.sqrt(2) - 1)
+    assert inductance.thick_strips_loop(w, s, s) == pytest.approx(0.6283, abs=1e-4)
+    # the drawn pair, 3 um of TopMetal2 2.1 um apart: 0.33 pH/um, below the thin strips' 0.53
+    assert inductance.thick_strips_loop(10, 2.1, 3.0) == pytest.approx(0.330, abs=0.002)
+    assert inductance.thick_strips_loop(10, 2.1, 1.0) > inductance.thick_strips_loop(10, 2.1, 3.0)
+
+
+@pytest.mark.parametrize("args", [(10, 2.1, 0), (10, 2.1, -3), (0, 2.1, 3)])
+def test_garbled_thick_strips_fail(args):
+    with pytest.raises(ValueError):
+        inductance.thick_strips_loop(*args)
+
+
 def test_octagon_against_a_round_loop():
     # one turn, 160 um mean diameter, 10 um wide: a round loop of that mean radius, mu0 R (ln(8R/a) - 2)
     # with a = w/4 (a thin strip's equivalent radius), gives 356 pH; the octagon's flats add area

@@ -22,8 +22,9 @@ def test_inductance_of_a_known_series_rl():
 
 def test_leads_from_the_table(tmp_path):
     path = tmp_path / "t.csv"
-    path.write_text(TABLE)
+    path.write_text(TABLE + "xl4p,p,tap6,410.4,123.4\nxl4p,m,tap7,359.5,75.6\n")
     assert lead_check.leads(path) == pytest.approx((95.6e-12, 136.3e-12))
+    assert lead_check.leads(path, "xl4p") == pytest.approx((123.4e-12, 75.6e-12))
 
 
 @pytest.mark.parametrize("text", [TABLE.replace("95.6", "x"), TABLE.replace("xl2p,m", "xl3p,m"),

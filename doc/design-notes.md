@@ -635,6 +635,19 @@ the same loss to every state: model_agree moved 0.03 dB. Fix: the planted slip i
 `circuits/chain.sp`, which the transistor chain reads and the model does not: L3 on tap6 gives
 -3.99 dB at tt.
 
+**The leads' estimate put L2 9 to 14 % high.** `make em-leads` (Palace, L2 of the p line at d = 105 um
+with its drawn leads, a port across the 7 um between its two tap ends) gave 424, 414, 396 and 391 pH at
+1, 2, 5 and 10 GHz against 461 to 455 pH for the model's spiral plus the leads' 232 pH. Cause: the
+pair's figure, 0.53 pH/um, is the thin coplanar strips' loop inductance with the current spread
+across the strips. TopMetal2 is 3 um thick, above its 2.9 um skin depth at 1 GHz, so the current of two
+leads 2.1 um apart crowds onto their facing walls, which hold less flux between them. Fix: the pair's
+and the axis leads' figures are the thick strips' (`layout/inductance.py`, thick_strips_loop: the
+walls' parallel-plate term added to the thin strips' capacitance, L = mu0 eps0 / C), 0.33 pH/um a
+loop, which puts that run within 4 % of Palace from 1 to 10 GHz. The leads fell 25 to 61 pH an
+inductor, so L1, L2, L4 and L5 were redrawn at d = 110, 130, 155 and 70 um to keep their sums, L3
+stays at 140 um (357 pH against 366), and make em solves the two new sizes. L4, whose run played no
+part in the new figure, and L2 at its new size were then run again (E3 in `doc/review.md`).
+
 ## inductor2 model (E3)
 
 **The first fit put two coefficients on their bounds.** Fitted to one size's Palace one-port with a
