@@ -2,7 +2,7 @@
 
 giastep is a 6-bit, fully differential digital step attenuator hard macro for the transmit chain
 of a phased-array radio on IHP SG13G2. It attenuates 0 to 31.5 dB in 0.5 dB steps from 0.1 to
-10 GHz between 100 ohm differential ports, from a 1.08 to 1.32 V supply over -40 to 85 C, with no
+10 GHz, and is characterised to 13 GHz, between 100 ohm differential ports, from a 1.08 to 1.32 V supply over -40 to 85 C, with no
 trim. A power-down pin forces full attenuation at once, and a sequencer clocked at 100 MHz latches
 the code and releases it two clock edges after power-down falls.
 
@@ -12,8 +12,10 @@ bridged-T cells and the 8 dB bit a third. The 4 dB and 2 dB bits are switched pi
 are driven from `vgh`, a rail that holds a replica switch at a fixed ratio to an rppd resistor so
 that their on-resistance follows the resistors instead of the transistors' corner. Five
 compensation inductors outside the drawn core absorb the switches' capacitance, the last of them at
-the output; each is the kit's one-turn inductor2 on TopMetal2, drawn round the core with its leads. Every resistor is rppd, every signal node sits at 0 V, and each switch
-gate is driven rail to rail through its own rppd gate resistor.
+the output. Each is the kit's one-turn inductor2 on TopMetal2, drawn round the core with its leads,
+and simulated with the project's model of that PCell, fitted to Palace runs of the drawn sizes. Every
+resistor is rppd, every signal node sits at 0 V, and each switch gate is driven rail to rail through
+its own rppd gate resistor.
 
 ## Block diagram
 
@@ -51,9 +53,11 @@ device size from the cell files. `doc/core_layout.png` is its picture (`make lay
 inductors are drawn by `layout/lines.py` (`make layout`, into `build/gds/lines.gds`, in the core's
 coordinates), which reads their sizes from `circuits/lines.sp` and the taps from the core's labels,
 and prints each lead's length and the inductance estimate that sized it; `doc/lines_layout.png`
-shows them round the core. `signoff/lines.toml` signs off their DRC and LVS; since Magic cannot
+shows them round the core. `signoff/lines.toml` signs off their DRC, LVS and Q; since Magic cannot
 extract a spiral, their extracted view is the project's own netlist (`make extracted`: the
-inductor2 devices, the leads' resistance and Magic's capacitance of the leads alone).
+inductor2 devices with each lead's inductance estimate as `lxp` and `lxm`, the leads' resistance and
+Magic's capacitance of the leads alone). `doc/inductor-em.md` records the model's fit and the EM
+check of the leads' estimates.
 `make extracted` writes the core's extracted view that the whole-circuit benches simulate: Magic's
 netlist (`signoff extract`) with each transistor's fingers merged into one device
 (`scripts/merge_fingers.py`).
@@ -141,13 +145,14 @@ make datasheet                  # the plots in doc/, after make results (model a
 CORNER is tt, ss_hot, ss_cold or ff_cold. model-records runs model first; each step keeps its log,
 failures too, in build/model/CORNER: model.log, and records.log for the records step.
 
-Three recorded runs stay outside CI, each keeping its log in `build/`:
+Four recorded runs stay outside CI, each keeping its log in `build/`:
 
 ```
 make em-segment          # Palace (PyPI palace-solver and gds2palace, in a venv in build/) on a straight
                          # segment of the core's RF line: its series L and R per um
 make em                  # Palace on the kit's inductor2 PCell alone at each covered size, the fit of
                          # inductor2's model (circuits/inductor2_fit.inc), a convergence run and the P-N pair
+make em-leads            # Palace on L2 and L4 with their drawn leads, against the model and the leads' estimates
 make wiring-inductance   # the extracted core with a series L at every RF segment, sparam, steps and
                          # func at ss_hot and ff_cold, with and without the L
 ```

@@ -648,6 +648,14 @@ inductor, so L1, L2, L4 and L5 were redrawn at d = 110, 130, 155 and 70 um to ke
 stays at 140 um (357 pH against 366), and make em solves the two new sizes. L4, whose run played no
 part in the new figure, and L2 at its new size were then run again (E3 in `doc/review.md`).
 
+**With the redrawn inductors the largest step at ss_cold was 0.751 dB** (step 3->4 at 6 GHz, nominal,
+`signoff sim signoff/giastep.toml steps --corner ss_cold`), over the 0.7 dB target and 0.1 dB from the
+limit before mismatch, while ff_cold's smallest was 0.318 dB (step 47->48). Cause: at the wcs corners
+the fine bits follow rppd down (0.44 and 0.86 dB), and the 2 dB bit (2.01 dB) enters step 3->4 with a
+plus sign and the carry 47->48 with a minus sign. Fix: pi2's series resistor 0.79 -> 0.76 um (13 ->
+12.7 ohm), the 2 dB bit 0.035 dB lower: 0.718 dB at ss_cold and 0.356 dB at ff_cold. The carry
+47->48 at 12 GHz rose to 0.829 dB at ss_cold, inside its 0.85 dB row.
+
 ## inductor2 model (E3)
 
 **The first fit put two coefficients on their bounds.** Fitted to one size's Palace one-port with a
