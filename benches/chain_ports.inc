@@ -15,10 +15,17 @@ xk2 b2 k2 vdd 0 sg13g2_buf_1
 xk1 b1 k1 vdd 0 sg13g2_buf_1
 xk0 b0 k0 vdd 0 sg13g2_buf_1
 xdut inp inn outp outn b5 b4 b3 b2 b1 b0 vdd 0 chain
-* ronref's gate rail near its working point (0.84 to 0.93 V over the corners, ronref_dc), a first guess
-* for every operating point: from zero, one state of 64 at ff_cold found none once ronref's reference
-* was 177k (gmin and source stepping both failed)
-.nodeset v(xdut.vgh)=0.88
+* ronref's gate rail near its working point (0.84 to 0.93 V over the corners, ronref_dc), and ronref's
+* own nodes at the powered state settled at tt (as ronref_dc.sp), a first guess for every operating
+* point: from zero, one state of 64 at ff_cold found none once ronref's reference was 177k (gmin and
+* source stepping both failed), and with vgh's guess alone state 8 at ff_cold found none after a 2 %
+* trim of the cells; with an ideal source for vgh every state converges by gmin stepping alone
+.nodeset v(xdut.vgh)=0.88 v(xdut.xref.reference)=0.0745 v(xdut.xref.replica)=0.0742 v(xdut.xref.core)=0.22
++ v(xdut.xref.bias)=0.683 v(xdut.xref.tail)=0.47 v(xdut.xref.kick)=0.0117 v(xdut.xref.down)=0.217
++ v(xdut.xref.downsplit)=0.105 v(xdut.xref.up)=0.217 v(xdut.xref.upsplit)=0.105 v(xdut.xref.foldsplit)=0.121
++ v(xdut.xref.lift)=0.789 v(xdut.xref.liftsplit)=1.07 v(xdut.xref.setsplithigh)=1.07
++ v(xdut.xref.setsplit)=0.111 v(xdut.xref.set)=0.397 v(xdut.xref.fold)=0.208 v(xdut.xref.cascode)=0.426
++ v(xdut.xref.gate)=0.851 v(xdut.xref.gatefoot)=1.18
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 0 portnum 2 z0 50
 v3 p3 0 dc 0 ac 0 portnum 3 z0 50

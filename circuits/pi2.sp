@@ -7,18 +7,18 @@ xsep inp gsep outp vss sg13_lv_nmos w=120u l=0.13u ng=24     $ 5.9 ohm at tt: wi
 xsen inn gsen outn vss sg13_lv_nmos w=120u l=0.13u ng=24     $ twin of the p line
 xrgp gse gsep vss rppd w=0.5u l=5.57u b=0                    $ 3 kohm on ~0.32 pF, 1.0 ns
 xrgn gse gsen vss rppd w=0.5u l=5.57u b=0                    $ twin of the p line
-xrsp inp outp vss rppd w=20u l=0.76u b=0                     $ 12.7 ohm, trimmed on the extracted core at ss_cold and ff_cold with the drawn inductors
-xrsn inn outn vss rppd w=20u l=0.76u b=0                     $ twin of the p line
+xrsp inp outp vss rppd w=20u l=0.78u b=0                     $ 13.0 ohm, trimmed on the extracted core at ss_cold and ff_cold with the drawn inductors, then 2% up with the range
+xrsn inn outn vss rppd w=20u l=0.78u b=0                     $ twin of the p line
 
 * input shunt arm
-xpip inp aip vss rppd w=2u l=2.21u b=0                       $ ~300 ohm: the pi's shunt arm less half the switch's ron, lowered with the series arm's trim
-xpin inn ain vss rppd w=2u l=2.21u b=0                       $ twin of the p line
+xpip inp aip vss rppd w=2u l=2.18u b=0                       $ ~296 ohm: the pi's shunt arm less half the switch's ron, lowered with the series arm's trim
+xpin inn ain vss rppd w=2u l=2.18u b=0                       $ twin of the p line
 xshi aip gsi ain vss sg13_lv_nmos w=12u l=0.13u ng=3         $ ~60 ohm at tt, a tenth of the arm
 xrgi gsh gsi vss rppd w=0.5u l=19.19u b=0                    $ 10 kohm on ~30 fF
 
 * output shunt arm
-xpop outp aop vss rppd w=2u l=2.21u b=0                       $ as the input arm
-xpon outn aon vss rppd w=2u l=2.21u b=0                       $ as the input arm
+xpop outp aop vss rppd w=2u l=2.18u b=0                       $ as the input arm
+xpon outn aon vss rppd w=2u l=2.18u b=0                       $ as the input arm
 xsho aop gso aon vss sg13_lv_nmos w=12u l=0.13u ng=3         $ as the input arm
 xrgo gsh gso vss rppd w=0.5u l=19.19u b=0                    $ as the input arm
 

@@ -1,5 +1,5 @@
 .subckt ronref vdd vgh vss
-* replica unit sg13_lv_nmos w=0.3u l=0.13u, n = 32 in series, rref = 177k (rppd, tt)
+* replica unit sg13_lv_nmos w=0.3u l=0.13u, n = 32 in series, rref = ~166k (rppd, tt)
 * ron(unit) = rref/32 = 5.7k at the replica's bias; with 0 V on source and drain a unit reads
 * 0.87 x rref/32 (0.86 to 0.90 over corners)
 * vgh comes from a folded flipped follower (xfollow, xturn, xsource) that answers a gate-charge
@@ -7,7 +7,7 @@
 * reads rref. the follower's own sense current is vgh's only standing load.
 
 * reference resistor
-xreference reference vss vss rppd w=0.5u l=34u b=9    ; ~680 squares, 177k: fine steps 0.5 and 1 dB in the chain with the drawn inductors, whose leads took them 17 % low at ss_hot with 203k
+xreference reference vss vss rppd w=0.5u l=32u b=9    ; ~640 squares, 166k: fine steps 0.5 and 1 dB in the chain with the drawn inductors (17 % low at ss_hot with 203k), then 5 % up with the range
 
 * replica stack
 xreplica1 stack1 vgh vss vss sg13_lv_nmos w=0.3u l=0.13u  ; fine-bit unit, 1/32 of rref

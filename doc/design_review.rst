@@ -163,14 +163,16 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - serious
      - L1 to L5 become the kit's ``inductor2`` with a model fitted to EM runs of the drawn sizes;
        the lines' extracted view is the project's own netlist.
-     - open: belongs to the drawn inductors
+     - ``make em`` and ``make em-leads`` (``doc/inductor-em.md``); ``signoff run signoff/lines.toml``
+       (DRC, LVS, ``lines_q``); every row of ``signoff run signoff/giastep.toml`` with the drawn view
    * - E4
      - The 13 GHz rows fail on today's cells: RMS phase 16.3 degrees at 13 GHz and step 15->16
        0.93 dB at 12 GHz, ss_hot, with L5.
      - serious
      - bt8's phase correction and step flatness re-centred for 0.1-13 GHz before the inductors are
        drawn.
-     - open: belongs to the 13 GHz band
+     - the 13 GHz rows of ``signoff/giastep.toml`` (``il_ref_13g`` to ``s22_13g``, ``step_min_12g``,
+       ``step_max_12g``) at the four corners
    * - E5
      - Drawn ronref: ``ronref_dc`` reads a device probe that extraction renames; the macro holding an
        inductor is beyond Magic.
@@ -184,7 +186,8 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - moderate
      - One recorded run outside CI with a series L at every RF segment of the extracted core, from
        a per-um value of one Palace run of a straight segment, at ss_hot and ff_cold.
-     - ``make em-segment``, ``make wiring-inductance``
+     - ``make em-segment``, ``make wiring-inductance`` (again with the drawn inductors and their
+       leads)
    * - E7
      - The largest step with mismatch sits at ss_cold (0.690 to 0.837 dB over ten seeds), a corner
        that no mismatch row covers.

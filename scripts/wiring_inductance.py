@@ -80,7 +80,8 @@ SEGMENTS = {
     "tap7{s}": tree(
         ("", "sw", PI4_STUB + PI4_BUS / 3, "stub 9.02 + a third of the bus 5.27"),
         ("sw", "bot", PI4_BUS * 2 / 3, "rest of the bus to its foot at y 40.34"),
-        ("bot", "rs", 14.7, "series resistor's top lead: 2 um strip y 28.96 to 40.34 (11.4) + 10 um pad fed at its end (3.3)"),
+        ("bot", "c", 7.0, "series resistor's top lead, a 2 um strip, from y 40.34 down to pi4's input arm cap's link at y 33.3"),
+        ("c", "rs", 7.7, "the strip on down to y 28.96 (4.4) + its 10 um pad fed at its end (3.3)"),
     ),
     # pi4 output, pi2 input: one 6 um bus, x 37.76 to 43.76, pi4's strips on its left edge and pi2's on its
     # right, so the two switches meet across it (the root); the resistors, the arms and pi2's return hang
@@ -103,7 +104,8 @@ SEGMENTS = {
         ("", "ft", PI2_BUS / 2, "the bus from the pin at its centre down to its foot at y 40.34"),
         ("ft", "r", 15.53, "the fine bits' column down to pi2's series resistor's bottom pad row at y 24.81"),
         ("r", "rs2", 2.90, "that 20 um pad row (TopMetal1 from x 41.56) tapped at x 53.76, 15 and 5 um from its ends"),
-        ("r", "f", 18.91, "the column on down to the fine bits' switch buses at y 5.9 (joined on metal2 beside it)"),
+        ("r", "c", 10.5, "the column on down to pi2's output arm cap's link at y 14.3"),
+        ("c", "f", 8.4, "the column on down to the fine bits' switch buses at y 5.9 (joined on metal2 beside it)"),
     ),
 }
 
@@ -131,6 +133,7 @@ DEVICES = {
         ("bot", "rppd", "vss", None, 1),                          # common-mode return
         ("bot", "rppd", "x4_ai{s}", None, 1),                     # input shunt arm, m2 to the bus foot
         ("rs", "rppd", "m4{s}", None, 1),
+        ("c", "cap_cmim", "x4_ai{s}", None, 1),                  # input arm's phase-correction cap
     ],
     "m4{s}": [
         ("", "sg13_lv_nmos", "tap7{s}", None, 1),                 # pi4's series switch
@@ -140,11 +143,14 @@ DEVICES = {
         ("a4", "rppd", "x4_ao{s}", None, 1),                      # pi4 output shunt arm, metal2 up to the pad row
         ("a2", "rppd", "x2_ai{s}", None, 1),                      # pi2 input shunt arm, likewise
         ("cm", "rppd", "vss", None, 1),                           # pi2 common-mode return
+        ("a4", "cap_cmim", "x4_ao{s}", None, 1),                  # the arms' caps, under the pad row beside
+        ("a2", "cap_cmim", "x2_ai{s}", None, 1),                  # their arms, top plates up into it
     ],
     "out{s}": [
         ("sw", "sg13_lv_nmos", "m4{s}", None, 1),
         ("r", "rppd", "m4{s}", None, 1),
         ("ft", "rppd", "x2_ao{s}", None, 1),                      # pi2 output shunt arm, metal2 to the bus foot
+        ("c", "cap_cmim", "x2_ao{s}", None, 1),                   # its cap, right of the column
         ("f", "sg13_lv_nmos", "out{t}", 3.6e-6, 1),               # 1 dB shunt switch, across the pair
         ("f", "sg13_lv_nmos", "out{t}", 1.8e-6, 1),               # 0.5 dB shunt switch
         ("ft", "rppd", "vss", None, 2),                           # the two fine bits' common-mode returns,

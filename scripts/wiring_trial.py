@@ -16,7 +16,10 @@ from pathlib import Path
 
 CONFIG = Path("signoff/giastep.toml")
 FIGURES = [("sparam", "il_ref_db"), ("sparam", "rms_amp_db"), ("sparam", "rms_phase_deg"), ("sparam", "s11_db"),
-           ("sparam", "s22_db"), ("steps", "step_min_db"), ("steps", "step_max_db"), ("func", "code_err_db")]
+           ("sparam", "s22_db"), ("sparam", "il_ref_13g_db"), ("sparam", "rms_amp_13g_db"),
+           ("sparam", "rms_phase_13g_deg"), ("sparam", "s11_13g_db"), ("sparam", "s22_13g_db"),
+           ("steps", "step_min_db"), ("steps", "step_max_db"), ("steps", "step_min_12g_db"),
+           ("steps", "step_max_12g_db"), ("func", "code_err_db")]
 BENCHES = sorted({bench for bench, _ in FIGURES}, key=[b for b, _ in FIGURES].index)
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 

@@ -94,15 +94,17 @@ def test_redrawn_output_half_lands_between_the_right_devices():
     assert dev["X239"] == ["outn_wf", "x1_gs", "outp_wf", "vss"]     # the fine bits across the pair at the column's foot
     assert dev["X9"] == ["outp_wf", "x05_gs", "outn_wf", "vss"]
     assert dev["X20"][0] == "outp_wft" and dev["X323"][1] == dev["X337"][1] == "outp_wft"
+    assert dev["X427"][0] == "m4p_wa4" and dev["X100"][0] == "m4p_wa2"   # the pi arms' caps beside their arms
+    assert dev["X190"] == ["outp_wc", "x2_aop"] and dev["X276"] == ["outn_wc", "x2_aon"]
     assert dev["X89"] == ["x8_mp_wc", "x8_sp"] and dev["X437"] == ["x8_mn_wc", "x8_sn"]
     assert dev["X496"][1] == dev["X519"][0] == "x8_mp"               # the t arms and shunt resistor on the bar
     um = wi.L_PER_UM
-    assert path_l(inductors, "outp", "f") == pytest.approx((6.37 + 15.53 + 18.91) * um)
+    assert path_l(inductors, "outp", "f") == pytest.approx((6.37 + 15.53 + 10.5 + 8.4) * um)
     assert path_l(inductors, "outn", "sw") == pytest.approx(12.74 / 12 * um)
     assert path_l(inductors, "m4p", "a4") == pytest.approx((5.27 + 11.38 + 4.12 + 4.15 + 2.23 + 5.47) * um)
     assert path_l(inductors, "m4n", "rs2") == pytest.approx((5.27 + 11.38 + 5.70) * um)
     assert path_l(inductors, "x8_mp", "c") == pytest.approx((3.38 + 17.64 / 3) * um)
-    assert len(inductors) == 2 * (8 + 5 + 1)
+    assert len(inductors) == 2 * (8 + 6 + 1)
     caps = {ln.split()[0]: ln.split()[1:] for ln in lines if ln.startswith("Cw")}
     assert len([c for c in caps if c.startswith("Cw405_")]) == 16     # m4 to out: four nodes by four
     assert caps["Cw965_01"] == ["vss", "x8_mp_wc", "4.96054e-15"]

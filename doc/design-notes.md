@@ -656,6 +656,34 @@ plus sign and the carry 47->48 with a minus sign. Fix: pi2's series resistor 0.7
 12.7 ohm), the 2 dB bit 0.035 dB lower: 0.718 dB at ss_cold and 0.356 dB at ff_cold. The carry
 47->48 at 12 GHz rose to 0.829 dB at ss_cold, inside its 0.85 dB row.
 
+**With the drawn inductors `func` read 1.65 dB at ss_hot, over the 1.5 dB limit.** Code 63 read 29.85 dB
+at ss_hot and 32.09 dB at ff_cold at 6 GHz (`make wiring-inductance`'s run without the L, revision
+ad60283): the range was 2.24 dB wide, as before, but centred 0.53 dB low. Cause: every bit had come
+out about 1.7 % under its value between the two corners (at ss_hot 0.440, 0.861, 1.875, 3.804, 7.574
+and 15.200 dB), after the cells were re-centred for 13 GHz and the inductors drawn, and the trims of
+that work were held to the steps, which a common scale leaves alone. Fix: every cell about 2 % up
+together, so that the steps keep their balance: bt8's bridge 1.01 -> 1.04 um and shunt resistor 10.8
+-> 11.3 um wide, pi4's series resistor 0.74 -> 0.76 um and arms 1.16 -> 1.14 um, pi2's 0.76 -> 0.78 um
+and 2.21 -> 2.18 um, and the fine bits 5 % up through ronref's reference, 34 -> 32 um (177k -> 166k),
+where the fine bits sat lowest against the 2 dB bit at ss_cold. Sized on the extracted netlist with
+the devices edited, then drawn: `func` 1.14 dB (ss_hot) and 1.16 dB (ff_cold), steps 0.301 to 0.689 dB
+at 6 GHz over the four corners (`signoff sim signoff/giastep.toml sparam steps func`, nominal).
+ronref's static current rose to 2.56 uA at ss_hot (`ronref_dc`).
+
+**After that trim `steps` at ff_cold found no operating point in state 8.** Gmin stepping, source
+stepping and the transient fallback all failed, on a netlist that differed from a working one by a few
+resistor sizes, and `make wiring-inductance`'s netlist with the core's L found none at ff_cold in any
+state. Cause: KLU's pivoting at ngspice's default relative threshold (pivrel 1e-3) on ronref's
+self-biased loop: with an ideal source on `vgh` in ronref's place every state converged, and with the
+SPARSE solver, or KLU at pivrel 0.01 or 0.5, the first operating point of the L netlist converged by
+Newton alone. Even the signed-off netlist at ff_cold had needed source stepping in 34 states of 64.
+Fix: `pivrel=0.01` in `signoff/giastep.toml`'s options, and `benches/chain_ports.inc` sets ronref's
+nodes to its powered state at tt (the nodeset of `ronref_dc.sp`) besides `vgh`: run by hand, `steps` at
+ss_cold and ff_cold and the L netlist at ff_cold then converge in every state with no stepping, and the
+figures equal those of the runs that stepped to 0.001 dB in every bit and step. Visiting the states in
+Gray-code order, one bit a step, did not help (state 8 failed when reached from state 9) and was not
+kept.
+
 ## inductor2 model (E3)
 
 **The first fit put two coefficients on their bounds.** Fitted to one size's Palace one-port with a

@@ -34,7 +34,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | E3 | `signoff run signoff/lines.toml` on the drawn inductors (`layout/lines.py`: inductor2, one turn, w 10 um, in the core's coordinates; `circuits/lines.sp` with the same sizes; the extracted view the project's own, `make extracted`) | partly met: DRC clean, LVS matches all ten inductor2 (the kit's KLayout deck reads w, s, d and nr_r), pex takes the own netlist (439 fF of lead capacitance, 20 lead resistors); both faults caught (labels unmirrored by LVS, a lead to the other line by the layout's size check). Open: the inductor2 model is not in the project, so the Q row (`lines_q`) and every bench through `chain.sp` cannot run; the leads are 15 to 60 % of each value by estimate (0.94, 0.53 and 0.26 pH/um), not by EM |
 | E4 | the 13 GHz band | open: belongs to the 13 GHz band |
 | E5 | drawn ronref and the macro | open: belongs to the drawn ronref and the macro |
-| E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` on the redrawn core: 92 series inductors, 721 pH a line in all at 0.94 pH/um, as the core's netlist, at ss_hot and ff_cold, nominal and ten seeds of `steps` (cells as signed off, with the five-sink ronref) | met: every row holds. 0.94 pH/um and 1.67 mohm/um a line, an upper bound (the ports' end closures are inside it). With the L at ss_hot: S22 -12.13 dB, RMS phase 6.49 degrees (9.70 without), `func` 1.08 dB (1.18). At ff_cold: RMS amplitude error 1.06 dB (0.84 without), `func` 1.30 dB (1.16), smallest step 0.285 dB (0.302); ten seeds 0.234 to 0.708 dB |
+| E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` again with the drawn inductors and their leads (the `lines` view as signed off) on the core as centred for the range: 96 series inductors (the pi arms' phase-correction cmims now placed on their own nodes), 721 pH a line in all at 0.94 pH/um, at ss_hot and ff_cold, nominal `sparam`, `steps` and `func`; then ten seeds of `steps` with the L at ss_hot, ss_cold and ff_cold (`signoff sim` on the trial's scratch configuration, `--samples 10`) | met: every row holds, the 13 GHz rows too. With the L at ss_hot: reference loss 4.62 dB (4.67 without), RMS phase 5.24 degrees (8.17), 8.48 degrees over 0.1-13 GHz (12.58), S22 -11.01 dB (-10.91), -9.60 dB over 0.1-13 GHz (-9.50), `func` 1.08 dB (1.14), steps at 12 GHz 0.419 to 0.761 dB (0.301 to 0.690). At ff_cold: RMS amplitude error 0.99 dB (0.99), `func` 1.26 dB (1.16), smallest step 0.306 dB (0.301), S22 -11.54 dB (-11.14). Over the thirty seeds with the L: steps 0.185 dB (ff_cold, seed 1) to 0.702 dB (ss_cold, seed 8), RMS amplitude error at 6 GHz at most 0.75 dB; nominal ss_cold with the L, largest step at 12 GHz 0.843 dB against 0.85. 0.94 pH/um and 1.67 mohm/um a line is an upper bound (the ports' end closures are inside it). Before KLU's pivrel was set (design notes) the L netlist at ff_cold found no operating point |
 | E7 | ss_cold in `step_min_mismatch_extremes` and `step_max_mismatch_extremes`; the sign-off run of 6784abf | met: at ss_cold the ten seeds give 0.385 to 0.439 dB (smallest) and 0.642 to 0.769 dB (largest); before the re-trim they gave 0.690 to 0.837 dB |
 
 ## Bench times
@@ -65,32 +65,37 @@ The rest (set-up, the sequencer's flow in `make`, the layout, pytest) took about
 
 ## Crossings
 
-Each block's shortest bench once, outside CI, on the extracted core with the cells as trimmed with
-L5, at the crossings of the specification's ranges that the four corners leave out. Runs are
-`signoff sim` on a scratch copy of `signoff/giastep.toml` whose limits gained six corners, with
-`--samples 0`; ronref is the four-sink version except where two figures are given (first the
-five-sink one). The `cells` figures are the schematic cells alone.
+Each block's shortest bench once, outside CI, on the extracted core with the drawn inductors and the
+cells as centred for the range (design notes), at the crossings of the specification's ranges that
+the four corners leave out. Runs are `signoff sim` on a scratch copy of `signoff/giastep.toml` whose
+limits gained six corners, with `--samples 0`: `steps`, `sparam` and `ronref_dc` before KLU's
+pivrel was set (the figures of a run by hand at pivrel 0.01 are the same, design notes), the other
+ronref benches after. `func` was not run at the crossings.
 
 | bench | crossing | figures | verdict |
 |---|---|---|---|
-| `steps` (smallest / largest step) | ss, bcs, 1.08 V, 85 C | -0.026 / 0.575 dB | missed (`crossing-ss-bcs-hot`) |
-| `steps` | ss, bcs, 1.08 V, -40 C | 0.073 / 0.573 dB | missed (`crossing-ss-bcs-cold`) |
-| `steps` | ff, bcs, 1.08 V, 85 C | 0.016 / 0.587 dB | missed (`crossing-ff-bcs-hot`) |
-| `steps` | ff, bcs, 1.32 V, 85 C | 0.184 / 0.587 dB | met |
-| `steps` | ff, wcs, 1.32 V, -40 C | 0.418 / 0.921 dB | missed (`crossing-ff-wcs-cold`) |
-| `steps` | ff, wcs, 1.32 V, 85 C | 0.424 / 0.801 dB | met |
-| `cells`, 8 dB bit at 6 GHz | the six, in the order above | 7.39, 7.70, 7.55, 7.90, 8.55, 8.23 dB | runs |
-| `cells`, 1 dB bit at 6 GHz | the same | 1.00, 1.00, 1.01, 1.02, 0.85, 0.87 dB | runs |
-| `ronref_loop` | the same | 64.7, 69.1, 63.7, 61.7, 66.8, 61.8 deg | met (45) |
-| `ronref_start` | the same | 4.97, 4.35, 4.03, 3.57, 4.07, 4.07 us | met (10) |
-| `ronref_droop` | the same | 0.57, 0.62, 0.57, 0.55, 0.59, 0.55 % | met (1) |
-| `ronref_dc` | the same | 2.83, 1.77, 3.07, 3.28, 1.76, 2.67 uA (five sinks); 2.57, 1.60, 2.77, 2.95, 1.56, 2.40 uA (four) | met with four sinks (3) |
+| `steps` (smallest / largest step at 6 GHz; at 12 GHz) | ss, bcs, 1.08 V, 85 C | -0.011 / 0.600 dB; -0.007 / 0.610 dB | missed (`crossing-ss-bcs-hot`) |
+| `steps` | ss, bcs, 1.08 V, -40 C | 0.077 / 0.599 dB; 0.075 / 0.615 dB | missed (`crossing-ss-bcs-cold`) |
+| `steps` | ff, bcs, 1.08 V, 85 C | 0.034 / 0.607 dB; 0.065 / 0.619 dB | missed (`crossing-ff-bcs-hot`) |
+| `steps` | ff, bcs, 1.32 V, 85 C | 0.197 / 0.604 dB; 0.252 / 0.622 dB | met |
+| `steps` | ff, wcs, 1.32 V, -40 C | 0.423 / 0.797 dB; 0.443 / 0.926 dB | missed at 12 GHz (`crossing-ff-wcs-cold`) |
+| `steps` | ff, wcs, 1.32 V, 85 C | 0.427 / 0.679 dB; 0.444 / 0.823 dB | met |
+| `sparam`, RMS amplitude error 0.1-10 GHz | the six, in the order above | 1.22, 0.52, 0.85, 0.39, 1.33, 0.62 dB | missed at ss bcs 85 C and ff wcs -40 C (1.2) |
+| `sparam`, reference loss, RMS phase, S11, S22, 0.1-10 GHz | the six | at most 4.70 dB, 9.49 deg, -13.72 dB, -10.99 dB | met |
+| `sparam`, 0.1-13 GHz | the six | reference loss at most 5.41 dB, RMS phase 13.55 deg, S11 -12.90 dB, S22 -9.93 dB | met |
+| `ronref_loop` | the six | 67.9, 71.1, 61.0, 58.8, 68.2, 62.2 deg | met (45) |
+| `ronref_start` | the six | 4.65, 4.10, 3.73, 3.35, 3.79, 3.81 us | met (10) |
+| `ronref_droop` | the six | 0.53, 0.55, 0.51, 0.49, 0.50, 0.49 % | met (1) |
+| `ronref_dc` | the six | 3.18, 1.98, 3.43, 3.64, 1.90, 2.94 uA | missed at the three bcs crossings at 85 C (`crossing-ronref-current`, 3 uA) |
 
 The steps miss where the transistors and the resistors take opposite corners. The bridged-T bits follow
 the transistors (their series and shunt switches' on-resistance), and the fine bits follow rppd's
 absolute value through ronref, so the carry steps open or close there; at the four locked corners the
 two move together and the cells are centred on them. No trim of today's cells mends both (design
-notes); the mend is a change of architecture. The four crossings stay in `signoff/pending`.
+notes); the mend is a change of architecture. The four crossings stay in `signoff/pending`. Centring
+the range on the four corners (reference 166k) raised ronref's current at the bcs crossings over its
+3 uA row, and moved the worst RMS amplitude error from the ss bcs crossing (1.50 to 1.22 dB) to the ff
+wcs one (1.02 to 1.33 dB), each figure with the drawn inductors before and after that trim.
 
 `steps`' operating point at ss, bcs, -40 C now converges with KLU (gmin stepping; with the four-sink
 ronref 19 of 65 states take the transient fallback, with figures within 0.0002 dB). `ronref_loop` and
