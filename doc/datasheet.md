@@ -7,7 +7,7 @@ the schematic or the extracted layout. Rows not met are written as such, with th
 
 giastep is a fully differential digital step attenuator hard macro for the transmit chain of a
 phased-array radio: 0 to 31.5 dB in 64 steps of 0.5 dB, 0.1 to 10 GHz, 100 ohm differential in and
-out, one 1.08 to 1.32 V supply, -40 to 85 C, no trim. A power-down pin forces full attenuation at
+out, characterised to 13 GHz, one 1.08 to 1.32 V supply, -40 to 85 C, no trim. A power-down pin forces full attenuation at
 once; a sequencer clocked at 100 MHz latches the code and releases it two clock edges after
 power-down falls.
 
@@ -15,8 +15,9 @@ The RF path is a chain of seven cells, most significant bit first: two switched 
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
 ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
-drawn core (390, 470, 390 and 550 pH between the cells and 300 pH at the output, each the kit's
-one-turn inductor2 with its leads, `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
+drawn core (388, 469, 357 and 548 pH between the cells and 306 pH at the output, each the
+kit's one-turn inductor2 on TopMetal2 with its leads: the EM-fitted model's spiral and the leads'
+hand estimates, `circuits/lines.sp`; `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
 ## Ports
 
