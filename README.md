@@ -66,9 +66,20 @@ netlist (`signoff extract`) with each transistor's fingers merged into one devic
 
 The same table as in `doc/datasheet.md`, which also has the ports, the control timing and the plots.
 
-The figures below were taken with L1 to L5 lumped at Q 10. The chain now holds the drawn
-inductors (`circuits/lines.sp`), whose model, `circuits/inductor2.sp`, is not in the project yet, so
-no bench has run with them (`signoff/pending`, layout-lines).
+With the drawn inductors: the clean-clone `.ci/run` of revision 6ae729c (8 cores, empty HOME), the
+core extracted, L1 to L5 as the kit's inductor2 with the EM-fitted model and the leads' estimates,
+ronref and the sequencer's cells as schematics, gave every one of the 37 rows of
+`signoff/giastep.toml` met at the four corners (its two failures were configuration slips mended in
+94ca9e3: the core's configuration lacked the inductor2 model, and a fault patch did not apply).
+0.1-10 GHz: reference loss 4.67 dB at ss_hot (target 4.5 **not reached**), RMS amplitude error
+0.99 dB (ff_cold), RMS phase 9.16 deg (ff_cold), S11 -13.48 dB and S22 -10.91 dB (ss_hot); steps at 6
+GHz 0.301 (ff_cold) to 0.689 dB (ss_cold), over the seeds 0.180 to 0.729 dB at the extremes and 0.340
+to 0.620 dB at tt; `func` 1.16 dB (ff_cold); wake 21.8 to 23.5 ns; static current 3.47 uA at tt;
+P1dB at least 11.9 dBm; model minus transistors at most 0.0014 dB. 0.1-13 GHz (the project's rows):
+reference loss 5.35 dB, RMS amplitude error 0.99 dB, RMS phase 13.06 deg, S11 -13.03 dB, S22 -9.50 dB
+(ss_hot); steps at 12 GHz 0.301 to 0.761 dB. The drawn inductors' worst Q at 10 GHz is 11.50 at
+ss_hot (`signoff/lines.toml`, SIGNOFF PASS, DRC clean, LVS match). The table below is the earlier run
+of 6784abf with L1 to L5 lumped at Q 10 and is kept for comparison only.
 
 Extracted: the sign-off run of revision 6784abf (`.ci/run` in a clean clone with an empty HOME,
 8 cores): the core as Magic's extraction of `layout/core.py` with each transistor's fingers merged

@@ -49,6 +49,21 @@ The sequencer is placed and routed by the kit's OpenROAD flow at the slow (1.08 
 
 ## Results
 
+With the drawn inductors: the clean-clone `.ci/run` of revision 6ae729c (8 cores, empty HOME), the
+core extracted, L1 to L5 as the kit's inductor2 with the EM-fitted model and the leads' estimates,
+ronref and the sequencer's cells as schematics, gave every one of the 37 rows of
+`signoff/giastep.toml` met at the four corners (its two failures were configuration slips mended in
+94ca9e3: the core's configuration lacked the inductor2 model, and a fault patch did not apply).
+0.1-10 GHz: reference loss 4.67 dB at ss_hot (target 4.5 **not reached**), RMS amplitude error
+0.99 dB (ff_cold), RMS phase 9.16 deg (ff_cold), S11 -13.48 dB and S22 -10.91 dB (ss_hot); steps at 6
+GHz 0.301 (ff_cold) to 0.689 dB (ss_cold), over the seeds 0.180 to 0.729 dB at the extremes and 0.340
+to 0.620 dB at tt; `func` 1.16 dB (ff_cold); wake 21.8 to 23.5 ns; static current 3.47 uA at tt;
+P1dB at least 11.9 dBm; model minus transistors at most 0.0014 dB. 0.1-13 GHz (the project's rows):
+reference loss 5.35 dB, RMS amplitude error 0.99 dB, RMS phase 13.06 deg, S11 -13.03 dB, S22 -9.50 dB
+(ss_hot); steps at 12 GHz 0.301 to 0.761 dB. The drawn inductors' worst Q at 10 GHz is 11.50 at
+ss_hot (`signoff/lines.toml`, SIGNOFF PASS, DRC clean, LVS match). The table below is the earlier run
+of 6784abf with L1 to L5 lumped at Q 10 and is kept for comparison only.
+
 Extracted: the sign-off run of revision 6784abf (`.ci/run` in a clean clone with an empty HOME,
 8 cores): the core as Magic's extraction of `layout/core.py` with each transistor's fingers merged
 (`make extracted`), L1 to L5 lumped at Q 10, ronref and the routed sequencer's kit cells as
@@ -125,12 +140,7 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   and 120 fF a line; 64 fF on the node between the 4 dB and 2 dB cells, 49 fF on the output and about
   40 fF on each tap; series-switch terminals estimated at 0.20 to 0.37 ohm against 0.1 ohm; substrate
   ties one column at each switch's end. The output half is redrawn, the rest is not.
-- **Four crossings of the ranges miss the step rows** on the extracted core, where transistors and
-  resistors take opposite corners: smallest step -0.026 dB (ss, bcs, 1.08 V, 85 C), 0.073 dB (ss, bcs,
-  1.08 V, -40 C) and 0.016 dB (ff, bcs, 1.08 V, 85 C), largest step 0.921 dB (ff, wcs, 1.32 V, -40 C).
-  The bridged-T bits follow the transistors and the fine bits follow rppd (`doc/review.md`,
-  Crossings).
-- **Not yet built**: the EM-fitted model of the drawn inductors (`inductor2`; they are drawn and pass
-  DRC and LVS, but the results here were taken with them lumped at Q 10 and no bench has run them),
-  the 0.1-13 GHz rows, ronref's layout, and the assembled macro with its
-  DRC, LVS and LEF abstract.
+- **Crossings of the ranges** (outside CI, `doc/review.md`): with the range centred, the step rows,
+  the RMS amplitude error (1.22 and 1.33 dB) and ronref's 3 uA current miss at some of the six
+  crossings; each is a row of `signoff/pending`.
+- **Not yet built**: ronref's layout, and the assembled macro with its DRC, LVS and LEF abstract.
