@@ -195,3 +195,9 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - moderate
      - ss_cold joins the corners of both extreme mismatch rows.
      - ``step_min_mismatch_extremes``, ``step_max_mismatch_extremes``
+   * - X1
+     - Slow transistors at 1.32 V, fast at 1.08 V, -40 C: RMS amplitude error 1.36 dB, smallest
+       step 0.133 dB.
+     - minor
+     - None kept: shunt gates on ``vgh`` broke rows met today.
+     - ``signoff/crossings.toml``; ``doc/attempts/crossings-*.md``

@@ -135,6 +135,7 @@ limits.
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
 | crossings of the ranges, steps (outside CI, drawn inductors) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, run of da954ab): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.362 dB (ss, wcs, 1.32 V, -40 C); 0.133 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
 of the same sign-off run, 80a88cd): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
@@ -162,7 +163,10 @@ command installed on the machine (`signoff help`), which judges every locked row
 specification from the benches in `benches/` (`signoff/giastep.toml`), and each drawn block's DRC,
 LVS, extraction and its own row on the extracted netlist: the core (`signoff/core.toml`), the
 inductors (`signoff/lines.toml`), ronref (`signoff/ronref.toml`) and the whole macro with its LEF
-(`signoff/macro.toml`). `make test` runs the five configurations at once and prints each log whole
+(`signoff/macro.toml`). `signoff/crossings.toml` holds `sparam`'s and `steps`' rows, at the locked
+limits, at two crossings of the supply and temperature ranges that the four corners leave out (slow
+transistors at 1.32 V and fast ones at 1.08 V, both at -40 C with their own passives). `make test`
+runs the six configurations at once and prints each log whole
 when all are done. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`, which
 the test command prints at its end. `signoff sim signoff/giastep.toml BENCH --corner tt` runs one
 bench at one corner while designing.

@@ -120,6 +120,7 @@ limits.
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
 | crossings of the ranges, steps (outside CI, drawn inductors) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, run of da954ab): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.362 dB (ss, wcs, 1.32 V, -40 C); 0.133 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
 of the same sign-off run, 80a88cd): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
@@ -171,6 +172,11 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
 - **Crossings of the ranges** (outside CI, `doc/review.md`): with the range centred, the step rows,
   the RMS amplitude error (1.22 and 1.33 dB) and ronref's 3 uA current miss at some of the six
   crossings; each is a row of `signoff/pending`.
+- **Crossings in CI** (`signoff/crossings.toml`): slow transistors with wcs passives at 1.32 V, -40 C
+  give an RMS amplitude error of 1.362 dB (limit 1.2 dB), and fast transistors with bcs passives at
+  1.08 V, -40 C a smallest step of 0.133 dB at 6 GHz (limit 0.15 dB), because the bridged-T and pi
+  cells' gates swing to the supply. Putting their shunt gates on `vgh` met both in three attempts
+  but each broke rows that hold at the four corners (`doc/attempts/crossings-1.md` to `-3.md`).
 
 Not in any simulation, and written down here as hand estimates:
 
