@@ -60,9 +60,9 @@ Positions are the pins' centres from the macro's lower left corner, in um.
 
 | event | behaviour | figure (run) |
 |---|---|---|
-| code load | `code` sampled on a rising `clk` with `le` = 1; the cells follow on that edge | clk to bit 0.47 ns (`signoff sim signoff/giastep.toml seq_spice --corner tt`, routed sequencer, transistors) |
+| code load | `code` sampled on a rising `clk` with `le` = 1; the cells follow on that edge | clk to bit 0.47 ns at the routed sequencer's outputs, each loaded with 20 fF; the macro's bit routing is not in this run (`signoff sim signoff/giastep.toml seq_spice --corner tt`, routed sequencer, transistors) |
 | `le` = 0 | `code` is ignored; the latched code stays | `seq_tb`: 0 failures in 2575 checked cycles (Icarus, RTL) |
-| `pd` rises | full attenuation without the clock | pd to bit 0.29 ns (the same run) |
+| `pd` rises | full attenuation without the clock | pd to bit 0.29 ns, the same run and loads |
 | `pd` falls | the latched code returns on the second rising edge (two-flop synchroniser); `pd` must fall at least the flop's removal time after an edge for that edge to count | wake, below |
 | `rst_n` low | code register 63, outputs at full attenuation until a load and two edges | `seq_tb` reset test: 0 unknown output bits |
 | `le` during `pd` | the code is latched and appears on wake | `seq_tb` |
