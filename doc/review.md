@@ -79,6 +79,16 @@ above (`wake` 740 to 775 s, `steps` at ss_cold on Magic's own netlist 649 s).
 | `signoff/ronref.toml` | DRC 25 s, LVS 2 s, extraction 2 s, `ronref_dc` 8 to 13 s a corner, fault 13 s |
 | `signoff/macro.toml` | DRC 51 s, LVS 49 s, extraction 22 s, LEF 5 s, `func` at tt 316 s, fault 28 s |
 
+The clean-clone `.ci/run` of f214246 added `signoff/crossings.toml` (`sparam` and `steps` at two
+corners) and ran the six configurations at once: exit 0, every configuration SIGNOFF PASS but the
+crossings' (SIGNOFF OPEN on its two pending rows), 38.0 minutes of wall time and 239 CPU-minutes
+(`/usr/bin/time`), over the 30-minute aim and the 150 CPU-minute budget. Every run took longer than in
+the run of 29fc579 on the same benches and netlists (`steps` at tt 196 s, `wake` 1139 to 1175 s, the
+core's `steps` at ss_cold 1069 s), so most of the rise is this machine under full load; the
+crossings' four runs took 51 to 81 s each with the machine otherwise idle (about 4.5 CPU-minutes) and
+214 to 306 s in that run. The run of af70f82 was not repeated on this machine, so the two shares are
+not measured apart. The budget is a row of `signoff/pending` (`ci-budget`).
+
 ## Crossings
 
 Each block's shortest bench once, outside CI, on the extracted core with the drawn inductors and the
