@@ -36,6 +36,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | E5 | `benches/ronref_dc.sp` reads the supply current and node voltages alone (rref from a copy of the reference resistor in the bench, no probe of the cell's own devices); `signoff run signoff/ronref.toml` and `signoff run signoff/macro.toml` on 4306a9c to c8ac84a with the sequencer's hold margin raised (runs by hand on the working tree, before the clean-clone run) | met: `ronref_idd` is measured on the extracted cell, 1.59 (ss_cold) to 2.54 uA (ss_hot) against 3 uA; ronref DRC clean, LVS match (87 devices), its fault `ronref_stack_on_reference` caught by LVS. The macro's extracted view is the project's netlist: Magic's extraction of the macro drawn without its spirals, fingers merged, joined to the lines' inductor2 devices and leads (`scripts/macro_netlist.py`); its schematic `circuits/macro.sp` is `giastep.sp` with the routed sequencer's netlist. SIGNOFF PASS for the macro: DRC clean, LVS match by the kit's KLayout deck (for inductor2), the LEF check, `func` at tt 0.372 dB on the extracted macro, `macro_code1_code2_swapped` caught by LVS. On the extracted ronref the fast loop's margin fell to 56.1 to 64.6 degrees (67.9 to 75.2 on the schematic) and `ronref_start` needed KLU's default pivrel (design notes) |
 | E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` again with the drawn inductors and their leads (the `lines` view as signed off) on the core as centred for the range: 96 series inductors (the pi arms' phase-correction cmims now placed on their own nodes), 721 pH a line in all at 0.94 pH/um, at ss_hot and ff_cold, nominal `sparam`, `steps` and `func`; then ten seeds of `steps` with the L at ss_hot, ss_cold and ff_cold (`signoff sim` on the trial's scratch configuration, `--samples 10`) | met: every row holds, the 13 GHz rows too. With the L at ss_hot: reference loss 4.62 dB (4.67 without), RMS phase 5.24 degrees (8.17), 8.48 degrees over 0.1-13 GHz (12.58), S22 -11.01 dB (-10.91), -9.60 dB over 0.1-13 GHz (-9.50), `func` 1.08 dB (1.14), steps at 12 GHz 0.419 to 0.761 dB (0.301 to 0.690). At ff_cold: RMS amplitude error 0.99 dB (0.99), `func` 1.26 dB (1.16), smallest step 0.306 dB (0.301), S22 -11.54 dB (-11.14). Over the thirty seeds with the L: steps 0.185 dB (ff_cold, seed 1) to 0.702 dB (ss_cold, seed 8), RMS amplitude error at 6 GHz at most 0.75 dB; nominal ss_cold with the L, largest step at 12 GHz 0.843 dB against 0.85. 0.94 pH/um and 1.67 mohm/um a line is an upper bound (the ports' end closures are inside it). Before KLU's pivrel was set (design notes) the L netlist at ff_cold found no operating point |
 | E7 | ss_cold in `step_min_mismatch_extremes` and `step_max_mismatch_extremes`; the sign-off run of 6784abf | met: at ss_cold the ten seeds give 0.385 to 0.439 dB (smallest) and 0.642 to 0.769 dB (largest); before the re-trim they gave 0.690 to 0.837 dB |
+| X1 | `signoff/crossings.toml` (ss, wcs, 1.32 V, -40 C and ff, bcs, 1.08 V, -40 C; extracted core, ronref and lines) in the clean-clone run of f214246; three attempts on a scratch configuration (`doc/attempts/crossings-1.md` to `-3.md`) | not met: RMS amplitude error 1.362 dB, smallest step 0.133 dB; every other row of the configuration met; no attempt kept (pending) |
 
 ## Bench times
 
@@ -87,7 +88,9 @@ the run of 29fc579 on the same benches and netlists (`steps` at tt 196 s, `wake`
 core's `steps` at ss_cold 1069 s), so most of the rise is this machine under full load; the
 crossings' four runs took 51 to 81 s each with the machine otherwise idle (about 4.5 CPU-minutes) and
 214 to 306 s in that run. The run of af70f82 was not repeated on this machine, so the two shares are
-not measured apart. The budget is a row of `signoff/pending` (`ci-budget`).
+not measured apart. At 239 CPU-minutes a 30-minute run needs more than the 8 cores it ran on (8.0
+cores kept busy for the whole 30 minutes, which this run did not do). The budget is a row of
+`signoff/pending` (`ci-budget`).
 
 ## Crossings
 
