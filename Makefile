@@ -3,7 +3,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
 .PHONY: all sequencer setup test pytest signoff results clean-sequencer layout layout-png extracted macro model model-records datasheet \
-	em-venv em-segment em em-leads wiring-inductance
+	em-venv em-segment em em-leads wiring-inductance wide-spacing
 .DELETE_ON_ERROR:
 
 all: sequencer layout macro extracted
@@ -149,10 +149,18 @@ setup:
 
 # tests: the post-processing and build scripts, then the whole sign-off
 
-test: all pytest signoff
+test: all pytest wide-spacing signoff
 
 pytest: macro
 	$(PYTHON) -m pytest -q tests
+
+# wide-spacing: the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) without shielding on
+# the drawn blocks and the macro, which the kit's deck as signoff runs it reports none of
+# (signoff/pending, drc-wide-spacing; scripts/wide_spacing.py)
+DRAWN_GDS = core lines ronref giastep
+
+wide-spacing: all
+	@status=0; for g in $(DRAWN_GDS); do $(PYTHON) scripts/wide_spacing.py build/gds/$$g.gds || status=1; done; exit $$status
 
 # every configuration at once, each printed whole when all are done: the core's steps at ss_cold
 # alone take nine minutes on one core (design notes), which the whole circuit's benches fill

@@ -5,7 +5,7 @@
 #
 # Floorplan of the p half (the n half is its mirror image in the axis y = 0):
 #   L1 left of the core and L5 right of it, pins down: their outer leads run to the block's edges on
-#   the axis track, 4 um over their n twins; their inner leads rise beside the core to the taps.
+#   the axis track, 5 um over their n twins; their inner leads rise beside the core to the taps.
 #   L3 over the core, its pins just above a channel of two tracks along the core's top edge: track 1
 #   carries L1's lead to tap1, track 2 the pairs of L2 and L4. L2 sits on L1 and L4 on L5, pins facing
 #   the lanes beside the core, down which their pairs run to track 2.
@@ -30,16 +30,19 @@ LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead'
 
 # ---- inductance an um of each kind of lead (pH/um): layout/inductance.py
 W = 10.0            # lead width, the spirals' own
-G = 2.1             # gap of a spiral's lead pair, the spirals' own s
-H = (W + G) / 2     # a lead's offset from its pair's centre line
-C = 3.0             # space between metal of different nets (TM2.b 2.0 um)
-AXIS_GAP = 2.1      # p lead to n lead across the axis, as a pair
+S = 2.1             # gap of a spiral's own two leads inside its keep-out, the PCell's s
+G = 5.0             # gap of a spiral's lead pair outside it: TM2.bR, 5 um beside a line over 5 um wide
+                    # over a run over 50 um
+H = (W + G) / 2     # a lead's offset from its pair's centre line; each lead steps 1.45 um out from its
+                    # pin and overlaps the PCell's lead end by 8.55 um
+C = 3.0             # space between metal of different nets (TM2.b 2.0 um); no such run is over 50 um
+AXIS_GAP = 5.0      # p lead to n lead across the axis, as a pair (TM2.bR as G)
 T = 3.0             # TopMetal2's thickness: above 1 GHz its skin depth is under it, so the current
                     # of two close leads runs on their facing walls (make em-leads)
 K_SINGLE = 0.94     # one line's lead far from its twin: the em-segment record (doc/design-notes.md, E6),
                     # 198 um of the core's pair 87 um apart, a bound from above
-K_PAIR = thick_strips_loop(W, G, T)             # a spiral's two leads side by side: 0.33 pH/um for the loop
-K_AXIS = thick_strips_loop(W, AXIS_GAP, T) / 2  # a lead over its twin across the axis: 0.165 pH/um a line
+K_PAIR = thick_strips_loop(W, G, T)             # a spiral's two leads side by side: 0.50 pH/um for the loop
+K_AXIS = thick_strips_loop(W, AXIS_GAP, T) / 2  # a lead over its twin across the axis: 0.25 pH/um a line
 
 # ---- the sizes: the inductor2 instances of circuits/lines.sp
 
@@ -77,8 +80,8 @@ def sizes():
         p, n = found.get(f"x{k}p"), found.get(f"x{k}n")
         if not p or not n or [p[x] for x in "wsd"] != [n[x] for x in "wsd"]:
             raise SystemExit(f"lines.sp: {k} needs a p and an n instance of equal size")
-        if abs(p["w"] - W) > 1e-9 or abs(p["s"] - G) > 1e-9:
-            raise SystemExit(f"lines.sp: {k} must be w={W}u s={G}u, the leads' pitch")
+        if abs(p["w"] - W) > 1e-9 or abs(p["s"] - S) > 1e-9:
+            raise SystemExit(f"lines.sp: {k} must be w={W}u s={S}u, the leads' width and the EM runs' gap")
         # the PCell's own floor (utility_functions.inductor_minD, one turn), on its 5 nm grid
         dmin = 2 * 0.005 * math.floor(((p["s"] + 2 * p["w"]) * (1 + math.sqrt(2)) / 2 + 0.02) / 0.005 + 1e-9)
         if p["d"] < dmin - 1e-6:
@@ -152,8 +155,8 @@ def length(pts):
 
 
 def spiral(t, name, x, y, rot):
-    """inductor2 at (x, y), its pins' centre, rotated rot degrees; returns its keep-out box and its
-    pins {LA: point, LB: point} in the p frame."""
+    """inductor2 at (x, y), its pins' centre, rotated rot degrees; returns its keep-out box and where
+    the drawn leads start at its pins, {LA: point, LB: point} in the p frame, H off the centre."""
     s = SIZE[name]
     c = ly.create_cell("inductor2", "SG13_dev", {"w": f"{s['w']}u", "s": f"{s['s']}u", "d": f"{s['d']}u",
                                                   "nr_r": 1})
@@ -216,7 +219,7 @@ for side, t in HALF.items():
     keep3, pins3 = spiral(t, "l3", c3, T2_TOP + C + 1, 0)
     XMIN, XMAX = min(keep1.left, keep2.left), max(keep5.right, keep4.right)
 
-    # L1 (rfin -> tap1). Both leads drop 7 to 16 um side by side to the axis track (a pair); the outer
+    # L1 (rfin -> tap1). Both leads drop side by side to the axis track (a pair); the outer
     # one runs on it to the block's left edge, the inner one to the left lane, up it and along track 1.
     la, lb = pins1["la"], pins1["lb"]
     drop = la.y - AX
@@ -224,9 +227,9 @@ for side, t in HALF.items():
     n_in = lead(t, [(lb.x, lb.y), (lb.x, AX), (RISE_L, AX), (RISE_L, T1), (tap["tap1"], T1), (tap["tap1"], E)])
     ax_out, ax_in = la.x - XMIN, RISE_L - lb.x
     single = n_in - drop - ax_in
-    # as drawn: both drop 24.4 um as a pair (0.330 pH/um, 8 pH); rfin lead 134.4 um, 110.0 of them on the
-    # axis (0.165 pH/um, 18 pH); tap1 lead 243.8 um, 109.1 on the axis (18 pH) and 110.3 up the lane and
-    # along track 1 (0.94 pH/um, its twin over 130 um away, 104 pH): 148 pH, 38 % of L1, counted
+    # as drawn: both drop 28.0 um as a pair (0.503 pH/um, 14 pH); rfin lead 116.5 um, 88.5 of them on
+    # the axis (0.251 pH/um, 22 pH); tap1 lead 242.4 um, 105.5 on the axis (27 pH) and 108.9 up the lane
+    # and along track 1 (0.94 pH/um, its twin over 130 um away, 102 pH): 165 pH, 43 % of L1, counted
     est["l1"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
                      leads=[("rfin", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS),
                             ("tap1", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE)])
@@ -241,9 +244,9 @@ for side, t in HALF.items():
     hi = hi[:-1] + [(tap["tap3"], T2 + H), (tap["tap3"], E)]
     n_lo, n_hi = lead(t, lo), lead(t, hi)
     pair = length(centre)
-    # as drawn: pair 304.6 um (0.330 pH/um, 101 pH); tap2 lead 325.6 um, tap3 lead 368.9 um, whose parts
-    # apart, 85.3 um in all (the upper lead's run on to tap3 and both drops), at 0.94 pH/um (80 pH):
-    # 181 pH, 39 % of L2, counted
+    # as drawn: pair 288.5 um (0.503 pH/um, 145 pH); tap2 lead 309.5 um, tap3 lead 356.2 um, whose parts
+    # apart, 88.7 um in all (the upper lead's run on to tap3 and both drops), at 0.94 pH/um (83 pH):
+    # 228 pH, 50 % of L2, counted
     est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
                      leads=[("tap2", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
                             ("tap3", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
@@ -261,8 +264,8 @@ for side, t in HALF.items():
     n_la = lead(t, to_tap(la, tap["tap4"]))
     n_lb = lead(t, to_tap(lb, tap["tap5"]))
     pair = la.y - T1
-    # as drawn: pair 34.1 um (0.330 pH/um, 11 pH); tap4 lead 61.7 um, tap5 lead 42.1 um, their parts
-    # apart 35.6 um (0.94 pH/um, 33 pH): 45 pH, 12 % of L3, counted
+    # as drawn: pair 37.0 um (0.503 pH/um, 19 pH); tap4 lead 62.6 um, tap5 lead 45.0 um, their parts
+    # apart 33.6 um (0.94 pH/um, 32 pH): 50 pH, 14 % of L3, counted
     est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair,
                      leads=[("tap4", n_la, pair * K_PAIR / 2 + (n_la - pair) * K_SINGLE),
                             ("tap5", n_lb, pair * K_PAIR / 2 + (n_lb - pair) * K_SINGLE)])
@@ -277,8 +280,8 @@ for side, t in HALF.items():
     hi = hi[:-1] + [(tap["tap6"], T2 + H), (tap["tap6"], E)]
     n_lo, n_hi = lead(t, lo), lead(t, hi)
     pair = length(centre)
-    # as drawn: pair 338.5 um (0.330 pH/um, 112 pH); tap7 lead 359.5 um, tap6 lead 410.4 um, their parts
-    # apart 92.9 um (0.94 pH/um, 87 pH): 199 pH, 36 % of L4, counted
+    # as drawn: pair 319.1 um (0.503 pH/um, 161 pH); tap7 lead 340.1 um, tap6 lead 394.4 um, their parts
+    # apart 96.3 um (0.94 pH/um, 91 pH): 251 pH, 47 % of L4, counted
     est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
                      leads=[("tap7", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
                             ("tap6", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
@@ -293,9 +296,9 @@ for side, t in HALF.items():
     n_out = lead(t, [(lb.x, lb.y), (lb.x, AX), (XMAX, AX)])
     ax_in, ax_out = la.x - RISE_R, XMAX - lb.x
     single = n_in - drop - ax_in
-    # as drawn: both drop 44.4 um as a pair (0.330 pH/um, 15 pH); out lead 239.8 um, 89.1 on the axis
-    # (0.165 pH/um, 15 pH) and 106.3 up the lane and over the core to the bus (0.94 pH/um, 100 pH); rfout
-    # lead 199.4 um, 155.0 on the axis (26 pH): 155 pH, 51 % of L5, counted
+    # as drawn: both drop 51.3 um as a pair (0.503 pH/um, 26 pH); out lead 238.3 um, 82.2 on the axis
+    # (0.251 pH/um, 21 pH) and 104.8 up the lane and over the core to the bus (0.94 pH/um, 99 pH); rfout
+    # lead 188.1 um, 136.8 on the axis (34 pH): 179 pH, 61 % of L5, counted
     est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
                      leads=[("out", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE),
                             ("rfout", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS)])

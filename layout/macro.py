@@ -193,8 +193,10 @@ for b in BITS:
     box("m2", xp - 0.1, SY - 1.3, xp + 0.1, p.top, b)
 
 # the supplies' strips by the core's left edge: vdd on metal3 and vss on metal2 over the whole height,
-# each tied to its track; vgh on metal1 from its track down (its track lies between b3 and b2)
-X_VDD, X_VSS, X_VGH = (CL + 0.1, CL + 0.95), (CL + 1.25, CL + 2.05), (CL + 2.4, CL + 2.8)
+# each tied to its track; vgh on metal1 from its track down (its track lies between b3 and b2), 0.4 um
+# wide and 0.25 um clear of the core's metal1 tie column at CL + 3 (M1.e: 0.22 um beside metal1 over
+# 0.3 um wide along a run over 1 um)
+X_VDD, X_VSS, X_VGH = (CL + 0.1, CL + 0.95), (CL + 1.25, CL + 2.05), (CL + 2.35, CL + 2.75)
 box("m3", X_VDD[0], CB.bottom + 0.5, X_VDD[1], CB.top - 0.5, "vdd")
 box("v3", sum(X_VDD) / 2 - 0.095, TRACK["vdd"] - 0.095, sum(X_VDD) / 2 + 0.095, TRACK["vdd"] + 0.095, "vdd")
 box("m2", X_VSS[0], CB.bottom + 0.5, X_VSS[1], CB.top - 0.5, "vss")

@@ -15,11 +15,11 @@ The RF path is a chain of seven cells, most significant bit first: two switched 
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
 ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
-drawn core (388, 469, 357 and 548 pH between the cells and 306 pH at the output, each the
+drawn core (383, 457, 362 and 539 pH between the cells and 296 pH at the output, each the
 kit's one-turn inductor2 on TopMetal2 with its leads: the EM-fitted model's spiral and the leads'
 hand estimates, `circuits/lines.sp`; `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
-The hard macro is 779.7 by 1037.9 um (0.809 mm2) with its pins on the edges (below); `make macro`
+The hard macro is 735.5 by 1039.5 um (0.765 mm2) with its pins on the edges (below); `make macro`
 writes its GDS (`build/gds/giastep.gds`) and LEF abstract (`build/macro/giastep.lef`).
 
 ## Ports
@@ -37,22 +37,22 @@ writes its GDS (`build/gds/giastep.gds`) and LEF abstract (`build/macro/giastep.
 
 ## Pins
 
-The drawn macro (`layout/macro.py`, `build/macro/giastep.lef`) is 779.7 by 1037.9 um (0.809 mm2; its height follows ronref's).
+The drawn macro (`layout/macro.py`, `build/macro/giastep.lef`) is 735.5 by 1039.5 um (0.765 mm2).
 Positions are the pins' centres from the macro's lower left corner, in um.
 
 | pin | layer | edge | position |
 |---|---|---|---|
-| `vss` (ground) | TopMetal2, 10 by 10 um | left | 5.0, 603.4 |
-| `rfin_p` | TopMetal2, 10 by 10 um | left | 5.0, 590.4 |
-| `rfin_n` | TopMetal2, 10 by 10 um | left | 5.0, 578.3 |
-| `vss` (ground) | TopMetal2, 10 by 10 um | left | 5.0, 565.3 |
-| `vss` (ground) | TopMetal2, 10 by 10 um | right | 774.7, 603.4 |
-| `rfout_p` | TopMetal2, 10 by 10 um | right | 774.7, 590.4 |
-| `rfout_n` | TopMetal2, 10 by 10 um | right | 774.7, 578.3 |
-| `vss` (ground) | TopMetal2, 10 by 10 um | right | 774.7, 565.3 |
-| `vss` | TopMetal2, 10 by 3 um | top | 232.0, 1036.4 |
-| `vdd` | TopMetal2, 10 by 3 um | top | 292.6, 1036.4 |
-| `clk`, `rst_n`, `le`, `pd`, `code5` .. `code0` | Metal2, 0.2 by 1 um | top | 304.04 to 312.68 in that order, 0.96 apart, y 1037.4 |
+| `vss` (ground) | TopMetal2, 10 by 10 um | left | 5.0, 607.7 |
+| `rfin_p` | TopMetal2, 10 by 10 um | left | 5.0, 594.7 |
+| `rfin_n` | TopMetal2, 10 by 10 um | left | 5.0, 579.7 |
+| `vss` (ground) | TopMetal2, 10 by 10 um | left | 5.0, 566.7 |
+| `vss` (ground) | TopMetal2, 10 by 10 um | right | 730.5, 607.7 |
+| `rfout_p` | TopMetal2, 10 by 10 um | right | 730.5, 594.7 |
+| `rfout_n` | TopMetal2, 10 by 10 um | right | 730.5, 579.7 |
+| `vss` (ground) | TopMetal2, 10 by 10 um | right | 730.5, 566.7 |
+| `vss` | TopMetal2, 10 by 3 um | top | 207.0, 1038.0 |
+| `vdd` | TopMetal2, 10 by 3 um | top | 270.5, 1038.0 |
+| `clk`, `rst_n`, `le`, `pd`, `code5` .. `code0` | Metal2, 0.2 by 1 um | top | 281.94 to 290.58 in that order, 0.96 apart, y 1038.96 |
 
 ![The drawn macro](macro_layout.png)
 
@@ -184,7 +184,7 @@ Not in any simulation, and written down here as hand estimates:
   long, about 12 ohm each at about 0.1 ohm a square; extraction is capacitance only. The static current is a
   few uA, and a fine bit's gate charge (26 fC, `doc/design-notes.md`) drawn in 0.1 ns through 12 ohm
   would move vdd by about 3 mV.
-- The RF pins sit 13 um beyond the lines' outer leads: about 2 pH a lead at 0.165 pH/um, whose
+- The RF pins sit 13 um beyond the lines' outer leads: about 3 pH a lead at 0.25 pH/um, whose
   capacitance is in the macro's extracted netlist and whose inductance is not.
 - The macro's own row is `func` at tt alone; every corner is taken on the leaf blocks' extracted views
   in `signoff/giastep.toml`.

@@ -740,6 +740,17 @@ configuration's own start-up file: pivrel 1e-3, 0.03, 0.1 and 0.5 gave 3, 5, 3 a
 None was kept. Since the core's configuration left seven of eight cores idle for seven minutes,
 `make signoff` runs every configuration at once and prints each log whole at the end.
 
+**The lead pairs broke TopMetal2's wide-line spacing.** TM2.bR (5 um beside a TopMetal2 line over
+5 um wide, along a run over 50 um) failed at 12 places in `lines` and at the same 12 in the macro:
+L2's and L4's lead pairs and the outer leads over their twins on the axis, 10 um leads 2.1 um apart.
+signoff's drc passed them (`signoff/pending`, drc-wide-spacing). Cause: outside the keep-out the leads
+kept the spiral's own gap, its s of 2.1 um. Fix: the pairs and the axis gap are 5 um (`layout/lines.py`,
+G and AXIS_GAP; each lead steps 1.45 um out from its pin). The pairs then hold 0.50 pH/um for the
+loop, not 0.33, and the leads rose 5 to 62 pH an inductor, so L1, L2, L4 and L5 were redrawn at d =
+100, 105, 130 and 53.39 um (L3 stays at 140): 383, 457, 362, 539 and 296 pH against the 390, 463,
+366, 546 and 303 pH they are sized to. The block is 709.5 by 808.5 um and the macro 735.5 by 1039.5
+um. `make em-leads` on the new layout is in `doc/inductor-em.md`.
+
 ## inductor2 model (E3)
 
 **The first fit put two coefficients on their bounds.** Fitted to one size's Palace one-port with a
@@ -784,3 +795,8 @@ Magic found vdd, vgh, drive and setgate short of devices; ronref alone showed th
 error of the whole (85) was ronref's own. The macro with ronref taken out, and out of its schematic,
 was DRC clean and matched, spirals and all, through the kit's deck. Fix: ronref's own layout, once it
 matched alone (its commit a749099, and e52c151 since), made the whole match with no change to the macro.
+
+**The vgh strip sat 0.20 um from the core's metal1 tie column.** M1.e (0.22 um beside metal1 over
+0.3 um wide, along a run over 1 um) failed once in the macro, along 63 um of the 0.4 um strip by the
+core's left edge; signoff's drc passed it, as with TM2.bR above. Fix: the strip 0.05 um further west,
+0.25 um clear (`layout/macro.py`, X_VGH).
