@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # the PCell's smallest d at w = 10 um, (s + 2 w)(1 + sqrt 2) = 53.39 um
 EM_SIZES = [(10.0, 2.1, d, 1) for d in (53.39, 70.0, 100.0, 105.0, 110.0, 130.0, 140.0, 150.0, 155.0)]
 CONVERGENCE = (10.0, 2.1, 100.0, 1)   # the size solved again with the edge mesh halved, mid-range
-PAIR = (10.0, 2.1, 110.0, 1)          # the P and N pair run: L1, the larger of the two drawn closest to their twins
+PAIR = (10.0, 2.1, 110.0, 1)          # the P and N pair run: larger than L1 (100 um) and L5 (53.39 um), the two drawn closest to their twins
 PAIR_PITCH = 250.0                    # um, centre to centre: layout/lines.py keeps every spiral's centre 125 um off the axis
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -167,7 +167,10 @@ inductors (`signoff/lines.toml`), ronref (`signoff/ronref.toml`) and the whole m
 limits, at two crossings of the supply and temperature ranges that the four corners leave out (slow
 transistors at 1.32 V and fast ones at 1.08 V, both at -40 C with their own passives). `make test`
 runs the six configurations at once and prints each log whole
-when all are done. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`, which
+when all are done. Before them it runs `make wide-spacing`: the kit's wide-line spacing rules
+(M1.e, M1.f, Mn.e, Mn.f, TM2.bR), which signoff's DRC through the kit's deck does not report, run
+unshielded on each drawn block and the macro (`scripts/wide_spacing.py`; a `tool:` row of
+`signoff/pending`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items, `signoff/pending`, which
 the test command prints at its end. `signoff sim signoff/giastep.toml BENCH --corner tt` runs one
 bench at one corner while designing.
 

@@ -173,10 +173,14 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   the RMS amplitude error (1.22 and 1.33 dB) and ronref's 3 uA current miss at some of the six
   crossings; each is a row of `signoff/pending`.
 - **Crossings in CI** (`signoff/crossings.toml`): slow transistors with wcs passives at 1.32 V, -40 C
-  give an RMS amplitude error of 1.362 dB (limit 1.2 dB), and fast transistors with bcs passives at
-  1.08 V, -40 C a smallest step of 0.133 dB at 6 GHz (limit 0.15 dB), because the bridged-T and pi
+  give an RMS amplitude error of 1.359 dB (limit 1.2 dB), and fast transistors with bcs passives at
+  1.08 V, -40 C a smallest step of 0.113 dB at 6 GHz (limit 0.15 dB), because the bridged-T and pi
   cells' gates swing to the supply. Putting their shunt gates on `vgh` met both in three attempts
   but each broke rows that hold at the four corners (`doc/attempts/crossings-1.md` to `-3.md`).
+- **Wide-line spacing rules** (a `tool:` row): signoff's DRC, through the kit's deck, reports no
+  M1.e, M1.f, Mn.e, Mn.f or TM2.bR place, since the deck's check is shielded by the metal's own
+  edges; `make wide-spacing` (`scripts/wide_spacing.py`) runs them unshielded on core, lines, ronref
+  and the macro in `make test`, and finds none.
 
 Not in any simulation, and written down here as hand estimates:
 

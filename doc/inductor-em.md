@@ -54,9 +54,9 @@ tran (`tests/test_inductor_fit.py` holds ngspice's Y11 to the fit's equations wi
 ## The fit
 
 Least squares on S11 of the nine sizes together, 0.1 to 20 GHz, gives `ind2_kl` = 0.74739,
-`ind2_te` = 1.8666 um and `ind2_kc` = 1.0348. The drawn sizes are d = 70 (L5), 110 (L1), 130 (L2),
-140 (L3) and 155 um (L4); 53.39 (the PCell's smallest at w 10 um), 100, 105 and 150 um are covered
-beside them. `tests/test_inductor_fit.py` fails on a drawn size that is not covered.
+`ind2_te` = 1.8666 um and `ind2_kc` = 1.0348. The drawn sizes are d = 53.39 (L5, the PCell's
+smallest at w 10 um), 100 (L1), 105 (L2), 130 (L4) and 140 um (L3); 70, 110, 150 and 155 um are
+covered beside them. `tests/test_inductor_fit.py` fails on a drawn size that is not covered.
 
 | d (um) | L at 1 GHz (pH) | R at 1 GHz (ohm) | Q at 10 GHz, Palace | Q at 10 GHz, model (27 C) | model Q at 10 GHz, -40 / 85 C | worst S11 error |
 |---|---|---|---|---|---|---|
@@ -73,13 +73,16 @@ beside them. `tests/test_inductor_fit.py` fails on a drawn size that is not cove
 L and R are Palace's, across the PCell's leads. Q is taken across the leads with the substrate
 grounded. A 0.02 dB error of S11 is a few percent of a coil's reactance, and the model's L falls less
 with frequency than Palace's (`doc/inductor_em.png`). Over 1 to 13 GHz the model's L against
-Palace's is -4.7 to -1.4 % at d 155 um (L4), -3.9 to -0.7 % at 130 um (L2), -3.0 to +0.2 % at 110 um
-(L1), -4.3 to -1.1 % at 140 um (L3) and +0.5 to +4.7 % at 70 um (L5), and up to +8.9 % at 53.39 um,
-which is not drawn. Near 10 GHz, where the inductors matter most, the drawn sizes are within -1.8 to
-+4.7 %: about 6 pH on L4 and 7 pH on L5, under the 3 % to which `tests/test_lines_sizes.py` holds
-each spiral and its leads (sized at 1 GHz). The model's Q is high on the small coils, 19 % at
-d 53.39 um and 11 % at d 70 um (L5), and within 5 % from d 100 um up. L5 is not the worst inductor of
-`lines_q` (L4 is, where the model is within 1 %), so the Q row is not set by the small sizes. The
+Palace's is -4.3 to -1.1 % at d 140 um (L3), -3.9 to -0.7 % at 130 um (L4), -2.7 to +0.5 % at 105 um
+(L2), -2.3 to +1.0 % at 100 um (L1) and +3.2 to +8.9 % at 53.39 um (L5): these five sizes solved again
+by `make em`'s runs on the layout of revision a4b7807, which gave the table's L at 1 GHz to the last
+digit, against the fit's equations (`scripts/inductor_fit.py`, model_z). Near 10 GHz, where the
+inductors matter most, the drawn sizes are within -1.4 to +8.9 %: about 4 pH on L3, and 9 pH on L5,
+3.1 % of its 296 pH, against the 3 % to which `tests/test_lines_sizes.py` holds each spiral and its
+leads (sized at 1 GHz). The model's Q is high on the small coils, 19 % at d 53.39 um (L5) and 11 % at
+d 70 um, and within 5 % from d 100 um up. L5 is not the worst inductor of `lines_q`: at ss_hot L4 reads
+13.1 with its leads (the model's Q within 2 % at d 130 um) and L5 15.2, which 19 % lower would be 12.8
+(`signoff run signoff/lines.toml` on revision a4b7807), so the Q row is not set by the small size. The
 temperature columns come from the model alone (TC1RSTM2 on every resistor), since Palace solves at
 one temperature.
 
@@ -91,9 +94,10 @@ d 100 um was solved again with the edge mesh halved (2 um, `--cell 2`): S11 move
 
 ## The P and N pair
 
-L1's size (d 110 um, the larger of the two drawn closest to their twins) was solved as a pair,
-the N coil the mirror image of the P coil, centres 250 um apart (the closest that `layout/lines.py`
-allows), as one two-port: k = -0.0089 at 1 GHz and at 10 GHz. The coupling of the twins is left out of
+d 110 um, larger than L1 (100 um) and L5 (53.39 um), the two drawn closest to their twins, was
+solved as a pair, the N coil the mirror image of the P coil, centres 250 um apart (the closest that
+`layout/lines.py` allows), as one two-port: k = -0.0089 at 1 GHz and at 10 GHz. Smaller coils at the
+same pitch were not run. The coupling of the twins is left out of
 the model and of `circuits/lines.sp`.
 
 ## Run times
@@ -104,23 +108,24 @@ Palace's wall time a run: 89 s (d 53.39 um) to 441 s (d 155 um), 309 s for the h
 ## The leads (`make em-leads`)
 
 `layout/lines.py` writes each lead's inductance as a hand estimate (`layout/inductance.py`): a
-spiral's two leads side by side as thick coplanar strips with the current on their facing walls
-(0.33 pH/um a loop), a lead over its twin across the axis at half that, and a lead far from its twin
-at 0.94 pH/um (`make em-segment`). `make em-leads` checks them: L2 and L4 of the p line, each cut from
-`build/gds/lines.gds` with its leads (`layout/lead_em.py`), one port across the 7 um between its two
-tap ends, the same stack, mesh and sweep as above, two processes a run. `scripts/lead_check.py` sets
-Palace's L (Im Z / 2 pi f) against the model's spiral plus the two leads' estimates.
+spiral's two leads side by side, 5 um apart outside its keep-out, as thick coplanar strips with the
+current on their facing walls (0.50 pH/um a loop), a lead 5 um over its twin across the axis at half
+that, and a lead far from its twin at 0.94 pH/um (`make em-segment`). `make em-leads` checks them: L2
+and L4 of the p line, each cut from `build/gds/lines.gds` with its leads (`layout/lead_em.py`), one
+port across the 7 um between its two tap ends, the same stack, mesh and sweep as above, two processes
+a run. `scripts/lead_check.py` sets Palace's L (Im Z / 2 pi f) against the model's spiral plus the two
+leads' estimates. The figures are from `make -j2 em-leads EM_NP=2` on the layout of revision a4b7807
+(logs `build/em/leads/l2p.log` and `l4p.log`, not committed), with the tool versions above.
 
 | inductor | 1 GHz | 2 GHz | 5 GHz | 10 GHz |
 |---|---|---|---|---|
-| L2 (d 130 um, leads 70.0 + 110.7 pH), Palace / estimate | 496.6 / 468.5 pH | 486.9 / 468.2 | 468.8 / 466.1 | 470.9 / 461.7 |
-| L4 (d 155 um, leads 123.4 + 75.6 pH), Palace / estimate | 591.4 / 548.1 pH | 581.1 / 547.7 | 563.9 / 545.3 | 577.6 / 540.2 |
+| L2 (d 105 um, leads 92.2 + 136.1 pH), Palace / estimate | 453.5 / 457.1 pH | 446.0 / 456.9 | 430.8 / 455.1 | 426.3 / 451.3 |
+| L4 (d 130 um, leads 150.9 + 99.9 pH), Palace / estimate | 546.9 / 538.6 pH | 539.0 / 538.3 | 523.7 / 536.2 | 524.2 / 531.8 |
 
-Palace's L2 is 0.6 to 6 % over the estimate and L4 3.4 to 7.9 %; at 1 GHz most of it is the model's
-spiral, 3.9 and 4.7 % under Palace at these sizes (above). At 10 GHz L2 is within 2 %, and L4 is
-37 pH over, about 7 pH of it the spiral and about 30 pH its leads, 15 % over their 199 pH. The rise
-from 5 to 10 GHz is the leads' capacitance, which the extracted view carries as Magic's capacitance
-at the taps. The first estimate, with the pair at the thin strips' 0.53 pH/um, had put L2 at d 105 um
-9 to 14 % over Palace (`doc/design-notes.md`); the wall figure was chosen after that run, so L4,
-which played no part in it, is the check. Each run took about 13 minutes of wall time on two
-processes beside other work.
+Palace's L2 is 0.8 to 5.5 % under the estimate, and L4 within -2.3 to +1.5 % of it. With the spirals
+alone from Palace runs of the same sizes (`make em`'s runs of d 105 and 130 um on the same revision:
+235.3 and 299.5 pH at 1 GHz, 224.9 and 288.7 pH at 10 GHz), Palace's leads, with the port's closure,
+are 218 pH (1 GHz) and 201 pH (10 GHz) for L2 against the estimate's 228 pH, 5 and 13 % under it,
+and 247 and 236 pH for L4 against 251 pH, 1 and 6 % under it: the estimate of the 5 um pairs is high,
+most at 10 GHz; the cause was not studied. Palace's wall time was 1352 s (L2) and 1536 s (L4), the two
+runs at once beside other work.
