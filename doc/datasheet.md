@@ -73,67 +73,64 @@ The sequencer is placed and routed by the kit's OpenROAD flow at the slow (1.08 
 
 ## Results
 
-The sign-off run of revision 2090678 (`.ci/run` in a clean clone with an empty HOME, 8 cores): the
+The sign-off run of revision 05d787d (`.ci/run` in a clean clone with an empty HOME, 8 cores): the
 core as Magic's extraction of `layout/core.py` with each transistor's fingers merged, ronref as
 Magic's extraction of `layout/ronref.py`, L1 to L5 as the kit's inductor2 drawn by `layout/lines.py`
 with the EM-fitted model and the leads' estimates (`make extracted`), the routed sequencer's kit cells
 as their schematics (signoff's table calls such a mixed netlist "schematic"; ronref's own benches,
 with no other block, read "met"). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives),
 ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs); ten fixed mismatch seeds. Every one of the
-37 rows of `signoff/giastep.toml` is met, and `signoff/core.toml`, `signoff/lines.toml`,
-`signoff/ronref.toml` and `signoff/macro.toml` pass. In that run a fault's patch
-(`model_l3_at_tap6`) no longer applied to `chain.sp`; with it mended, the clean-clone run of 29fc579
-passed whole (every configuration SIGNOFF PASS, every fault caught) with the same figures to the last
-digit printed. The targets are the project's own margins inside the
-limits.
+37 rows of `signoff/giastep.toml` is met and `signoff/core.toml`, `signoff/lines.toml`,
+`signoff/ronref.toml` and `signoff/macro.toml` pass, every fault caught; `signoff/crossings.toml` is
+open on its two pending rows. The targets are the project's own margins inside the limits.
 
 | row | limit | target | tt | worst corner | verdict |
 |---|---|---|---|---|---|
-| reference insertion loss, 0.1-10 GHz | <= 7 dB | <= 4.5 dB at ss_hot | 4.03 dB | 4.67 dB (ss_hot) | met, **target not reached** |
-| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | <= 1.0 dB | 0.54 dB | 0.99 dB (ff_cold) | met, target met |
-| RMS phase error, 0.1-10 GHz | <= 15 deg | <= 11 deg | 8.66 deg | 9.16 deg (ff_cold) | met, target met |
-| differential S11, every state | <= -9 dB | <= -10 dB | -15.33 dB | -13.48 dB (ss_hot) | met, target met |
-| differential S22, every state | <= -9 dB | <= -10 dB | -11.27 dB | -10.91 dB (ss_hot) | met, target met |
-| smallest step at 6 GHz | >= 0.15 dB | >= 0.3 dB | 0.446 dB | 0.2995 dB (ff_cold) | met, **target missed by 0.0005 dB** |
-| largest step at 6 GHz | <= 0.85 dB | <= 0.7 dB | 0.591 dB | 0.689 dB (ss_cold) | met, target met |
-| steps, ten seeds at tt | 0.15 to 0.85 dB | | 0.412 / 0.639 dB | | met |
-| steps, ten seeds at ss_hot, ss_cold and ff_cold (project rows) | 0.15 to 0.85 dB | | | 0.259 dB (ff_cold) / 0.746 dB (ss_cold) | met |
+| reference insertion loss, 0.1-10 GHz | <= 7 dB | <= 4.5 dB at ss_hot | 3.88 dB | 4.52 dB (ss_hot) | met, **target not reached** |
+| RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | <= 1.0 dB | 0.53 dB | 0.98 dB (ff_cold) | met, target met |
+| RMS phase error, 0.1-10 GHz | <= 15 deg | <= 11 deg | 8.44 deg | 8.93 deg (ff_cold) | met, target met |
+| differential S11, every state | <= -9 dB | <= -10 dB | -15.46 dB | -13.59 dB (ss_hot) | met, target met |
+| differential S22, every state | <= -9 dB | <= -10 dB | -11.20 dB | -10.90 dB (ss_hot) | met, target met |
+| smallest step at 6 GHz | >= 0.15 dB | >= 0.3 dB | 0.427 dB | 0.282 dB (ff_cold) | met, **target missed by 0.018 dB** |
+| largest step at 6 GHz | <= 0.85 dB | <= 0.7 dB | 0.584 dB | 0.682 dB (ss_cold) | met, target met |
+| steps, ten seeds at tt | 0.15 to 0.85 dB | | 0.392 / 0.633 dB | | met |
+| steps, ten seeds at ss_hot, ss_cold and ff_cold (project rows) | 0.15 to 0.85 dB | | | 0.241 dB (ff_cold) / 0.740 dB (ss_cold) | met |
 | RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | | 0.24 dB worst seed | | met |
 | wake-up after power-down | 0 to 50 ns | <= 30 ns | 22.5 ns | 23.5 ns (ss_cold) | met, target met |
 | static supply current, any state | <= 10 uA | | 3.47 uA | (tt only) | met |
 | switch gates at the wrong level (`gate_map`) | 0 | | 0 | (tt only) | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | <= 1.3 dB | 0.37 dB | 1.16 dB (ff_cold; code 63 reads 32.66 dB there and 30.36 dB at ss_hot) | met, target met |
-| the same on the drawn macro's extracted view (`signoff/macro.toml`) | <= 1.5 dB | | 0.37 dB | (tt only) | met |
-| input P1dB at 6 GHz (stretch) | >= 5 dBm | | 12.3 dBm | 11.9 dBm (ff_cold) | met |
+| whole circuit through the sequencer, code error | <= 1.5 dB | <= 1.3 dB | 0.38 dB | 1.17 dB (ff_cold; code 63 reads 32.67 dB there and 30.37 dB at ss_hot) | met, target met |
+| the same on the drawn macro's extracted view (`signoff/macro.toml`) | <= 1.5 dB | | 0.38 dB | (tt only) | met |
+| input P1dB at 6 GHz (stretch) | >= 5 dBm | | 12.2 dBm | 11.7 dBm (ff_cold) | met |
 | ronref phase margin, lower of its two loops | >= 45 deg | | 58.1 deg | 56.1 deg (ff_cold) | met |
 | ronref start-up | <= 10 us | | 4.8 us | 6.4 us (ss_hot) | met |
 | ronref current, droop (project rows) | <= 3 uA, <= 1 % | | 2.49 uA, 0.53 % | 2.54 uA (ss_hot), 0.58 % (ss_cold) | met |
-| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | | -0.0009 dB | +0.0014 dB (ss_hot) | met |
+| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | | -0.0024 dB | +0.0029 dB (ss_hot) | met |
 | sequencer bench: failures, checked cycles, reset unknowns | 0, >= 1000, 0 | | 0, 2575, 0 | (RTL, Icarus) | met |
 | sequencer after routing: setup, hold slack, violations | >= 0, >= 0, 0 | | 5.26 ns, 0.33 ns, 0 | (slow and fast Liberty, 5 % derate) | met |
-| 0.1-13 GHz (project rows): reference loss, RMS amplitude, RMS phase | <= 7 dB, <= 1.2 dB, <= 15 deg | | 4.69 dB, 0.54 dB, 12.73 deg | 5.35 dB (ss_hot), 0.99 dB (ff_cold), 13.06 deg (ff_cold) | met |
-| 0.1-13 GHz (project rows): S11, S22 | <= -9 dB | | -13.10 dB, -10.11 dB | -13.03 dB (ff_cold), -9.50 dB (ss_hot) | met |
-| steps at 12 GHz (project rows) | 0.15 to 0.85 dB | | 0.399 / 0.605 dB | 0.301 dB (ss_hot) / 0.761 dB (ss_cold) | met |
-| drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | | 0 errors, match | 0.241 dB (ff_cold) | met |
-| drawn inductors: DRC, LVS, worst Q at 10 GHz with the leads | 0, match, >= 10 | | 0 errors, match | 11.50 (ss_hot) | met |
+| 0.1-13 GHz (project rows): reference loss, RMS amplitude, RMS phase | <= 7 dB, <= 1.2 dB, <= 15 deg | | 4.42 dB, 0.53 dB, 12.66 deg | 5.08 dB (ss_hot), 0.98 dB (ff_cold), 12.93 deg (ff_cold) | met |
+| 0.1-13 GHz (project rows): S11, S22 | <= -9 dB | | -13.54 dB, -10.00 dB | -13.54 dB (tt), -9.78 dB (ss_hot) | met |
+| steps at 12 GHz (project rows) | 0.15 to 0.85 dB | | 0.365 / 0.578 dB | 0.265 dB (ss_hot) / 0.742 dB (ss_cold) | met |
+| drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | | 0 errors, match | 0.237 dB (ff_cold) | met |
+| drawn inductors: DRC, LVS, worst Q at 10 GHz with the leads | 0, match, >= 10 | | 0 errors, match | 13.15 (ss_hot) | met |
 | drawn ronref: DRC, LVS, its static current | 0, match, <= 3 uA | | 0 errors, match, 2.49 uA | 2.54 uA (ss_hot) | met |
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
-| crossings of the ranges, steps (outside CI, drawn inductors) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
-| crossings in CI (`signoff/crossings.toml`, extracted views as above, run of da954ab): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.362 dB (ss, wcs, 1.32 V, -40 C); 0.133 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
+| crossings of the ranges, steps (outside CI, the inductors as drawn before a4b7807; not run since) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.113 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
-of the same sign-off run, 80a88cd): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
-5 GHz), 0.99 dB (ff_cold, 0.1 GHz); RMS phase error 7.8 to 8.9 deg, worst at 10 GHz; noise figure of
-the reference state 2.0 to 4.0 dB at tt over 0.1 to 10 GHz (1.4 to 5.2 dB over the three corners). The
-steps are held at 6 GHz. Over 0.1 to 10 GHz the model's largest step is 0.66 dB (tt), 0.72 dB (ss_hot,
-9.2 GHz) and 0.70 dB (ff_cold), and its smallest is 0.18 dB (tt), 0.14 dB (ss_hot) and 0.07 dB
+of the same sign-off run, 05d787d): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
+5.2 GHz), 0.99 dB (ff_cold, 0.1 GHz); RMS phase error 7.6 to 8.6 deg, worst at 10 GHz; noise figure of
+the reference state 1.9 to 3.9 dB at tt over 0.1 to 10 GHz (1.4 to 5.0 dB over the three corners). The
+steps are held at 6 GHz. Over 0.1 to 10 GHz the model's largest step is 0.66 dB (tt), 0.70 dB (ss_hot,
+9.5 GHz) and 0.70 dB (ff_cold), and its smallest is 0.18 dB (tt), 0.14 dB (ss_hot) and 0.07 dB
 (ff_cold), each smallest at 0.1 GHz (`step_error.csv`); no row holds the steps at 0.1 GHz, and the
 cause of the low-frequency spread was not studied.
 
 ## Plots
 
-Made by `make datasheet` (`scripts/datasheet.py`) in the clone of the sign-off run of 80a88cd, from the model's files at tt, ss_hot and ff_cold and
+Made by `make datasheet` (`scripts/datasheet.py`) in the clone of the sign-off run of 05d787d, from the model's files at tt, ss_hot and ff_cold and
 from the sign-off run's values and wake waveform.
 
 ![Attenuation of every state](plot_attenuation.png)
@@ -171,7 +168,8 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   ties one column at each switch's end. The output half is redrawn, the rest is not.
 - **Crossings of the ranges** (outside CI, `doc/review.md`): with the range centred, the step rows,
   the RMS amplitude error (1.22 and 1.33 dB) and ronref's 3 uA current miss at some of the six
-  crossings; each is a row of `signoff/pending`.
+  crossings; each is a row of `signoff/pending`. These runs had the inductors as drawn before
+  a4b7807 and were not run again.
 - **Crossings in CI** (`signoff/crossings.toml`): slow transistors with wcs passives at 1.32 V, -40 C
   give an RMS amplitude error of 1.359 dB (limit 1.2 dB), and fast transistors with bcs passives at
   1.08 V, -40 C a smallest step of 0.113 dB at 6 GHz (limit 0.15 dB), because the bridged-T and pi

@@ -92,6 +92,10 @@ not measured apart. At 239 CPU-minutes a 30-minute run needs more than the 8 cor
 cores kept busy for the whole 30 minutes, which this run did not do). The budget is a row of
 `signoff/pending` (`ci-budget`).
 
+The clean-clone `.ci/run` of 05d787d (the inductors redrawn with 5 um lead pairs, and `make
+wide-spacing` before the sign-off, a few seconds): exit 0, the same verdicts, 40.0 minutes of wall
+time and 249 CPU-minutes (`/usr/bin/time`, user and system), still over the budget.
+
 ## Crossings
 
 Each block's shortest bench once, outside CI, on the extracted core with the drawn inductors and the
