@@ -94,7 +94,8 @@ cores kept busy for the whole 30 minutes, which this run did not do). The budget
 
 The clean-clone `.ci/run` of 05d787d (the inductors redrawn with 5 um lead pairs, and `make
 wide-spacing` before the sign-off, a few seconds): exit 0, the same verdicts, 40.0 minutes of wall
-time and 249 CPU-minutes (`/usr/bin/time`, user and system), still over the budget.
+time and 249 CPU-minutes (`/usr/bin/time`, user and system), still over the budget: a 30-minute
+run at that total needs more than 8.3 cores kept busy the whole time, more than the 8 it ran on.
 
 ## Crossings
 
