@@ -131,8 +131,8 @@ open on its two pending rows. The targets are the project's own margins inside t
 | drawn ronref: DRC, LVS, its static current | 0, match, <= 3 uA | | 0 errors, match, 2.49 uA | 2.54 uA (ss_hot) | met |
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
-| crossings of the ranges, steps (outside CI, the inductors as drawn before a4b7807; not run since) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
-| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.113 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
+| crossings of the ranges, steps (outside CI, the extracted views of 4c33d43) | 0.15 to 0.85 dB | | | -0.008 dB (ss, bcs, 1.08 V, 85 C); 0.944 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.135 dB (ff, bcs, 1.08 V, -40 C) and 0.036 dB (the same at 85 C); its other rows met | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
 of the same sign-off run, 05d787d): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
@@ -161,8 +161,9 @@ specification from the benches in `benches/` (`signoff/giastep.toml`), and each 
 LVS, extraction and its own row on the extracted netlist: the core (`signoff/core.toml`), the
 inductors (`signoff/lines.toml`), ronref (`signoff/ronref.toml`) and the whole macro with its LEF
 (`signoff/macro.toml`). `signoff/crossings.toml` holds `sparam`'s and `steps`' rows, at the locked
-limits, at two crossings of the supply and temperature ranges that the four corners leave out (slow
-transistors at 1.32 V and fast ones at 1.08 V, both at -40 C with their own passives). `make test`
+limits, at crossings of the supply and temperature ranges that the four corners leave out: both at
+slow transistors at 1.32 V and fast ones at 1.08 V, both at -40 C with their own passives, and
+`steps`' at fast transistors with bcs passives at 1.08 V, 85 C. `make test`
 runs the six configurations at once and prints each log whole
 when all are done. Before them it runs `make wide-spacing`: the kit's wide-line spacing rules
 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), which signoff's DRC through the kit's deck does not report, run

@@ -15,7 +15,7 @@ The RF path is a chain of seven cells, most significant bit first: two switched 
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
 ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
-drawn core (383, 457, 362 and 539 pH between the cells and 296 pH at the output, each the
+drawn core (383, 457, 362 and 539 pH between the cells and 288 pH at the output, each the
 kit's one-turn inductor2 on TopMetal2 with its leads: the EM-fitted model's spiral and the leads'
 hand estimates, `circuits/lines.sp`; `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
@@ -116,8 +116,8 @@ open on its two pending rows. The targets are the project's own margins inside t
 | drawn ronref: DRC, LVS, its static current | 0, match, <= 3 uA | | 0 errors, match, 2.49 uA | 2.54 uA (ss_hot) | met |
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
-| crossings of the ranges, steps (outside CI, the inductors as drawn before a4b7807; not run since) | 0.15 to 0.85 dB | | | -0.011 dB (ss, bcs, 1.08 V, 85 C); 0.926 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
-| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.113 dB (ff, bcs, 1.08 V, -40 C); its other rows met at both | **not met** (pending; three attempts in `doc/attempts/`) |
+| crossings of the ranges, steps (outside CI, the extracted views of 4c33d43) | 0.15 to 0.85 dB | | | -0.008 dB (ss, bcs, 1.08 V, 85 C); 0.944 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.135 dB (ff, bcs, 1.08 V, -40 C) and 0.036 dB (the same at 85 C); its other rows met | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
 of the same sign-off run, 05d787d): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
@@ -166,15 +166,17 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   and 120 fF a line; 66 fF on the node between the 4 dB and 2 dB cells, 49 fF on the output and 40 to
   41 fF on each tap; series-switch terminals estimated at 0.20 to 0.37 ohm against 0.1 ohm; substrate
   ties one column at each switch's end. The output half is redrawn, the rest is not.
-- **Crossings of the ranges** (outside CI, `doc/review.md`): with the range centred, the step rows,
-  the RMS amplitude error (1.22 and 1.33 dB) and ronref's 3 uA current miss at some of the six
-  crossings; each is a row of `signoff/pending`. These runs had the inductors as drawn before
-  a4b7807 and were not run again.
+- **Crossings of the ranges** (outside CI, `doc/review.md`, the extracted views of 4c33d43): with the
+  range centred, the step rows (the smallest step at 6 GHz -0.008 dB at ss transistors with bcs
+  passives, 1.08 V, 85 C; the largest at 12 GHz 0.944 dB at ff, wcs, 1.32 V, -40 C), the RMS amplitude
+  error (1.23 and 1.32 dB) and ronref's 3 uA current miss at some of the six crossings; each is a row
+  of `signoff/pending`. The attenuation is monotonic at 6 GHz at every crossing but that ss, bcs one.
 - **Crossings in CI** (`signoff/crossings.toml`): slow transistors with wcs passives at 1.32 V, -40 C
   give an RMS amplitude error of 1.359 dB (limit 1.2 dB), and fast transistors with bcs passives at
-  1.08 V, -40 C a smallest step of 0.113 dB at 6 GHz (limit 0.15 dB), because the bridged-T and pi
-  cells' gates swing to the supply. Putting their shunt gates on `vgh` met both in three attempts
-  but each broke rows that hold at the four corners (`doc/attempts/crossings-1.md` to `-3.md`).
+  1.08 V a smallest step at 6 GHz of 0.135 dB at -40 C and 0.036 dB at 85 C (limit 0.15 dB), because
+  the bridged-T and pi cells' gates swing to the supply. Putting their shunt gates on `vgh` met both
+  at -40 C in three attempts but each broke rows that hold at the four corners
+  (`doc/attempts/crossings-1.md` to `-3.md`).
 - **Wide-line spacing rules** (a `tool:` row): signoff's DRC, through the kit's deck, reports no
   M1.e, M1.f, Mn.e, Mn.f or TM2.bR place, since the deck's check is shielded by the metal's own
   edges; `make wide-spacing` (`scripts/wide_spacing.py`) runs them unshielded on core, lines, ronref

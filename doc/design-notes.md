@@ -747,9 +747,22 @@ signoff's drc passed them (`signoff/pending`, drc-wide-spacing). Cause: outside 
 kept the spiral's own gap, its s of 2.1 um. Fix: the pairs and the axis gap are 5 um (`layout/lines.py`,
 G and AXIS_GAP; each lead steps 1.45 um out from its pin). The pairs then hold 0.50 pH/um for the
 loop, not 0.33, and the leads rose 5 to 62 pH an inductor, so L1, L2, L4 and L5 were redrawn at d =
-100, 105, 130 and 53.39 um (L3 stays at 140): 383, 457, 362, 539 and 296 pH against the 390, 463,
-366, 546 and 303 pH they are sized to. The block is 709.5 by 808.5 um and the macro 735.5 by 1039.5
-um. `make em-leads` on the new layout is in `doc/inductor-em.md`.
+100, 105, 130 and 53.39 um (L3 stays at 140), each with its leads within 3 % of the value it is sized
+to. `make em-leads` on the new layout is in `doc/inductor-em.md`.
+
+**With the 5 um axis gap the smallest step at the bcs crossings fell about 0.02 dB.** At 6 GHz it read
+0.113 dB (ff, 1.08 V, -40 C), 0.013 dB (ff, 1.08 V, 85 C), -0.033 dB (ss transistors, bcs passives,
+1.08 V, 85 C) and 0.056 dB (the same at -40 C), against 0.133, 0.034, -0.011 and 0.077 dB with the
+2.1 um gap; 0.02 dB lower at the four corners too. Cause: L5's leads along the axis lost half their
+capacitance to their twins (rfout 9.1 -> 4.7 fF, out 5.6 -> 3.0 fF), with which the output half was
+tuned; the new spiral sizes gave 0.005 dB of it. The old capacitances put back on the extracted view
+gave back 0.016 dB, nearly all from the output's. A smaller L4 or L5 (10 % each: +0.016 and +0.014 dB)
+or more capacitance at `out` raised the step too, but each cost 0.15 to 0.34 dB of S22 at 13 GHz
+(ss_hot) per 0.015 dB, and L4 0.08 dB on the largest step at 12 GHz; capacitance across the port cost
+0.1 dB of S22. Fix: L5's rfout lead runs along the axis as 4.8 um strips 2.1 um from their twins (under
+TM2.bR's width), its last 55 um doubled on TopMetal1: 11.7 fF across the port, L5 288 pH. The variants
+were `steps` and `sparam` decks as `signoff sim` wrote them, run again by hand with the lines' view
+edited; the drawn fix's figures are in `doc/review.md`.
 
 ## inductor2 model (E3)
 
