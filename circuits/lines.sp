@@ -9,7 +9,7 @@
 * 5 um grid and 53.39 um, the PCell's smallest); tests/test_lines_sizes.py holds spiral and leads to
 * the sums below, within 3 %, which every row was taken with (the lumped design had 390, 470, 390, 550
 * and 300 pH).
-* sized to: l1=390p l2=463p l3=366p l4=546p l5=288p
+* sized to: l1=390p l2=463p l3=366p l4=546p l5=303p
 .subckt lines rfin_p rfin_n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n outp outn rfout_p rfout_n vss
 XL1p rfin_p tap1p vss inductor2 w=10u s=2.1u d=100u nr_r=1 lxp=29.3p lxm=135.9p   $ 383 pH = 217 spiral + 165 leads (rfin 117 um, 89 of it on the axis; tap1 242 um up the left lane): tunes the first cell's switch capacitance into the input match
 XL1n rfin_n tap1n vss inductor2 w=10u s=2.1u d=100u nr_r=1 lxp=29.3p lxm=135.9p   $ twin of the p line
@@ -19,6 +19,6 @@ XL3p tap4p tap5p vss inductor2 w=10u s=2.1u d=140u nr_r=1 lxp=33.4p lxm=16.8p   
 XL3n tap4n tap5n vss inductor2 w=10u s=2.1u d=140u nr_r=1 lxp=33.4p lxm=16.8p   $ twin of the p line
 XL4p tap6p tap7p vss inductor2 w=10u s=2.1u d=130u nr_r=1 lxp=150.9p lxm=99.9p   $ 539 pH = 288 spiral + 251 leads (a 319 um pair down the right lane): ahead of the 4 dB cell; 10 % more took the smallest step at 6 GHz 0.02 dB lower at ff_cold
 XL4n tap6n tap7n vss inductor2 w=10u s=2.1u d=130u nr_r=1 lxp=150.9p lxm=99.9p   $ twin of the p line
-XL5p outp rfout_p vss inductor2 w=10u s=2.1u d=53.39u nr_r=1 lxp=132.1p lxm=38.9p   $ 288 pH = 117 spiral + 171 leads (rfout 192 um, 141 of it along the axis as 4.8 um strips 2.1 um from their twins, for 12 fF across the port, which raised the smallest step at 6 GHz 0.02 dB at the bcs crossings); the output half's capacitance into the output match
-XL5n outn rfout_n vss inductor2 w=10u s=2.1u d=53.39u nr_r=1 lxp=132.1p lxm=38.9p   $ twin of the p line
+XL5p outp rfout_p vss inductor2 w=10u s=2.1u d=53.39u nr_r=1 lxp=132.1p lxm=47.3p   $ 296 pH = 117 spiral + 179 leads; the output half's capacitance into the output match (200 and 400 pH moved the fine bits -3 and +3 %)
+XL5n outn rfout_n vss inductor2 w=10u s=2.1u d=53.39u nr_r=1 lxp=132.1p lxm=47.3p   $ twin of the p line
 .ends lines

@@ -4,9 +4,9 @@
 # run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lines.py
 #
 # Floorplan of the p half (the n half is its mirror image in the axis y = 0):
-#   L1 left of the core and L5 right of it, pins down: their outer leads run to the block's edges along
-#   the axis, L1's on the axis track 5 um over its n twin, L5's as narrower strips 2.1 um over theirs;
-#   their inner leads rise beside the core to the taps.
+#   L1 left of the core and L5 right of it, pins down: their outer leads run to the block's edges on
+#   the axis track, 5 um over their n twins (L5's doubled on TopMetal1 at the port end, for the
+#   capacitance across the port); their inner leads rise beside the core to the taps.
 #   L3 over the core, its pins just above a channel of two tracks along the core's top edge: track 1
 #   carries L1's lead to tap1, track 2 the pairs of L2 and L4. L2 sits on L1 and L4 on L5, pins facing
 #   the lanes beside the core, down which their pairs run to track 2.
@@ -26,7 +26,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "build", "gds", "core.gds")
 OUT = os.path.join(ROOT, "build", "gds", "lines.gds")
 LEADS = os.path.join(ROOT, "build", "gds", "lines_leads.gds")     # the same without the spirals, for Magic
-LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead's net, spiral pin, length, L estimate, squares
+LEAD_TABLE = os.path.join(ROOT, "build", "gds", "lines_leads.csv")  # each lead's net, spiral pin, length and L estimate
 
 
 # ---- inductance an um of each kind of lead (pH/um): layout/inductance.py
@@ -38,18 +38,16 @@ H = (W + G) / 2     # a lead's offset from its pair's centre line; each lead ste
                     # pin and overlaps the PCell's lead end by 8.55 um
 C = 3.0             # space between metal of different nets (TM2.b 2.0 um); no such run is over 50 um
 AXIS_GAP = 5.0      # p lead to n lead across the axis, as a pair (TM2.bR as G)
-RF_W, RF_GAP = 4.8, 2.1   # L5's rfout lead along the axis: strips under TM2.bR's 5 um width, so 2.1 um from
-                          # their twins, for the differential capacitance across the port that the output
-                          # half is tuned with (Magic: 4.7 fF at 10 um and 5 um apart, 11.7 fF so)
-RF_TM1 = 55.0             # um of that run at the port end doubled on TopMetal1, tied by TopVia2 rows
+RF_TM1 = 60.0       # L5's rfout lead: its last 60 um along the axis doubled on TopMetal1, which reaches
+TM1_GAP = 1.64      # TM1_GAP from its twin (TM1.b; TopMetal1 has no wide-line rule), tied by TopVia2
+                    # pairs: the differential capacitance across the port that the output half is tuned
+                    # with (Magic: 4.7 fF with TopMetal2 alone, 10.3 fF so)
 T = 3.0             # TopMetal2's thickness: above 1 GHz its skin depth is under it, so the current
                     # of two close leads runs on their facing walls (make em-leads)
 K_SINGLE = 0.94     # one line's lead far from its twin: the em-segment record (doc/design-notes.md, E6),
                     # 198 um of the core's pair 87 um apart, a bound from above
 K_PAIR = thick_strips_loop(W, G, T)             # a spiral's two leads side by side: 0.50 pH/um for the loop
 K_AXIS = thick_strips_loop(W, AXIS_GAP, T) / 2  # a lead over its twin across the axis: 0.25 pH/um a line
-K_RF = thick_strips_loop(RF_W, RF_GAP, T) / 2   # the rfout strips over their twins: 0.19 pH/um a line, their
-                                                # TopMetal2 alone (a bound from above where TopMetal1 doubles them)
 
 # ---- the sizes: the inductor2 instances of circuits/lines.sp
 
@@ -128,19 +126,19 @@ def g(v):
     return round(v / 0.005) * 0.005
 
 
-def lead(t, pts, w=W):
-    """one lead w wide along a Manhattan centre line, its ends flush with the first and last points;
+def lead(t, pts):
+    """one lead W wide along a Manhattan centre line, its ends flush with the first and last points;
     returns its length along the centre line."""
     n = 0.0
     for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
         if x1 != x2 and y1 != y2:
             raise ValueError(f"lead not Manhattan: {pts}")
-        b = pya.DBox(g(min(x1, x2) - (w / 2 if x1 == x2 else 0)), g(min(y1, y2) - (w / 2 if y1 == y2 else 0)),
-                     g(max(x1, x2) + (w / 2 if x1 == x2 else 0)), g(max(y1, y2) + (w / 2 if y1 == y2 else 0)))
+        b = pya.DBox(g(min(x1, x2) - (W / 2 if x1 == x2 else 0)), g(min(y1, y2) - (W / 2 if y1 == y2 else 0)),
+                     g(max(x1, x2) + (W / 2 if x1 == x2 else 0)), g(max(y1, y2) + (W / 2 if y1 == y2 else 0)))
         top.shapes(TM2).insert(t * b)
         n += abs(x2 - x1) + abs(y2 - y1)
     for x, y in pts[1:-1]:
-        top.shapes(TM2).insert(t * pya.DBox(g(x - w / 2), g(y - w / 2), g(x + w / 2), g(y + w / 2)))
+        top.shapes(TM2).insert(t * pya.DBox(g(x - W / 2), g(y - W / 2), g(x + W / 2), g(y + W / 2)))
     return n
 
 
@@ -184,7 +182,6 @@ T1 = E + C + W / 2                      # track 1: L1's lead to tap1
 T2 = T1 + W / 2 + C + H + W / 2         # track 2: centre of L2's and L4's pairs
 T2_TOP = T2 + H + W / 2
 AX = AXIS_GAP / 2 + W / 2               # axis track: the outer leads and L1's and L5's inner ones
-RF_Y = RF_GAP / 2 + RF_W / 2
 LANE_L, RISE_L = XL - C - H - W / 2, XL - C - W / 2     # L2's pair down the left lane; L1's lead up it
 LANE_R, RISE_R = XR + C + H + W / 2, XR + C + W / 2
 KX_L, KX_R = LANE_L - H - W / 2 - C, LANE_R + H + W / 2 + C   # keep-outs clear of the lanes
@@ -240,8 +237,8 @@ for side, t in HALF.items():
     # the axis (0.251 pH/um, 22 pH); tap1 lead 242.4 um, 105.5 on the axis (27 pH) and 108.9 up the lane
     # and along track 1 (0.94 pH/um, its twin over 130 um away, 102 pH): 165 pH, 43 % of L1, counted
     est["l1"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
-                     leads=[("rfin", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS, n_out / W),
-                            ("tap1", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE, n_in / W)])
+                     leads=[("rfin", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS),
+                            ("tap1", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE)])
     ends["l1"] = {"la": "rfin", "lb": "tap1"}
 
     # L2 (tap2 -> tap3): pair from its pins right into the lane, down it to track 2, along it; the lower
@@ -257,8 +254,8 @@ for side, t in HALF.items():
     # apart, 88.7 um in all (the upper lead's run on to tap3 and both drops), at 0.94 pH/um (83 pH):
     # 228 pH, 50 % of L2, counted
     est["l2"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
-                     leads=[("tap2", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE, n_lo / W),
-                            ("tap3", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE, n_hi / W)])
+                     leads=[("tap2", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
+                            ("tap3", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
     ends["l2"] = {min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*lo[0]))): "tap2",
                   min(pins2, key=lambda k: pins2[k].distance(pya.DPoint(*hi[0]))): "tap3"}
 
@@ -276,8 +273,8 @@ for side, t in HALF.items():
     # as drawn: pair 37.0 um (0.503 pH/um, 19 pH); tap4 lead 62.6 um, tap5 lead 45.0 um, their parts
     # apart 33.6 um (0.94 pH/um, 32 pH): 50 pH, 14 % of L3, counted
     est["l3"] = dict(pair=pair, axis=0, single=n_la + n_lb - 2 * pair,
-                     leads=[("tap4", n_la, pair * K_PAIR / 2 + (n_la - pair) * K_SINGLE, n_la / W),
-                            ("tap5", n_lb, pair * K_PAIR / 2 + (n_lb - pair) * K_SINGLE, n_lb / W)])
+                     leads=[("tap4", n_la, pair * K_PAIR / 2 + (n_la - pair) * K_SINGLE),
+                            ("tap5", n_lb, pair * K_PAIR / 2 + (n_lb - pair) * K_SINGLE)])
     ends["l3"] = {"la": "tap4", "lb": "tap5"}
 
     # L4 (tap6 -> tap7): pair from its pins left into the right lane, down it to track 2, along it; the
@@ -292,8 +289,8 @@ for side, t in HALF.items():
     # as drawn: pair 319.1 um (0.503 pH/um, 161 pH); tap7 lead 340.1 um, tap6 lead 394.4 um, their parts
     # apart 96.3 um (0.94 pH/um, 91 pH): 251 pH, 47 % of L4, counted
     est["l4"] = dict(pair=pair, axis=0, single=n_lo + n_hi - 2 * pair,
-                     leads=[("tap7", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE, n_lo / W),
-                            ("tap6", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE, n_hi / W)])
+                     leads=[("tap7", n_lo, pair * K_PAIR / 2 + (n_lo - pair) * K_SINGLE),
+                            ("tap6", n_hi, pair * K_PAIR / 2 + (n_hi - pair) * K_SINGLE)])
     ends["l4"] = {min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*lo[0]))): "tap7",
                   min(pins4, key=lambda k: pins4[k].distance(pya.DPoint(*hi[0]))): "tap6"}
 
@@ -302,28 +299,26 @@ for side, t in HALF.items():
     la, lb = pins5["la"], pins5["lb"]
     drop = la.y - AX
     n_in = lead(t, [(la.x, la.y), (la.x, AX), (RISE_R, AX), (RISE_R, OUTY), (OUTX - STUB / 2 + 1, OUTY)])
-    n_down = lead(t, [(lb.x, lb.y), (lb.x, RF_Y)])
-    n_run = lead(t, [(lb.x - W / 2, RF_Y), (XMAX, RF_Y)], RF_W) - W / 2
-    n_out = n_down + n_run
-    # the run's last RF_TM1 um on TopMetal1 too, a TopVia2 pair across it every 10 um or less (TV2.a
-    # 0.9 um, 0.6 um inside both metals)
+    n_out = lead(t, [(lb.x, lb.y), (lb.x, AX), (XMAX, AX)])
+    # the rfout lead's last RF_TM1 um on TopMetal1 too, from TM1_GAP / 2 off the axis to the lead's outer
+    # edge, a TopVia2 pair across the lead every 10 um or less (TV2.a 0.9 um, 0.6 um inside both metals)
     x0 = XMAX - RF_TM1
-    top.shapes(TM1).insert(t * pya.DBox(g(x0), g(RF_Y - RF_W / 2), g(XMAX), g(RF_Y + RF_W / 2)))
+    top.shapes(TM1).insert(t * pya.DBox(g(x0), g(TM1_GAP / 2), g(XMAX), g(AX + W / 2)))
     span = RF_TM1 - 2 * 0.6 - 0.9        # first via's left edge to the last one's
     nv = math.ceil(span / 10.0) + 1
     for i in range(nv):
         xv = x0 + 0.6 + i * span / (nv - 1)
-        for yv in (RF_Y - RF_W / 2 + 0.6, RF_Y + RF_W / 2 - 1.5):
+        for yv in (AX - W / 2 + 0.6, AX + W / 2 - 1.5):
             top.shapes(TV2).insert(t * pya.DBox(g(xv), g(yv), g(xv + 0.9), g(yv + 0.9)))
-    ax_in, ax_out = la.x - RISE_R, n_out - drop
+    ax_in, ax_out = la.x - RISE_R, XMAX - lb.x
     single = n_in - drop - ax_in
     # as drawn: both drop 51.3 um as a pair (0.503 pH/um, 26 pH); out lead 238.3 um, 82.2 on the axis
     # (0.251 pH/um, 21 pH) and 104.8 up the lane and over the core to the bus (0.94 pH/um, 99 pH); rfout
-    # lead 192.2 um, 140.9 of it on the axis as 4.8 um strips 2.1 um over their twins (0.185 pH/um, 26 pH):
-    # 171 pH, 59 % of L5, counted
+    # lead 188.1 um, 136.8 on the axis (34 pH; its TopMetal2 alone, where TopMetal1 doubles it a bound
+    # from above): 179 pH, 61 % of L5, counted
     est["l5"] = dict(pair=drop, axis=ax_out + ax_in, single=single,
-                     leads=[("out", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE, n_in / W),
-                            ("rfout", n_out, drop * K_PAIR / 2 + ax_out * K_RF, n_down / W + n_run / RF_W)])
+                     leads=[("out", n_in, drop * K_PAIR / 2 + ax_in * K_AXIS + single * K_SINGLE),
+                            ("rfout", n_out, drop * K_PAIR / 2 + ax_out * K_AXIS)])
     ends["l5"] = {"la": "out", "lb": "rfout"}
 
     # each tap's end: a stub-wide piece 2 um into the core's own stub, labelled where the core labels it
@@ -333,11 +328,11 @@ for side, t in HALF.items():
         top.shapes(TM2T).insert(pya.DText(k + side, t * pya.DVector(x, E - 1)))
     top.shapes(TM2T).insert(pya.DText("out" + side, t * pya.DVector(OUTX, OUTY)))
     top.shapes(TM2T).insert(pya.DText("rfin_" + side, t * pya.DVector(XMIN + 1, AX)))
-    top.shapes(TM2T).insert(pya.DText("rfout_" + side, t * pya.DVector(XMAX - 1, RF_Y)))
+    top.shapes(TM2T).insert(pya.DText("rfout_" + side, t * pya.DVector(XMAX - 1, AX)))
 
     # each lead's length and inductance estimate, for the series R and L of the project's extracted view
     for name, e in est.items():
-        lead_of = {end: (n, lph, sq) for end, n, lph, sq in e["leads"]}
+        lead_of = {end: (n, lph) for end, n, lph in e["leads"]}
         for pin in ("la", "lb"):
             end = ends[name][pin]
             rows.append((f"x{name}{side}", "p" if pin == "la" else "m", end, *lead_of[end]))
@@ -375,7 +370,7 @@ print(f"lead estimates: pair {K_PAIR:.3f} pH/um (coplanar strips {W:g}/{G:g} um,
 print(f"{'':4} {'d um':>7} {'pair':>6} {'axis':>6} {'single':>6} {'leads pH':>8}  each lead: um, pH")
 for name, d, e, keep in table:
     print(f"{name:4} {d:7.2f} {e['pair']:6.1f} {e['axis']:6.1f} {e['single']:6.1f} {sum(x[2] for x in e['leads']):8.1f}  "
-          + ", ".join(f"{k} {n:.1f} um {lph:.1f} pH" for k, n, lph, _ in e["leads"]))
+          + ", ".join(f"{k} {n:.1f} um {lph:.1f} pH" for k, n, lph in e["leads"]))
 # the leads alone, for Magic's capacitance (Magic cannot extract a spiral): every shape of the top cell
 # and the substrate tie, no inductor2
 leads = ly.create_cell("lines_leads")
@@ -389,9 +384,9 @@ for cell, path in ((top, OUT), (leads, LEADS)):
     opt.select_cell(cell.cell_index())
     ly.write(path, opt)
 with open(LEAD_TABLE, "w") as f:
-    f.write("instance,terminal,end,length_um,l_ph,squares\n")
+    f.write("instance,terminal,end,length_um,l_ph\n")
     for r in rows:
-        f.write("%s,%s,%s,%.2f,%.1f,%.3f\n" % r)
+        f.write("%s,%s,%s,%.2f,%.1f\n" % r)
 bb = top.dbbox()
 print(f"lines {bb.width():.1f} x {bb.height():.1f} um")
 if fail:

@@ -2,13 +2,12 @@
 
 It holds the inductor2 instances of circuits/lines.sp, each terminal fed through its lead's series
 resistance (TopMetal2, 11 mohm a square in the kit's Magic extraction rules, ihp-sg13g2-extract.tech,
-over the lead's drawn squares of TopMetal2, where TopMetal1 doubles part of the rfout lead its share left
-out: DC, so a bound from below at 10 GHz), its lead's series
+over the lead's drawn length and 10 um width: DC, so a bound from below at 10 GHz), its lead's series
 inductance as inductor2's lxp and lxm (layout/lines.py's hand estimate from the drawn lead: signoff takes
 no inductor element in an extracted view, and Magic extracts none), and Magic's
 capacitance of the leads from the leads-only copy of the layout (signoff extract layout/lines_leads.toml lines_leads),
-copied as Magic wrote it. The lead lengths, estimates and squares come from the table that
-layout/lines.py writes with the layout, one row a terminal of each instance.
+copied as Magic wrote it. The lead lengths come from the table that layout/lines.py writes with the
+layout, one row a terminal of each instance.
 
     python3 scripts/lines_netlist.py --lines circuits/lines.sp --leads build/extracted/lines_leads.spice \
         --table build/gds/lines_leads.csv -o build/extracted/lines_own.spice
@@ -23,6 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice_text import NetlistError, subckt  # noqa: E402,F401
 
 SHEET_OHM = 0.011     # TopMetal2, ohm a square (ihp-sg13g2-extract.tech: resist metal7 11 mohm)
+LEAD_WIDTH_UM = 10.0  # layout/lines.py, W
 
 
 def inductors(body):
@@ -55,19 +55,16 @@ def capacitors(body):
 
 
 def lead_lengths(rows):
-    """{(instance, terminal): (length um, inductance pH, squares)} from the layout's table; terminal p or
-    m, squares between length / 20 and length (leads 1 to 20 um wide; layout/lines.py draws 4.8 and 10)."""
+    """{(instance, terminal): (length um, inductance pH)} from the layout's table; terminal p or m."""
     out = {}
     for r in rows:
         try:
-            key = (r["instance"].lower(), r["terminal"])
-            n, lph, sq = float(r["length_um"]), float(r["l_ph"]), float(r["squares"])
-        except (KeyError, ValueError, TypeError, AttributeError):
+            key, n, lph = (r["instance"].lower(), r["terminal"]), float(r["length_um"]), float(r["l_ph"])
+        except (KeyError, ValueError, TypeError):
             raise NetlistError(f"garbled lead row: {r}") from None
-        if r["terminal"] not in ("p", "m") or n <= 0 or not 0 <= lph < 2 * n or key in out \
-                or not n / 20 <= sq <= n:
+        if r["terminal"] not in ("p", "m") or n <= 0 or not 0 <= lph < 2 * n or key in out:
             raise NetlistError(f"bad lead row: {r}")
-        out[key] = (n, lph, sq)
+        out[key] = (n, lph)
     return out
 
 
@@ -95,7 +92,7 @@ def build(lines_text, leads_text, rows):
     for x, (p, m, sub, params) in ind.items():
         nodes = []
         for t, net in (("p", p), ("m", m)):
-            r = SHEET_OHM * length[(x, t)][2]
+            r = SHEET_OHM * length[(x, t)][0] / LEAD_WIDTH_UM
             nodes.append(f"{x}_{t}")
             out.append(f"R{x}_{t} {net} {x}_{t} {r:.4g}")
         out.append(f"{x.upper()} {nodes[0]} {nodes[1]} {sub} inductor2 {without_leads(params)} "

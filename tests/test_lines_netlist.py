@@ -21,10 +21,10 @@ Cw0 a vss 1.5e-14
 Cw1 a b 2e-15
 .ends
 """
-ROWS = [dict(instance="xl1p", terminal="p", end="a", length_um="100", l_ph="30", squares="10"),
-        dict(instance="xl1p", terminal="m", end="b", length_um="250", l_ph="120", squares="25"),
-        dict(instance="xl1n", terminal="p", end="b", length_um="50", l_ph="12.5", squares="5"),
-        dict(instance="xl1n", terminal="m", end="c", length_um="100", l_ph="0", squares="20.83")]
+ROWS = [dict(instance="xl1p", terminal="p", end="a", length_um="100", l_ph="30"),
+        dict(instance="xl1p", terminal="m", end="b", length_um="250", l_ph="120"),
+        dict(instance="xl1n", terminal="p", end="b", length_um="50", l_ph="12.5"),
+        dict(instance="xl1n", terminal="m", end="c", length_um="10", l_ph="0")]
 
 
 def body(text):
@@ -37,8 +37,6 @@ def test_each_terminal_through_its_lead():
     # 100 um of 10 um TopMetal2 at 11 mohm a square: 0.11 ohm; 250 um: 0.275 ohm, not the other way round
     assert r["Rxl1p_p"][1:3] == ["a", "xl1p_p"] and float(r["Rxl1p_p"][3]) == pytest.approx(0.11)
     assert r["Rxl1p_m"][1:3] == ["b", "xl1p_m"] and float(r["Rxl1p_m"][3]) == pytest.approx(0.275)
-    # 100 um at 4.8 um wide, 20.83 squares: 0.229 ohm, twice a 10 um lead's, from the squares, not the length
-    assert float(r["Rxl1n_m"][3]) == pytest.approx(0.229, abs=0.001)
     x = {f[0]: f for f in out if f[0][0] == "X"}
     assert x["XL1P"][1:5] == ["xl1p_p", "xl1p_m", "vss", "inductor2"]
     # each end's lead inductance from the layout's table, in place of the schematic's own lxp and lxm
@@ -58,7 +56,7 @@ def test_a_missing_lead_fails():
 
 
 def test_an_unknown_instance_fails():
-    rows = ROWS + [dict(instance="xl9p", terminal="p", end="a", length_um="5", l_ph="2", squares="0.5")]
+    rows = ROWS + [dict(instance="xl9p", terminal="p", end="a", length_um="5", l_ph="2")]
     with pytest.raises(lines_netlist.NetlistError, match="unknown"):
         lines_netlist.build(LINES, LEADS, rows)
 
@@ -68,20 +66,6 @@ def test_a_garbled_length_fails(length):
     rows = [dict(r) for r in ROWS]
     rows[1]["length_um"] = length
     with pytest.raises(lines_netlist.NetlistError):
-        lines_netlist.build(LINES, LEADS, rows)
-
-
-@pytest.mark.parametrize("squares", ["", "x", "-1", "0", "101", "4.9"])
-def test_garbled_squares_fail(squares):
-    rows = [dict(r) for r in ROWS]
-    rows[0]["squares"] = squares
-    with pytest.raises(lines_netlist.NetlistError):
-        lines_netlist.build(LINES, LEADS, rows)
-
-
-def test_a_table_without_squares_fails():
-    rows = [{k: v for k, v in r.items() if k != "squares"} for r in ROWS]
-    with pytest.raises(lines_netlist.NetlistError, match="garbled"):
         lines_netlist.build(LINES, LEADS, rows)
 
 
