@@ -205,5 +205,5 @@ that covers it. Results of those runs are in ``doc/review.md``.
      - The 5 um axis gap halved the capacitance across the output port of L5's leads: the smallest
        step at the bcs crossings fell 0.02 dB.
      - minor
-     - The rfout leads as 4.8 um strips 2.1 um apart, partly doubled on TopMetal1.
+     - The rfout leads' last 60 um doubled on TopMetal1, 1.64 um from their twins.
      - ``signoff/crossings.toml`` (``ff_hot_1v08``); ``doc/review.md``, crossings

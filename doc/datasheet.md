@@ -15,7 +15,7 @@ The RF path is a chain of seven cells, most significant bit first: two switched 
 for the 16 dB bit and a third for 8 dB, switched pi cells for 4 and 2 dB, and two sg13_lv_nmos shunt
 switches for 1 and 0.5 dB whose gates sit on `vgh`, a rail that holds a replica switch at a fixed
 ratio to an rppd so that their on-resistance follows the resistors. Five inductors outside the
-drawn core (383, 457, 362 and 539 pH between the cells and 288 pH at the output, each the
+drawn core (383, 457, 362 and 539 pH between the cells and 296 pH at the output, each the
 kit's one-turn inductor2 on TopMetal2 with its leads: the EM-fitted model's spiral and the leads'
 hand estimates, `circuits/lines.sp`; `doc/lines_layout.png`) absorb the switches' capacitance. The signal nodes sit at 0 V: the ports are AC-coupled off the macro.
 
@@ -73,7 +73,7 @@ The sequencer is placed and routed by the kit's OpenROAD flow at the slow (1.08 
 
 ## Results
 
-The sign-off run of revision 05d787d (`.ci/run` in a clean clone with an empty HOME, 8 cores): the
+The sign-off run of revision 4b3b559 (`.ci/run` in a clean clone with an empty HOME, 8 cores): the
 core as Magic's extraction of `layout/core.py` with each transistor's fingers merged, ronref as
 Magic's extraction of `layout/ronref.py`, L1 to L5 as the kit's inductor2 drawn by `layout/lines.py`
 with the EM-fitted model and the leads' estimates (`make extracted`), the routed sequencer's kit cells
@@ -86,51 +86,51 @@ open on its two pending rows. The targets are the project's own margins inside t
 
 | row | limit | target | tt | worst corner | verdict |
 |---|---|---|---|---|---|
-| reference insertion loss, 0.1-10 GHz | <= 7 dB | <= 4.5 dB at ss_hot | 3.88 dB | 4.52 dB (ss_hot) | met, **target not reached** |
+| reference insertion loss, 0.1-10 GHz | <= 7 dB | <= 4.5 dB at ss_hot | 3.89 dB | 4.53 dB (ss_hot) | met, **target not reached** |
 | RMS amplitude error, 0.1-10 GHz | <= 1.2 dB | <= 1.0 dB | 0.53 dB | 0.98 dB (ff_cold) | met, target met |
-| RMS phase error, 0.1-10 GHz | <= 15 deg | <= 11 deg | 8.44 deg | 8.93 deg (ff_cold) | met, target met |
+| RMS phase error, 0.1-10 GHz | <= 15 deg | <= 11 deg | 8.53 deg | 9.02 deg (ff_cold) | met, target met |
 | differential S11, every state | <= -9 dB | <= -10 dB | -15.46 dB | -13.59 dB (ss_hot) | met, target met |
-| differential S22, every state | <= -9 dB | <= -10 dB | -11.20 dB | -10.90 dB (ss_hot) | met, target met |
-| smallest step at 6 GHz | >= 0.15 dB | >= 0.3 dB | 0.427 dB | 0.282 dB (ff_cold) | met, **target missed by 0.018 dB** |
-| largest step at 6 GHz | <= 0.85 dB | <= 0.7 dB | 0.584 dB | 0.682 dB (ss_cold) | met, target met |
-| steps, ten seeds at tt | 0.15 to 0.85 dB | | 0.392 / 0.633 dB | | met |
-| steps, ten seeds at ss_hot, ss_cold and ff_cold (project rows) | 0.15 to 0.85 dB | | | 0.241 dB (ff_cold) / 0.740 dB (ss_cold) | met |
-| RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | | 0.24 dB worst seed | | met |
+| differential S22, every state | <= -9 dB | <= -10 dB | -11.23 dB | -10.87 dB (ss_hot) | met, target met |
+| smallest step at 6 GHz | >= 0.15 dB | >= 0.3 dB | 0.449 dB | 0.302 dB (ff_cold) | met, target met |
+| largest step at 6 GHz | <= 0.85 dB | <= 0.7 dB | 0.593 dB | 0.691 dB (ss_cold) | met, target met |
+| steps, ten seeds at tt | 0.15 to 0.85 dB | | 0.415 / 0.641 dB | | met |
+| steps, ten seeds at ss_hot, ss_cold and ff_cold (project rows) | 0.15 to 0.85 dB | | | 0.262 dB (ff_cold) / 0.748 dB (ss_cold) | met |
+| RMS amplitude error at 6 GHz, ten seeds at tt | <= 1.2 dB | | 0.23 dB worst seed | | met |
 | wake-up after power-down | 0 to 50 ns | <= 30 ns | 22.5 ns | 23.5 ns (ss_cold) | met, target met |
 | static supply current, any state | <= 10 uA | | 3.47 uA | (tt only) | met |
 | switch gates at the wrong level (`gate_map`) | 0 | | 0 | (tt only) | met |
-| whole circuit through the sequencer, code error | <= 1.5 dB | <= 1.3 dB | 0.38 dB | 1.17 dB (ff_cold; code 63 reads 32.67 dB there and 30.37 dB at ss_hot) | met, target met |
-| the same on the drawn macro's extracted view (`signoff/macro.toml`) | <= 1.5 dB | | 0.38 dB | (tt only) | met |
-| input P1dB at 6 GHz (stretch) | >= 5 dBm | | 12.2 dBm | 11.7 dBm (ff_cold) | met |
+| whole circuit through the sequencer, code error | <= 1.5 dB | <= 1.3 dB | 0.36 dB | 1.15 dB (ff_cold; code 63 reads 32.65 dB there and 30.35 dB at ss_hot) | met, target met |
+| the same on the drawn macro's extracted view (`signoff/macro.toml`) | <= 1.5 dB | | 0.37 dB | (tt only) | met |
+| input P1dB at 6 GHz (stretch) | >= 5 dBm | | 12.3 dBm | 11.8 dBm (ff_cold) | met |
 | ronref phase margin, lower of its two loops | >= 45 deg | | 58.1 deg | 56.1 deg (ff_cold) | met |
 | ronref start-up | <= 10 us | | 4.8 us | 6.4 us (ss_hot) | met |
 | ronref current, droop (project rows) | <= 3 uA, <= 1 % | | 2.49 uA, 0.53 % | 2.54 uA (ss_hot), 0.58 % (ss_cold) | met |
-| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | | -0.0024 dB | +0.0029 dB (ss_hot) | met |
+| model minus transistors, RMS amplitude error at 6 GHz | -0.2 to 0.2 dB | | -0.0019 dB | +0.0024 dB (ss_hot) | met |
 | sequencer bench: failures, checked cycles, reset unknowns | 0, >= 1000, 0 | | 0, 2575, 0 | (RTL, Icarus) | met |
 | sequencer after routing: setup, hold slack, violations | >= 0, >= 0, 0 | | 5.26 ns, 0.33 ns, 0 | (slow and fast Liberty, 5 % derate) | met |
-| 0.1-13 GHz (project rows): reference loss, RMS amplitude, RMS phase | <= 7 dB, <= 1.2 dB, <= 15 deg | | 4.42 dB, 0.53 dB, 12.66 deg | 5.08 dB (ss_hot), 0.98 dB (ff_cold), 12.93 deg (ff_cold) | met |
-| 0.1-13 GHz (project rows): S11, S22 | <= -9 dB | | -13.54 dB, -10.00 dB | -13.54 dB (tt), -9.78 dB (ss_hot) | met |
-| steps at 12 GHz (project rows) | 0.15 to 0.85 dB | | 0.365 / 0.578 dB | 0.265 dB (ss_hot) / 0.742 dB (ss_cold) | met |
+| 0.1-13 GHz (project rows): reference loss, RMS amplitude, RMS phase | <= 7 dB, <= 1.2 dB, <= 15 deg | | 4.46 dB, 0.53 dB, 12.73 deg | 5.12 dB (ss_hot), 0.98 dB (ff_cold), 13.02 deg (ff_cold) | met |
+| 0.1-13 GHz (project rows): S11, S22 | <= -9 dB | | -13.21 dB, -10.22 dB | -13.21 dB (tt), -9.59 dB (ss_hot) | met |
+| steps at 12 GHz (project rows) | 0.15 to 0.85 dB | | 0.408 / 0.625 dB | 0.298 dB (ss_hot) / 0.781 dB (ss_cold) | met |
 | drawn core: DRC, LVS, `core_step_min` (Magic's own netlist) | 0, match, >= 0.15 dB | | 0 errors, match | 0.237 dB (ff_cold) | met |
 | drawn inductors: DRC, LVS, worst Q at 10 GHz with the leads | 0, match, >= 10 | | 0 errors, match | 13.15 (ss_hot) | met |
 | drawn ronref: DRC, LVS, its static current | 0, match, <= 3 uA | | 0 errors, match, 2.49 uA | 2.54 uA (ss_hot) | met |
 | drawn macro: DRC, LVS, LEF | 0, match, signoff's LEF check | | 0 errors, match, passed | | met |
 | drawn core: wiring capacitance | | 15 fF a node, 120 fF a line | 1356 fF in all; m4p/m4n 66 fF, outp 49 fF, taps 40 to 41 fF | | **over budget** (pending) |
-| crossings of the ranges, steps (outside CI, the extracted views of 4c33d43) | 0.15 to 0.85 dB | | | -0.008 dB (ss, bcs, 1.08 V, 85 C); 0.944 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
-| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.359 dB (ss, wcs, 1.32 V, -40 C); 0.135 dB (ff, bcs, 1.08 V, -40 C) and 0.036 dB (the same at 85 C); its other rows met | **not met** (pending; three attempts in `doc/attempts/`) |
+| crossings of the ranges, steps (outside CI, the extracted views of 4b3b559) | 0.15 to 0.85 dB | | | -0.008 dB (ss, bcs, 1.08 V, 85 C); 0.940 dB at 12 GHz (ff, wcs, 1.32 V, -40 C) | **not met at four of six** (pending) |
+| crossings in CI (`signoff/crossings.toml`, extracted views as above, same run): RMS amplitude error; smallest step at 6 GHz | <= 1.2 dB; >= 0.15 dB | | | 1.357 dB (ss, wcs, 1.32 V, -40 C); 0.135 dB (ff, bcs, 1.08 V, -40 C) and 0.037 dB (the same at 85 C); its other rows met | **not met** (pending; three attempts in `doc/attempts/`) |
 
 Model figures (`make model-records` at tt, ss_hot and ff_cold, run by `make datasheet` in the clone
-of the same sign-off run, 05d787d): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
-5.2 GHz), 0.99 dB (ff_cold, 0.1 GHz); RMS phase error 7.6 to 8.6 deg, worst at 10 GHz; noise figure of
+of the same sign-off run, 4b3b559): RMS amplitude error 0.54 dB (tt, worst at 0.1 GHz), 0.68 dB (ss_hot,
+5.2 GHz), 0.99 dB (ff_cold, 0.1 GHz); RMS phase error 7.7 to 8.7 deg, worst at 10 GHz; noise figure of
 the reference state 1.9 to 3.9 dB at tt over 0.1 to 10 GHz (1.4 to 5.0 dB over the three corners). The
-steps are held at 6 GHz. Over 0.1 to 10 GHz the model's largest step is 0.66 dB (tt), 0.70 dB (ss_hot,
-9.5 GHz) and 0.70 dB (ff_cold), and its smallest is 0.18 dB (tt), 0.14 dB (ss_hot) and 0.07 dB
+steps are held at 6 GHz. Over 0.1 to 10 GHz the model's largest step is 0.66 dB (tt), 0.74 dB (ss_hot,
+9.7 GHz) and 0.70 dB (ff_cold), and its smallest is 0.18 dB (tt), 0.14 dB (ss_hot) and 0.07 dB
 (ff_cold), each smallest at 0.1 GHz (`step_error.csv`); no row holds the steps at 0.1 GHz, and the
 cause of the low-frequency spread was not studied.
 
 ## Plots
 
-Made by `make datasheet` (`scripts/datasheet.py`) in the clone of the sign-off run of 05d787d, from the model's files at tt, ss_hot and ff_cold and
+Made by `make datasheet` (`scripts/datasheet.py`) in the clone of the sign-off run of 4b3b559, from the model's files at tt, ss_hot and ff_cold and
 from the sign-off run's values and wake waveform.
 
 ![Attenuation of every state](plot_attenuation.png)
@@ -166,14 +166,14 @@ Each is a row of `signoff/pending`, printed by every sign-off run.
   and 120 fF a line; 66 fF on the node between the 4 dB and 2 dB cells, 49 fF on the output and 40 to
   41 fF on each tap; series-switch terminals estimated at 0.20 to 0.37 ohm against 0.1 ohm; substrate
   ties one column at each switch's end. The output half is redrawn, the rest is not.
-- **Crossings of the ranges** (outside CI, `doc/review.md`, the extracted views of 4c33d43): with the
+- **Crossings of the ranges** (outside CI, `doc/review.md`, the extracted views of 4b3b559): with the
   range centred, the step rows (the smallest step at 6 GHz -0.008 dB at ss transistors with bcs
-  passives, 1.08 V, 85 C; the largest at 12 GHz 0.944 dB at ff, wcs, 1.32 V, -40 C), the RMS amplitude
+  passives, 1.08 V, 85 C; the largest at 12 GHz 0.940 dB at ff, wcs, 1.32 V, -40 C), the RMS amplitude
   error (1.23 and 1.32 dB) and ronref's 3 uA current miss at some of the six crossings; each is a row
   of `signoff/pending`. The attenuation is monotonic at 6 GHz at every crossing but that ss, bcs one.
 - **Crossings in CI** (`signoff/crossings.toml`): slow transistors with wcs passives at 1.32 V, -40 C
   give an RMS amplitude error of 1.359 dB (limit 1.2 dB), and fast transistors with bcs passives at
-  1.08 V a smallest step at 6 GHz of 0.135 dB at -40 C and 0.036 dB at 85 C (limit 0.15 dB), because
+  1.08 V a smallest step at 6 GHz of 0.135 dB at -40 C and 0.037 dB at 85 C (limit 0.15 dB), because
   the bridged-T and pi cells' gates swing to the supply. Putting their shunt gates on `vgh` met both
   at -40 C in three attempts but each broke rows that hold at the four corners
   (`doc/attempts/crossings-1.md` to `-3.md`).

@@ -78,11 +78,12 @@ Palace's is -4.3 to -1.1 % at d 140 um (L3), -3.9 to -0.7 % at 130 um (L4), -2.7
 by `make em`'s runs on the layout of revision a4b7807, which gave the table's L at 1 GHz to the last
 digit, against the fit's equations (`scripts/inductor_fit.py`, model_z). Near 10 GHz, where the
 inductors matter most, the drawn sizes are within -1.4 to +8.9 %: about 4 pH on L3, and 9 pH on L5,
-3.1 % of its 288 pH, against the 3 % to which `tests/test_lines_sizes.py` holds each spiral and its
+3.1 % of its 296 pH, against the 3 % to which `tests/test_lines_sizes.py` holds each spiral and its
 leads (sized at 1 GHz). The model's Q is high on the small coils, 19 % at d 53.39 um (L5) and 11 % at
 d 70 um, and within 5 % from d 100 um up. L5 is not the worst inductor of `lines_q`: at ss_hot L4 reads
 13.1 with its leads (the model's Q within 2 % at d 130 um) and L5 15.2, which 19 % lower would be 12.8
-(`signoff run signoff/lines.toml` on revision a4b7807), so the Q row is not set by the small size. The
+(`signoff run signoff/lines.toml` on revision a4b7807, the same in the clean-clone run of 4b3b559), so the
+Q row is not set by the small size. The
 temperature columns come from the model alone (TC1RSTM2 on every resistor), since Palace solves at
 one temperature.
 
@@ -110,8 +111,7 @@ Palace's wall time a run: 89 s (d 53.39 um) to 441 s (d 155 um), 309 s for the h
 `layout/lines.py` writes each lead's inductance as a hand estimate (`layout/inductance.py`): a
 spiral's two leads side by side, 5 um apart outside its keep-out, as thick coplanar strips with the
 current on their facing walls (0.50 pH/um a loop), a lead 5 um over its twin across the axis at half
-that, L5's rfout lead, 4.8 um strips 2.1 um over their twins, at 0.19 pH/um (their TopMetal2 alone;
-no Palace run covers it), and a lead far from its twin at 0.94 pH/um (`make em-segment`). `make em-leads` checks them: L2
+that, and a lead far from its twin at 0.94 pH/um (`make em-segment`). `make em-leads` checks them: L2
 and L4 of the p line, each cut from `build/gds/lines.gds` with its leads (`layout/lead_em.py`), one
 port across the 7 um between its two tap ends, the same stack, mesh and sweep as above, two processes
 a run. `scripts/lead_check.py` sets Palace's L (Im Z / 2 pi f) against the model's spiral plus the two

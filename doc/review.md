@@ -37,7 +37,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` again with the drawn inductors and their leads (the `lines` view as signed off) on the core as centred for the range: 96 series inductors (the pi arms' phase-correction cmims now placed on their own nodes), 721 pH a line in all at 0.94 pH/um, at ss_hot and ff_cold, nominal `sparam`, `steps` and `func`; then ten seeds of `steps` with the L at ss_hot, ss_cold and ff_cold (`signoff sim` on the trial's scratch configuration, `--samples 10`) | met: every row holds, the 13 GHz rows too. With the L at ss_hot: reference loss 4.62 dB (4.67 without), RMS phase 5.24 degrees (8.17), 8.48 degrees over 0.1-13 GHz (12.58), S22 -11.01 dB (-10.91), -9.60 dB over 0.1-13 GHz (-9.50), `func` 1.08 dB (1.14), steps at 12 GHz 0.419 to 0.761 dB (0.301 to 0.690). At ff_cold: RMS amplitude error 0.99 dB (0.99), `func` 1.26 dB (1.16), smallest step 0.306 dB (0.301), S22 -11.54 dB (-11.14). Over the thirty seeds with the L: steps 0.185 dB (ff_cold, seed 1) to 0.702 dB (ss_cold, seed 8), RMS amplitude error at 6 GHz at most 0.75 dB; nominal ss_cold with the L, largest step at 12 GHz 0.843 dB against 0.85. 0.94 pH/um and 1.67 mohm/um a line is an upper bound (the ports' end closures are inside it). Before KLU's pivrel was set (design notes) the L netlist at ff_cold found no operating point |
 | E7 | ss_cold in `step_min_mismatch_extremes` and `step_max_mismatch_extremes`; the sign-off run of 6784abf | met: at ss_cold the ten seeds give 0.385 to 0.439 dB (smallest) and 0.642 to 0.769 dB (largest); before the re-trim they gave 0.690 to 0.837 dB |
 | X1 | `signoff/crossings.toml` (ss, wcs, 1.32 V, -40 C and ff, bcs, 1.08 V, -40 C; extracted core, ronref and lines) in the clean-clone run of f214246; three attempts on a scratch configuration (`doc/attempts/crossings-1.md` to `-3.md`) | not met: RMS amplitude error 1.362 dB, smallest step 0.133 dB; every other row of the configuration met; no attempt kept (pending) |
-| X2 | `steps` and `sparam` at the six crossings above and `signoff/crossings.toml` (now with ff, bcs, 1.08 V, 85 C) on 4c33d43 | the smallest step at 6 GHz at the four bcs crossings 0.135, 0.036, -0.008 and 0.080 dB, each at least its figure with the 2.1 um gap (0.133, 0.034, -0.011, 0.077 dB), still under 0.15 (pending) |
+| X2 | `steps` and `sparam` at the six crossings above and `signoff/crossings.toml` (now with ff, bcs, 1.08 V, 85 C) on 4b3b559 | the smallest step at 6 GHz at the four bcs crossings 0.135, 0.037, -0.008 and 0.080 dB, each at least its figure with the 2.1 um gap (0.133, 0.034, -0.011, 0.077 dB), still under 0.15 (pending) |
 
 ## Bench times
 
@@ -98,27 +98,33 @@ wide-spacing` before the sign-off, a few seconds): exit 0, the same verdicts, 40
 time and 249 CPU-minutes (`/usr/bin/time`, user and system), still over the budget: a 30-minute
 run at that total needs more than 8.3 cores kept busy the whole time, more than the 8 it ran on.
 
+The clean-clone `.ci/run` of 4b3b559 (the lines' rfout leads doubled on TopMetal1, and the crossings'
+`steps` at a third corner, about 1 CPU-minute more): exit 0, the same verdicts, 26.5 minutes of wall
+time and 155.7 CPU-minutes (`/usr/bin/time`, user and system): inside the 30-minute aim on 8 cores,
+6 CPU-minutes over the 150 CPU-minute budget, and on 2 cores at least 78 minutes. Why the same benches
+took 249 CPU-minutes in the run of 05d787d was not measured.
+
 ## Crossings
 
 Each block's shortest bench once, outside CI, on the extracted core with the drawn inductors and the
 cells as centred for the range (design notes), at the crossings of the specification's ranges that
 the four corners leave out. Runs are `signoff sim` on a scratch copy of `signoff/giastep.toml` whose
 limits gained six corners, with `--samples 0`: `steps` and `sparam` on the extracted core, ronref and
-lines of 4c33d43; the four ronref benches on ronref's extracted cell (ae977e6), which the lines do not
+lines of 4b3b559; the four ronref benches on ronref's extracted cell (ae977e6), which the lines do not
 enter and which were not run again. `func` was not run at the crossings. Fast transistors with bcs
 passives at 1.08 V, 85 C also run `steps` in CI (`signoff/crossings.toml`, `ff_hot_1v08`).
 
 | bench | crossing | figures | verdict |
 |---|---|---|---|
-| `steps` (smallest / largest step at 6 GHz; at 12 GHz) | ss, bcs, 1.08 V, 85 C | -0.008 / 0.599 dB; 0.017 / 0.601 dB | missed (`crossing-ss-bcs-hot`) |
-| `steps` | ss, bcs, 1.08 V, -40 C | 0.080 / 0.598 dB; 0.097 / 0.604 dB | missed (`crossing-ss-bcs-cold`) |
-| `steps` | ff, bcs, 1.08 V, 85 C | 0.036 / 0.606 dB; 0.093 / 0.608 dB | missed (`crossings:spec:step_min`) |
-| `steps` | ff, bcs, 1.32 V, 85 C | 0.200 / 0.603 dB; 0.278 / 0.611 dB | met |
-| `steps` | ff, wcs, 1.32 V, -40 C | 0.423 / 0.795 dB; 0.437 / 0.944 dB | missed at 12 GHz (`crossing-ff-wcs-cold`) |
-| `steps` | ff, wcs, 1.32 V, 85 C | 0.427 / 0.678 dB; 0.439 / 0.844 dB | met |
+| `steps` (smallest / largest step at 6 GHz; at 12 GHz) | ss, bcs, 1.08 V, 85 C | -0.008 / 0.599 dB; 0.012 / 0.602 dB | missed (`crossing-ss-bcs-hot`) |
+| `steps` | ss, bcs, 1.08 V, -40 C | 0.080 / 0.598 dB; 0.093 / 0.606 dB | missed (`crossing-ss-bcs-cold`) |
+| `steps` | ff, bcs, 1.08 V, 85 C | 0.037 / 0.606 dB; 0.089 / 0.609 dB | missed (`crossings:spec:step_min`) |
+| `steps` | ff, bcs, 1.32 V, 85 C | 0.200 / 0.603 dB; 0.274 / 0.613 dB | met |
+| `steps` | ff, wcs, 1.32 V, -40 C | 0.423 / 0.796 dB; 0.438 / 0.940 dB | missed at 12 GHz (`crossing-ff-wcs-cold`) |
+| `steps` | ff, wcs, 1.32 V, 85 C | 0.427 / 0.680 dB; 0.440 / 0.840 dB | met |
 | `sparam`, RMS amplitude error 0.1-10 GHz | the six, in the order above | 1.23, 0.53, 0.86, 0.39, 1.32, 0.62 dB | missed at ss bcs 85 C and ff wcs -40 C (1.2) |
-| `sparam`, reference loss, RMS phase, S11, S22, 0.1-10 GHz | the six | at most 4.58 dB, 9.38 deg, -13.80 dB, -11.03 dB | met |
-| `sparam`, 0.1-13 GHz | the six | reference loss at most 5.20 dB, RMS phase 13.54 deg, S11 -12.90 dB, S22 -10.05 dB | met |
+| `sparam`, reference loss, RMS phase, S11, S22, 0.1-10 GHz | the six | at most 4.56 dB, 9.36 deg, -13.83 dB, -10.96 dB | met |
+| `sparam`, 0.1-13 GHz | the six | reference loss at most 5.17 dB, RMS phase 13.51 deg, S11 -12.93 dB, S22 -10.05 dB | met |
 | `ronref_loop` (extracted cell) | the six | 62.1, 62.5, 53.3, 51.0, 59.2, 54.3 deg | met (45) |
 | `ronref_start` (extracted cell) | the six | 5.81, 5.04, 4.27, 3.73, 4.34, 4.25 us | met (10) |
 | `ronref_droop` (extracted cell) | the six | 0.56, 0.58, 0.54, 0.52, 0.53, 0.52 % | met (1) |
