@@ -755,15 +755,10 @@ to. `make em-leads` on the new layout is in `doc/inductor-em.md`.
 1.08 V, 85 C) and 0.056 dB (the same at -40 C), against 0.133, 0.034, -0.011 and 0.077 dB with the
 2.1 um gap; 0.02 dB lower at the four corners too. Cause: L5's leads along the axis lost half their
 capacitance to their twins (rfout 9.1 -> 4.7 fF, out 5.6 -> 3.0 fF), with which the output half was
-tuned; the new spiral sizes gave 0.005 dB of it. The old capacitances put back on the extracted view
-gave back 0.016 dB, nearly all from the output's. A smaller L4 or L5 (10 % each: +0.016 and +0.014 dB)
-or more capacitance at `out` raised the step too, but each cost 0.15 to 0.34 dB of S22 at 13 GHz
-(ss_hot) per 0.015 dB, and L4 0.08 dB on the largest step at 12 GHz; capacitance across the port cost
-0.1 dB of S22. Fix: the last 60 um of each rfout lead doubled on TopMetal1, which reaches 0.82 um off
-the axis (TM1.b; TopMetal1 has no wide-line rule) and is tied to the lead by TopVia2 pairs: 10.3 fF
-across the port and 18.6 fF from each lead to vss (4.7 and 13.5 fF before); the TopMetal2 leads and
-their 5 um gap stay. The variants were `steps` and `sparam` decks as `signoff sim` wrote them, run
-again by hand with the lines' view edited; the drawn fix's figures are in `doc/review.md`.
+tuned; the new spiral sizes gave 0.005 dB of it. Fix: the last 60 um of each rfout lead doubled on
+TopMetal1, which reaches 0.82 um off the axis (TM1.b; TopMetal1 has no wide-line rule) and is tied to
+the lead by TopVia2 pairs: 10.3 fF across the port and 18.6 fF from each lead to vss (4.7 and 13.5 fF
+before); the TopMetal2 leads and their 5 um gap stay. The figures are in `doc/review.md`.
 
 ## inductor2 model (E3)
 

@@ -37,7 +37,7 @@ four corners of the locked limits (tt; ss_hot 1.08 V 85 C wcs; ss_cold 1.08 V -4
 | E6 | `make em-segment` (Palace 0.18.1 through gds2palace 0.9.2, SG13G2_FEM_200um stack, 198 um of the pair as the core draws it, 2 um edge mesh, 0.1-20 GHz adaptive, three processes, 8.7 minutes); `make wiring-inductance` again with the drawn inductors and their leads (the `lines` view as signed off) on the core as centred for the range: 96 series inductors (the pi arms' phase-correction cmims now placed on their own nodes), 721 pH a line in all at 0.94 pH/um, at ss_hot and ff_cold, nominal `sparam`, `steps` and `func`; then ten seeds of `steps` with the L at ss_hot, ss_cold and ff_cold (`signoff sim` on the trial's scratch configuration, `--samples 10`) | met: every row holds, the 13 GHz rows too. With the L at ss_hot: reference loss 4.62 dB (4.67 without), RMS phase 5.24 degrees (8.17), 8.48 degrees over 0.1-13 GHz (12.58), S22 -11.01 dB (-10.91), -9.60 dB over 0.1-13 GHz (-9.50), `func` 1.08 dB (1.14), steps at 12 GHz 0.419 to 0.761 dB (0.301 to 0.690). At ff_cold: RMS amplitude error 0.99 dB (0.99), `func` 1.26 dB (1.16), smallest step 0.306 dB (0.301), S22 -11.54 dB (-11.14). Over the thirty seeds with the L: steps 0.185 dB (ff_cold, seed 1) to 0.702 dB (ss_cold, seed 8), RMS amplitude error at 6 GHz at most 0.75 dB; nominal ss_cold with the L, largest step at 12 GHz 0.843 dB against 0.85. 0.94 pH/um and 1.67 mohm/um a line is an upper bound (the ports' end closures are inside it). Before KLU's pivrel was set (design notes) the L netlist at ff_cold found no operating point |
 | E7 | ss_cold in `step_min_mismatch_extremes` and `step_max_mismatch_extremes`; the sign-off run of 6784abf | met: at ss_cold the ten seeds give 0.385 to 0.439 dB (smallest) and 0.642 to 0.769 dB (largest); before the re-trim they gave 0.690 to 0.837 dB |
 | X1 | `signoff/crossings.toml` (ss, wcs, 1.32 V, -40 C and ff, bcs, 1.08 V, -40 C; extracted core, ronref and lines) in the clean-clone run of f214246; three attempts on a scratch configuration (`doc/attempts/crossings-1.md` to `-3.md`) | not met: RMS amplitude error 1.362 dB, smallest step 0.133 dB; every other row of the configuration met; no attempt kept (pending) |
-| X2 | `steps` and `sparam` at the six crossings above and `signoff/crossings.toml` (now with ff, bcs, 1.08 V, 85 C) on 4b3b559 | the smallest step at 6 GHz at the four bcs crossings 0.135, 0.037, -0.008 and 0.080 dB, each at least its figure with the 2.1 um gap (0.133, 0.034, -0.011, 0.077 dB), still under 0.15 (pending) |
+| X2 | the crossings' `steps` and `sparam` (below) and `signoff/crossings.toml` on 4b3b559 | smallest step at the four bcs crossings 0.135, 0.037, -0.008, 0.080 dB, each at least its 2.1 um gap figure; under 0.15 (pending) |
 
 ## Bench times
 
