@@ -302,14 +302,15 @@ for side, t in HALF.items():
     n_out = lead(t, [(lb.x, lb.y), (lb.x, AX), (XMAX, AX)])
     # the rfout lead's last RF_TM1 um on TopMetal1 too, from TM1_GAP / 2 off the axis to the lead's outer
     # edge, a TopVia2 pair across the lead every 10 um or less (TV2.a 0.9 um, 0.6 um inside both metals)
+    via, inset = 0.9, 0.6
     x0 = XMAX - RF_TM1
     top.shapes(TM1).insert(t * pya.DBox(g(x0), g(TM1_GAP / 2), g(XMAX), g(AX + W / 2)))
-    span = RF_TM1 - 2 * 0.6 - 0.9        # first via's left edge to the last one's
+    span = RF_TM1 - 2 * inset - via      # first via's left edge to the last one's
     nv = math.ceil(span / 10.0) + 1
     for i in range(nv):
-        xv = x0 + 0.6 + i * span / (nv - 1)
-        for yv in (AX - W / 2 + 0.6, AX + W / 2 - 1.5):
-            top.shapes(TV2).insert(t * pya.DBox(g(xv), g(yv), g(xv + 0.9), g(yv + 0.9)))
+        xv = x0 + inset + i * span / (nv - 1)
+        for yv in (AX - W / 2 + inset, AX + W / 2 - inset - via):
+            top.shapes(TV2).insert(t * pya.DBox(g(xv), g(yv), g(xv + via), g(yv + via)))
     ax_in, ax_out = la.x - RISE_R, XMAX - lb.x
     single = n_in - drop - ax_in
     # as drawn: both drop 51.3 um as a pair (0.503 pH/um, 26 pH); out lead 238.3 um, 82.2 on the axis
