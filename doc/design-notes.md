@@ -751,10 +751,11 @@ loop, not 0.33, and the leads rose 5 to 62 pH an inductor, so L1, L2, L4 and L5 
 to. `make em-leads` on the new layout is in `doc/inductor-em.md`.
 
 **With the 5 um axis gap the smallest step at the bcs crossings fell about 0.02 dB.** At 6 GHz it read
-0.113 dB (ff, 1.08 V, -40 C), 0.013 dB (ff, 1.08 V, 85 C), -0.033 dB (ss transistors, bcs passives,
+(`signoff sim` of `steps` at the crossings on the extracted views of ceaa08c; for the 2.1 um gap its
+decks run again by hand with b1c9da5's lines view) 0.113 dB (ff, 1.08 V, -40 C), 0.013 dB (ff, 1.08 V, 85 C), -0.033 dB (ss transistors, bcs passives,
 1.08 V, 85 C) and 0.056 dB (the same at -40 C), against 0.133, 0.034, -0.011 and 0.077 dB with the
 2.1 um gap; 0.02 dB lower at the four corners too. Cause: L5's leads along the axis lost half their
-capacitance to their twins (rfout 9.1 -> 4.7 fF, out 5.6 -> 3.0 fF), with which the output half was
+capacitance to their twins (Magic: rfout 9.1 -> 4.7 fF, out 5.6 -> 3.0 fF), with which the output half was
 tuned; the new spiral sizes gave 0.005 dB of it. Fix: the last 60 um of each rfout lead doubled on
 TopMetal1, which reaches 0.82 um off the axis (TM1.b; TopMetal1 has no wide-line rule) and is tied to
 the lead by TopVia2 pairs: 10.3 fF across the port and 18.6 fF from each lead to vss (4.7 and 13.5 fF
