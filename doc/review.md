@@ -101,8 +101,10 @@ run at that total needs more than 8.3 cores kept busy the whole time, more than 
 The clean-clone `.ci/run` of 4b3b559 (the lines' rfout leads doubled on TopMetal1, and the crossings'
 `steps` at a third corner, about 1 CPU-minute more): exit 0, the same verdicts, 26.5 minutes of wall
 time and 155.7 CPU-minutes (`/usr/bin/time`, user and system): inside the 30-minute aim on 8 cores,
-6 CPU-minutes over the 150 CPU-minute budget, and on 2 cores at least 78 minutes. Why the same benches
-took 249 CPU-minutes in the run of 05d787d was not measured.
+6 CPU-minutes over the 150 CPU-minute budget. The clean-clone run of d413f99 (the same drawn shapes,
+XOR 0) gave the same verdicts in 24.5 minutes and 149.1 CPU-minutes, so the run sits at the budget;
+on 2 cores it would take at least 75 minutes. Why the same benches took 249 CPU-minutes in the run of
+05d787d was not measured.
 
 ## Crossings
 
